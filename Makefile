@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build, test and sign off every block
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+CORES   := $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Two sign-off runs side by side on half the cores each from four cores up, else one at a time
+ifeq ($(shell test $(CORES) -ge 4 && echo wide),wide)
+  PARALLEL := 2
+  JOBS     := $(shell expr $(CORES) / 2)
+else
+  PARALLEL := 1
+  JOBS     := $(CORES)
+endif
+
+.PHONY: all venv layouts unit check-rings signoff test clean
+
+all: layouts
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+# The package itself is not installed: every command runs from the project root, so a fault
+# planted in a copy of the project is the code that runs there.
+$(VENV)/done: pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -c 'import tomllib; print("\n".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))' > $(VENV)/requirements.txt
+	$(PY) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r $(VENV)/requirements.txt
+	touch $@
+
+venv: $(VENV)/done
+
+# ----------------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------------
+
+layouts: venv
+	$(PY) -m goplin.build
+
+check-rings: layouts
+	@set -e; for gds in build/*/gds/*.gds; do \
+	  kit=$$(basename $$(dirname $$(dirname $$gds))); \
+	  echo "$$gds"; $(PY) rules/guard_ring.py $$gds --kit $$kit; \
+	done
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+unit: venv
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+signoff: layouts
+	@mkdir -p build/runs
+	@status=0; \
+	printf '%s\n' $(CONFIGS) | xargs -P $(PARALLEL) -I{} sh -c \
+	  'name=$$(basename {} .toml); signoff run {} -j $(JOBS) > build/runs/$$name.out 2>&1; code=$$?; echo "$$name: exit $$code" >> build/runs/$$name.out; exit $$code' \
+	  || status=1; \
+	for config in $(CONFIGS); do cat build/runs/$$(basename $$config .toml).out; done; \
+	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$' || true; \
+	exit $$status
+
+test: unit check-rings signoff
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,283 @@
+# ----------------------------------------------------------------------------
+# kits/sky130.py  SKY130 layers, rules and gdstk device drawers
+# ----------------------------------------------------------------------------
+
+import math
+
+import gdstk
+import klayout.db as db
+
+from ..bridge import copy_gdstk_cell
+from .base import Device, Kit, KitError, Port
+
+
+class Sky130(Kit):
+    name = "sky130"
+    signoff_kit = "sky130"
+    vdd = 1.8
+
+    layers = {
+        "nwell":    {"drawing": (64, 20)},
+        "diff":     {"drawing": (65, 20)},
+        "tap":      {"drawing": (65, 44)},
+        "poly":     {"drawing": (66, 20)},
+        "licon":    {"drawing": (66, 44)},
+        "npc":      {"drawing": (95, 20)},
+        "nsdm":     {"drawing": (93, 44)},
+        "psdm":     {"drawing": (94, 20)},
+        "li1":      {"drawing": (67, 20), "label": (67, 5), "pin": (67, 16)},
+        "mcon":     {"drawing": (67, 44)},
+        "met1":     {"drawing": (68, 20), "label": (68, 5), "pin": (68, 16)},
+        "via":      {"drawing": (68, 44)},
+        "met2":     {"drawing": (69, 20), "label": (69, 5), "pin": (69, 16)},
+        "via2":     {"drawing": (69, 44)},
+        "met3":     {"drawing": (70, 20), "label": (70, 5), "pin": (70, 16)},
+        "via3":     {"drawing": (70, 44)},
+        "met4":     {"drawing": (71, 20), "label": (71, 5), "pin": (71, 16)},
+        "boundary": {"drawing": (235, 4)},
+    }
+
+    models = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+
+    rules = {
+        "grid":            0.005,
+        "min_w":           0.42,    # smallest width the 1.8 V models are binned for
+        "min_l":           0.15,
+        "contact":         0.17,
+        "diff_contact":    0.06,    # diffusion around a contact
+        "gate_contact":    0.06,    # contact to gate
+        "sd":              0.29,    # source or drain region between gates
+        "endcap":          0.13,
+        "poly_space":      0.21,
+        "poly_pad":        0.33,    # poly around a gate contact
+        "pad_offset":      0.325,   # gate contact centre from the diffusion edge
+        "npc_enclosure":   0.10,
+        "diff_space":      0.27,
+        "implant":         0.125,
+        "nwell_enclosure": 0.18,
+        "nwell_space":     0.34,    # n-well to n-diffusion outside it
+        "tap_width":       0.41,
+        "tap_contact":     0.12,    # tap around a contact
+        "li_width":        0.17,
+        "li_space":        0.17,
+        "li_end":          0.08,
+        "track_width":     0.26,    # met1 that carries via1 and mcon
+        "track_pitch":     0.46,
+        "metals":          ["li1", "met1", "met2", "met3", "met4"],
+        "metal_width":     {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30},
+        "metal_space":     {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30},
+        "metal_area":      {"li1": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24},
+        # cut: (name, size, spacing, enclosure below, enclosure above), the larger enclosure on every side
+        "cuts": {
+            ("li1", "met1"):  ("mcon", 0.17, 0.19, 0.00, 0.06),
+            ("met1", "met2"): ("via",  0.15, 0.17, 0.085, 0.085),
+            ("met2", "met3"): ("via2", 0.20, 0.20, 0.085, 0.065),
+            ("met3", "met4"): ("via3", 0.20, 0.20, 0.09, 0.065),
+        },
+    }
+
+    # ------------------------------------------------------------------------
+    # Transistors
+    # ------------------------------------------------------------------------
+
+    def sd_width(self, l):
+        """Source and drain region width, wide enough for the contact, gate straps and poly pads."""
+        r = self.rules
+        pad = max(l, r["poly_pad"])
+        mcon_space = self.rules["cuts"][("li1", "met1")][2]
+        need = max(r["sd"],
+                   r["poly_space"] + pad - l,
+                   2 * r["li_width"] + r["li_space"] - l,
+                   2 * (r["contact"] + mcon_space) - l)
+        return self.snap_up(need)
+
+    def mosfet(self, layout, kind, w, l, fingers=1, gate="top"):
+        if kind not in self.models:
+            raise KitError(f"kit {self.name} has no transistor kind '{kind}'; it has {', '.join(self.models)}")
+        if gate not in ("top", "bottom"):
+            raise KitError(f"{self.models[kind]}: gate side '{gate}' is neither top nor bottom")
+        device = self.models[kind]
+        self.check_size(device, w, l, fingers)
+        w, l = self.snap(w), self.snap(l)
+        r = self.rules
+        c = r["contact"]
+        sd = self.sd_width(l)
+        pitch = l + sd
+        length = fingers * l + (fingers + 1) * sd
+        name = f"{kind}_w{w:g}_l{l:g}_f{fingers}_{gate[0]}".replace(".", "p")
+        if layout.has_cell(name):
+            return self._device_record(layout.cell(name), kind, w, l, fingers, gate)
+
+        cell = gdstk.Cell(name)
+        add = _adder(cell, self)
+
+        # diffusion, implant and well
+        add("diff", 0, 0, length, w)
+        imp = r["implant"]
+        add("nsdm" if kind == "nfet" else "psdm", -imp, -imp, length + imp, w + imp)
+        if kind == "pfet":
+            e = r["nwell_enclosure"]
+            add("nwell", -e, -e, length + e, w + e)
+
+        # gates with a contact pad on one side
+        pad = max(l, r["poly_pad"])
+        offset = r["pad_offset"]
+        for j in range(fingers):
+            x0 = sd + j * pitch
+            xc = x0 + l / 2
+            if gate == "top":
+                add("poly", x0, -r["endcap"], x0 + l, w)
+                ylo, yhi = w, w + offset + c / 2 + 0.08
+                cy = w + offset
+            else:
+                add("poly", x0, 0, x0 + l, w + r["endcap"])
+                ylo, yhi = -offset - c / 2 - 0.08, 0
+                cy = -offset
+            add("poly", xc - pad / 2, ylo, xc + pad / 2, yhi)
+            add("licon", xc - c / 2, cy - c / 2, xc + c / 2, cy + c / 2)
+            n = r["npc_enclosure"]
+            add("npc", xc - c / 2 - n, cy - c / 2 - n, xc + c / 2 + n, cy + c / 2 + n)
+            add("li1", xc - c / 2, cy - c / 2 - r["li_end"], xc + c / 2, cy + c / 2 + r["li_end"])
+
+        # source and drain contacts
+        count = max(1, int((w - 2 * r["diff_contact"] - c) // (2 * c) + 1 + 1e-9))
+        span = count * c + (count - 1) * c
+        y0 = self.snap((w - span) / 2)
+        if y0 < r["diff_contact"] - 1e-9:
+            raise KitError(f"{device}: finger width {w} um leaves no room for a contact")
+        for i in range(fingers + 1):
+            xc = sd / 2 + i * pitch
+            for k in range(count):
+                y = y0 + k * 2 * c
+                add("licon", xc - c / 2, y, xc + c / 2, y + c)
+            add("li1", xc - c / 2, y0 - r["li_end"], xc + c / 2, y0 + span + r["li_end"])
+
+        copy_gdstk_cell(cell, layout, self)
+        return self._device_record(layout.cell(name), kind, w, l, fingers, gate)
+
+    def _device_record(self, cell, kind, w, l, fingers, gate):
+        r = self.rules
+        c = r["contact"]
+        sd = self.sd_width(l)
+        pitch = l + sd
+        regions = tuple(round(sd / 2 + i * pitch, 6) for i in range(fingers + 1))
+        gates = tuple(round(sd + j * pitch + l / 2, 6) for j in range(fingers))
+        count = max(1, int((w - 2 * r["diff_contact"] - c) // (2 * c) + 1 + 1e-9))
+        span = count * c + (count - 1) * c
+        y0 = self.snap((w - span) / 2)
+        ports = {}
+        for i, xc in enumerate(regions):
+            ports[f"sd{i}"] = Port("li1", db.DBox(xc - c / 2, y0 - r["li_end"], xc + c / 2, y0 + span + r["li_end"]))
+        cy = w + r["pad_offset"] if gate == "top" else -r["pad_offset"]
+        for j, xc in enumerate(gates):
+            ports[f"g{j}"] = Port("li1", db.DBox(xc - c / 2, cy - c / 2 - r["li_end"], xc + c / 2, cy + c / 2 + r["li_end"]))
+        length = fingers * l + (fingers + 1) * sd
+        return Device(cell, ports, kind, w, l, fingers, regions, gates, pitch, db.DBox(0, 0, length, w))
+
+    # ------------------------------------------------------------------------
+    # Taps
+    # ------------------------------------------------------------------------
+
+    def tap(self, layout, kind, box, name=None):
+        """A tap bar filling box (um), contacted along its length."""
+        if kind not in ("ptap", "ntap"):
+            raise KitError(f"kit {self.name} has no tap kind '{kind}'; it has ptap, ntap")
+        r = self.rules
+        c, e = r["contact"], r["tap_contact"]
+        x0, y0, x1, y1 = (self.snap(v) for v in (box.left, box.bottom, box.right, box.top))
+        across = min(x1 - x0, y1 - y0)
+        if across < c + 2 * e - 1e-9:
+            raise KitError(f"{kind}: bar {across:g} um across is under the contacted tap width {c + 2 * e:g} um")
+        name = name or f"{kind}_{x0:g}_{y0:g}_{x1:g}_{y1:g}".replace(".", "p").replace("-", "m")
+        if layout.has_cell(name):
+            return Device(layout.cell(name), self._tap_ports(x0, y0, x1, y1), kind)
+        cell = gdstk.Cell(name)
+        add = _adder(cell, self)
+        add("tap", x0, y0, x1, y1)
+        imp = r["implant"]
+        add("psdm" if kind == "ptap" else "nsdm", x0 - imp, y0 - imp, x1 + imp, y1 + imp)
+        if kind == "ntap":
+            n = r["nwell_enclosure"]
+            add("nwell", x0 - n, y0 - n, x1 + n, y1 + n)
+        horizontal = (x1 - x0) >= (y1 - y0)
+        start, stop = (x0, x1) if horizontal else (y0, y1)
+        middle = (y0 + y1) / 2 if horizontal else (x0 + x1) / 2
+        count = max(1, int((stop - start - 2 * e - c) // (2 * c) + 1 + 1e-9))
+        first = self.snap((start + stop) / 2 - (2 * count - 1) * c / 2)
+        for k in range(count):
+            a = first + 2 * k * c
+            if horizontal:
+                add("licon", a, middle - c / 2, a + c, middle + c / 2)
+            else:
+                add("licon", middle - c / 2, a, middle + c / 2, a + c)
+        li = self._tap_ports(x0, y0, x1, y1)["tie"].box
+        add("li1", li.left, li.bottom, li.right, li.top)
+        copy_gdstk_cell(cell, layout, self)
+        return Device(layout.cell(name), self._tap_ports(x0, y0, x1, y1), kind)
+
+    def _tap_ports(self, x0, y0, x1, y1):
+        r = self.rules
+        c, e = r["contact"], r["tap_contact"]
+        if (x1 - x0) >= (y1 - y0):
+            m = (y0 + y1) / 2
+            box = db.DBox(x0 + e - r["li_end"], m - c / 2, x1 - e + r["li_end"], m + c / 2)
+        else:
+            m = (x0 + x1) / 2
+            box = db.DBox(m - c / 2, y0 + e - r["li_end"], m + c / 2, y1 - e + r["li_end"])
+        return {"tie": Port("li1", box)}
+
+    # ------------------------------------------------------------------------
+    # Vias
+    # ------------------------------------------------------------------------
+
+    def via_stack(self, layout, bottom, top, box, cell=None):
+        """Cuts and metal from bottom to top over box (um), drawn into cell, or a new cell returned."""
+        metals = self.rules["metals"]
+        if bottom not in metals or top not in metals or metals.index(bottom) >= metals.index(top):
+            raise KitError(f"kit {self.name}: no via stack from {bottom} to {top}")
+        chain = metals[metals.index(bottom):metals.index(top) + 1]
+        cuts = []
+        for lower, upper in zip(chain, chain[1:]):
+            cut, size, space, below, above = self.rules["cuts"][(lower, upper)]
+            inner = box.enlarged(-max(below, above), -max(below, above))
+            boxes = cut_array(inner, size, space, self.rules["grid"])
+            if not boxes:
+                raise KitError(f"kit {self.name}: {box} is too small for a {cut} from {lower} to {upper}")
+            cuts.append((cut, boxes))
+        target = cell if cell is not None else layout.create_cell(f"via_{bottom}_{top}")
+        for metal in chain:
+            target.shapes(self.layer(layout, metal)).insert(box)
+        for cut, boxes in cuts:
+            for cut_box in boxes:
+                target.shapes(self.layer(layout, cut)).insert(cut_box)
+        return target
+
+    def via_size(self, lower, upper):
+        """Least square metal that holds one cut between two adjacent metals."""
+        _, size, _, below, above = self.rules["cuts"][(lower, upper)]
+        return self.snap_up(size + 2 * max(below, above))
+
+
+def cut_array(box, size, space, grid):
+    """Cut boxes centred in box (um), as many as fit at the spacing."""
+    def fit(length):
+        return max(0, int((length + space + 1e-9) // (size + space)))
+    nx, ny = fit(box.width()), fit(box.height())
+    if nx == 0 or ny == 0:
+        return []
+
+    def start(low, length, n):
+        used = n * size + (n - 1) * space
+        return round(round((low + (length - used) / 2) / grid) * grid, 6)
+    x0, y0 = start(box.left, box.width(), nx), start(box.bottom, box.height(), ny)
+    return [db.DBox(x0 + i * (size + space), y0 + j * (size + space),
+                    x0 + i * (size + space) + size, y0 + j * (size + space) + size)
+            for i in range(nx) for j in range(ny)]
+
+
+def _adder(cell, kit):
+    def add(layer, x0, y0, x1, y1):
+        pair = kit.layers[layer]["drawing"]
+        cell.add(gdstk.rectangle((kit.snap(x0), kit.snap(y0)), (kit.snap(x1), kit.snap(y1)),
+                                 layer=pair[0], datatype=pair[1]))
+    return add

@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# netlist.py  Device sizes and nets read from a schematic
+# ----------------------------------------------------------------------------
+
+import dataclasses
+
+import klayout.db as db
+
+
+class SchematicError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Mos:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float    # finger width, um
+    l: float    # um
+    m: int      # fingers
+
+
+class _Reader(db.NetlistSpiceReaderDelegate):
+    """Takes X lines that call a kit transistor as devices, keeping their raw parameters."""
+
+    def __init__(self, models):
+        super().__init__()
+        self.models = {model.upper() for model in models}
+        self.found = []
+
+    def wants_subcircuit(self, name):
+        return name.upper() in self.models
+
+    def element(self, circuit, element, name, model, value, nets, params):
+        if element != "X" or model.upper() not in self.models:
+            return super().element(circuit, element, name, model, value, nets, params)
+        self.found.append((circuit.name, name, model, [net.name for net in nets], dict(params)))
+        return True
+
+
+def _microns(value, what):
+    if value is None:
+        raise SchematicError(f"{what} is missing")
+    return round(value * 1e6, 6) if value < 1e-3 else round(value, 6)
+
+
+def read(path, cell, models):
+    """({instance: Mos}, [ports in order]) of cell in the SPICE file at path."""
+    reader = _Reader(models)
+    netlist = db.Netlist()
+    try:
+        netlist.read(str(path), db.NetlistSpiceReader(reader))
+    except RuntimeError as error:
+        raise SchematicError(f"{path}: {error}") from None
+    circuit = netlist.circuit_by_name(cell.upper())
+    if circuit is None:
+        raise SchematicError(f"{path} has no subcircuit {cell}")
+    ports = [pin.name().lower() for pin in circuit.each_pin()]
+    devices = {}
+    for owner, name, model, nets, params in reader.found:
+        if owner != circuit.name:
+            continue
+        if len(nets) != 4:
+            raise SchematicError(f"{path}: {name} has {len(nets)} terminals, not 4")
+        key = name.lower()
+        m = params.get("M", 1.0)
+        if m != int(m) or m < 1:
+            raise SchematicError(f"{path}: {key} has m = {m}, not a whole number of fingers")
+        devices[key] = Mos(key, model.lower(), *(net.lower() for net in nets),
+                           _microns(params.get("W"), f"{key} w"), _microns(params.get("L"), f"{key} l"), int(m))
+    return devices, ports

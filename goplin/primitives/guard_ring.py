@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------------
+# primitives/guard_ring.py  Closed tap ring around a box
+# ----------------------------------------------------------------------------
+
+import klayout.db as db
+
+from ..kits import Device, KitError, Port
+
+SIDES = ("bottom", "top", "left", "right")
+
+
+def guard_ring(kit, layout, kind, box, name=None):
+    """A closed ring of taps just outside box (um), contacted all round. An n-tap ring fills its inside with n-well."""
+    r = kit.rules
+    t = r["tap_width"]
+    c = r["contact"]
+    x0, y0, x1, y1 = (kit.snap(v) for v in (box.left, box.bottom, box.right, box.top))
+    if x1 - x0 < c or y1 - y0 < c:
+        raise KitError(f"guard ring: the box {box} is too small to enclose")
+    name = name or f"ring_{kind}_{round((x1 - x0) * 1000)}x{round((y1 - y0) * 1000)}"
+    if layout.has_cell(name):
+        return _record(kit, layout.cell(name), kind, x0, y0, x1, y1)
+    cell = layout.create_cell(name)
+    bars = {
+        "bottom": db.DBox(x0 - t, y0 - t, x1 + t, y0),
+        "top":    db.DBox(x0 - t, y1, x1 + t, y1 + t),
+        "left":   db.DBox(x0 - t, y0, x0, y1),
+        "right":  db.DBox(x1, y0, x1 + t, y1),
+    }
+    for side, bar in bars.items():
+        tap = kit.tap(layout, kind, bar, name=f"{name}_{side}")
+        cell.insert(db.DCellInstArray(tap.cell.cell_index(), db.DTrans()))
+
+    # corners of the contact ring
+    li = kit.layer(layout, "li1")
+    e = r["tap_contact"]
+    for xc in (x0 - t / 2, x1 + t / 2):
+        cell.shapes(li).insert(db.DBox(xc - c / 2, y0 - t / 2 - c / 2, xc + c / 2, y0 + e))
+        cell.shapes(li).insert(db.DBox(xc - c / 2, y1 - e, xc + c / 2, y1 + t / 2 + c / 2))
+
+    if kind == "ntap":
+        n = r["nwell_enclosure"]
+        cell.shapes(kit.layer(layout, "nwell")).insert(db.DBox(x0 - t - n, y0 - t - n, x1 + t + n, y1 + t + n))
+    return _record(kit, cell, kind, x0, y0, x1, y1)
+
+
+def _record(kit, cell, kind, x0, y0, x1, y1):
+    t = kit.rules["tap_width"]
+    c = kit.rules["contact"]
+    ports = {
+        "bottom": Port("li1", db.DBox(x0 - t / 2, y0 - t / 2 - c / 2, x1 + t / 2, y0 - t / 2 + c / 2)),
+        "top":    Port("li1", db.DBox(x0 - t / 2, y1 + t / 2 - c / 2, x1 + t / 2, y1 + t / 2 + c / 2)),
+        "left":   Port("li1", db.DBox(x0 - t / 2 - c / 2, y0 - t / 2, x0 - t / 2 + c / 2, y1 + t / 2)),
+        "right":  Port("li1", db.DBox(x1 + t / 2 - c / 2, y0 - t / 2, x1 + t / 2 + c / 2, y1 + t / 2)),
+    }
+    return Device(cell, ports, kind, diffusion=db.DBox(x0 - t, y0 - t, x1 + t, y1 + t))
+
+
+def enclose(kit, layout, row, kind, net, name, margin=0.3):
+    """Ring a row of devices, tie the ring to net at its lower corners, and carry every track out over the ring."""
+    li1 = kit.layer(layout, "li1")
+    inner = db.Region()
+    for layer in ("diff", "poly", "li1"):
+        inner += db.Region(row.cell.begin_shapes_rec(kit.layer(layout, layer)))
+    box = inner.bbox().to_dtype(layout.dbu).enlarged(margin, margin)
+    ring = guard_ring(kit, layout, kind, box, name=f"{name}_ring")
+    cell = layout.create_cell(name)
+    cell.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans()))
+    cell.insert(db.DCellInstArray(ring.cell.cell_index(), db.DTrans()))
+
+    t = kit.rules["tap_width"]
+    c = kit.rules["contact"]
+    half = kit.rules["track_width"] / 2
+    left, right = box.left - t, box.right + t
+    met1 = kit.layer(layout, "met1")
+    mcon = kit.layer(layout, "mcon")
+    ports = {}
+    for track_net, port in row.ports.items():
+        track = db.DBox(left, port.box.bottom, right, port.box.top)
+        cell.shapes(met1).insert(track)
+        ports[track_net] = Port("met1", track)
+        if track_net == net:
+            for xc in (box.left - t / 2, box.right + t / 2):
+                yc = track.center().y
+                cell.shapes(mcon).insert(db.DBox(xc - c / 2, yc - c / 2, xc + c / 2, yc + c / 2))
+                cell.shapes(li1).insert(db.DBox(xc - c / 2, yc - c / 2, xc + c / 2, yc + c / 2))
+    yc = box.bottom - t / 2
+    tie = db.DBox(left, yc - half, right, yc + half)
+    for xc in (box.left - t / 2, box.right + t / 2):
+        cell.shapes(mcon).insert(db.DBox(xc - c / 2, yc - c / 2, xc + c / 2, yc + c / 2))
+    cell.shapes(met1).insert(tie)
+    ports[f"{net}@ring"] = Port("met1", tie)
+    group = Device(cell, ports, row.kind, row.w, row.l, row.fingers, row.regions, row.gates, row.pitch, row.diffusion)
+    group.ring = ring
+    group.row = row
+    return group
