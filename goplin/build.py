@@ -9,11 +9,16 @@ import sys
 import klayout.db as db
 
 from . import kits
-from .cells import tab_neuron
+from .cells import primitive_cells, tab_neuron
 
 # cell generators of each kit: (cell, generator, schematic)
 CELLS = {
-    "sky130": [("tab_neuron", tab_neuron.build, "schematics/sky130/tab_neuron.spice")],
+    "sky130": [
+        ("tab_neuron",     tab_neuron.build,                    "schematics/sky130/tab_neuron.spice"),
+        ("diff_pair",      primitive_cells.diff_pair_cell,      "schematics/sky130/diff_pair.spice"),
+        ("current_mirror", primitive_cells.current_mirror_cell, "schematics/sky130/current_mirror.spice"),
+        ("guard_ring",     primitive_cells.guard_ring_cell,     "schematics/sky130/guard_ring.spice"),
+    ],
 }
 
 

@@ -190,7 +190,11 @@ class Sky130(Kit):
             raise KitError(f"{kind}: bar {across:g} um across is under the contacted tap width {c + 2 * e:g} um")
         name = name or f"{kind}_{x0:g}_{y0:g}_{x1:g}_{y1:g}".replace(".", "p").replace("-", "m")
         if layout.has_cell(name):
-            return Device(layout.cell(name), self._tap_ports(x0, y0, x1, y1), kind)
+            cell = layout.cell(name)
+            drawn = db.Region(cell.shapes(self.layer(layout, "tap"))).bbox().to_dtype(layout.dbu)
+            if drawn != db.DBox(x0, y0, x1, y1):
+                raise KitError(f"{kind}: a cell named {name} holds another bar, {drawn}")
+            return Device(cell, self._tap_ports(x0, y0, x1, y1), kind)
         cell = gdstk.Cell(name)
         add = _adder(cell, self)
         add("tap", x0, y0, x1, y1)

@@ -17,9 +17,9 @@ def guard_ring(kit, layout, kind, box, name=None):
     x0, y0, x1, y1 = (kit.snap(v) for v in (box.left, box.bottom, box.right, box.top))
     if x1 - x0 < c or y1 - y0 < c:
         raise KitError(f"guard ring: the box {box} is too small to enclose")
-    name = name or f"ring_{kind}_{round((x1 - x0) * 1000)}x{round((y1 - y0) * 1000)}"
+    name = name or f"ring_{kind}_{round(x0 * 1000)}_{round(y0 * 1000)}_{round(x1 * 1000)}_{round(y1 * 1000)}".replace("-", "m")
     if layout.has_cell(name):
-        return _record(kit, layout.cell(name), kind, x0, y0, x1, y1)
+        raise KitError(f"guard ring: a cell named {name} is in the layout already")
     cell = layout.create_cell(name)
     bars = {
         "bottom": db.DBox(x0 - t, y0 - t, x1 + t, y0),
