@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------------
+# analysis  Figures extracted from simulation output
+# ----------------------------------------------------------------------------
+
+from .waveform import AnalysisError
