@@ -9,7 +9,7 @@ Each finding of the design review of the architecture (R1 to R12) is listed belo
 | R1 | The tails do not run at 5 nA on SG13G2 | `benches/tab_neuron/dc.sp` feeds a fixed 5 nA reference that is never trimmed, and the binding row tail_current is held at all five corners on the extracted netlist by `signoff run signoff/tab_neuron_sky130.toml`. The SG13G2 tail mirror is not drawn yet. | SKY130 covered, SG13G2 not yet covered |
 | R2 | The I_hid swing ratio cannot fail | `ihidb` is a port of the schematic, and the dc post script (`goplin/analysis/post.py`, with the figures in `goplin/analysis/neuron.py`) divides the swing by `ihid + ihidb` at V_cm. `tests/test_analysis.py` holds a sigmoid that reaches 62 percent of its own tail and must read 0.62. | covered |
 | R3 | A tapless bitcell can never pass on its own | The weight store is not built yet. Its bitcell generator and the weight_sram sign-off configurations will cover it. | not yet covered |
-| R4 | The CI budget assumed 8 cores | The Makefile takes `-j` from `nproc` and runs the configurations one at a time below four cores. The 2-core time is measured with `taskset -c 0,1 .ci/run` and given in section 2. | covered |
+| R4 | The CI budget assumed 8 cores | The Makefile takes `-j` from `nproc` and runs the configurations one at a time below four cores. The 2-core time is measured with `taskset -c 0,1 .ci/run` and given in section 3. | covered |
 | R5 | A seeded study with parallel workers is not reproducible | The sizing study is not built yet. | not yet covered |
 | R6 | Deleting a guard ring can go uncaught | The faults guard_ring_deleted (must fail drc) and p_ring_deleted (must fail the project's guard-ring rule) in `signoff/tab_neuron_sky130.toml`, the rule `rules/guard_ring.py` run by `make check-rings` on every built layout, and its tests in `tests/test_guard_ring_rule.py`. | covered on SKY130 |
 | R7 | SG13G2 fingers can lose their contacts | The SG13G2 kit is not built yet. | not yet covered |
@@ -29,9 +29,9 @@ The test cases below fail and stay in the suite as expected failures, so CI does
 
 ## 3 Runs
 
-The CI times below were taken on this project's machine with `.ci/run` on a clean clone of main.
+The CI times below were taken on this project's machine with `.ci/run` on a clean clone of main and an empty HOME, including the creation of the Python environment. Each run ended with SIGNOFF PASS on primitives_sky130 and tab_neuron_sky130.
 
 | run | cores | wall time |
 |---|---|---|
-| `.ci/run` | 8 | not measured yet |
-| `taskset -c 0,1 .ci/run` | 2 | not measured yet |
+| `.ci/run` | 8 | 2 min 15 s |
+| `taskset -c 0,1 .ci/run` | 2 | 2 min 48 s |
