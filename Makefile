@@ -57,6 +57,7 @@ unit: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
 signoff: layouts
+	@test -n "$(CONFIGS)" || { echo "signoff: no configuration under signoff/"; exit 1; }
 	@mkdir -p build/runs
 	@status=0; \
 	printf '%s\n' $(CONFIGS) | xargs -P $(PARALLEL) -I{} sh -c \
