@@ -386,3 +386,18 @@ def test_kit_without_tap_layer_fails(kit, tmp_path):
     kit.layers = {name: pair for name, pair in kit.layers.items() if name != "tap"}
     with pytest.raises(rule.GuardRingError, match="no layer 'tap'"):
         rule.check(path, kit)
+
+
+def test_neuron_counts_every_finger_and_dummy(kit, tmp_path):
+    """Twelve devices of two fingers each, and two dummies in each of the six rows of the neuron."""
+    from goplin import build, netlist
+    from goplin.cells import tab_neuron
+    schematic = ROOT / "schematics" / "sky130" / "tab_neuron.spice"
+    layout, cell = tab_neuron.build(kit, schematic)
+    path = tmp_path / "tab_neuron.gds"
+    build.write_gds(layout, cell, path)
+    result = rule.check(str(path), kit)
+    devices, _ = netlist.read(schematic, "tab_neuron", kit.models.values())
+    assert sum(device.m for device in devices.values()) == 24
+    assert result.devices == 24 + 2 * 6
+    assert result.passed

@@ -112,19 +112,3 @@ def test_ringed_device_schematic_must_hold_one_device(sky130, root, tmp_path):
     path.write_text(text.replace(".ends", "xm2 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2\n.ends"))
     with pytest.raises(KitError, match="one device"):
         primitive_cells.guard_ring_cell(sky130, path)
-
-
-def test_guard_ring_rule_counts_every_finger_and_dummy(sky130, root, tmp_path):
-    """Twelve devices of two fingers each, and two dummies in each of the six rows."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("guard_ring_rule", root / "rules" / "guard_ring.py")
-    rule = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(rule)
-    layout, cell = tab_neuron.build(sky130, root / SCHEMATIC)
-    path = tmp_path / "tab_neuron.gds"
-    build.write_gds(layout, cell, path)
-    result = rule.check(str(path), sky130)
-    devices, _ = netlist.read(root / SCHEMATIC, "tab_neuron", sky130.models.values())
-    assert sum(device.m for device in devices.values()) == 24
-    assert result.devices == 24 + 2 * 6
-    assert result.passed
