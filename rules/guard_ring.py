@@ -16,7 +16,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from goplin import kits  # noqa: E402
 
-LAYERS   = ("diff", "tap", "poly", "nwell", "nsdm", "psdm")
 GDS_HEAD = b"\x00\x06\x00\x02"
 GZIP     = b"\x1f\x8b"
 
@@ -101,14 +100,10 @@ def top_cell(layout, path, name=None):
 
 
 def flat_regions(kit, layout, cell):
-    regions = {}
-    for name in LAYERS:
-        try:
-            index = kit.layer(layout, name)
-        except kits.KitError as error:
-            raise GuardRingError(f"kit {kit.name} cannot be checked: {error}") from error
-        regions[name] = db.Region(cell.begin_shapes_rec(index))
-    return regions
+    try:
+        return kit.mos_regions(layout, cell)
+    except kits.KitError as error:
+        raise GuardRingError(f"kit {kit.name} cannot be checked: {error}") from error
 
 
 # ----------------------------------------------------------------------------
@@ -132,10 +127,13 @@ def centres(region, kind, dbu):
 
 # A device is one gate (poly over diff), as KLayout's MOS extractor counts them
 # before parallel devices are combined, so every finger of a row counts. The
-# tap type that must ring a gate follows the body it sits in. A gate wholly
-# outside n-well that overlaps nsdm is an nfet and needs a p-tap ring, and a
-# gate wholly inside n-well that overlaps psdm is a pfet and needs an n-tap
-# ring. Any other gate is unclassified and counts as a miss.
+# kit sorts the gates by the body they sit in: an nfet outside n-well needs a
+# p-tap ring, and a pfet inside n-well needs an n-tap ring. On SKY130 a gate
+# wholly outside n-well that overlaps nsdm is an nfet, and one wholly inside
+# n-well that overlaps psdm is a pfet. On SG13G2, which has no n implant, a
+# gate outside n-well that touches no pSD is an nfet, and one inside n-well
+# that overlaps pSD is a pfet. Any other gate is unclassified and counts as a
+# miss.
 #
 # A gate is ringed when it lies inside a hole of a merged polygon of the
 # matching tap. The edge cases are decided as shown below.
@@ -154,23 +152,13 @@ def centres(region, kind, dbu):
 # coherence, because a single point of tap carries no current round the ring.
 
 def check_layout(layout, kit, cell):
-    layers = flat_regions(kit, layout, cell)
-    diff, tap, poly = layers["diff"], layers["tap"], layers["poly"]
-    nwell, nsdm, psdm = layers["nwell"], layers["nsdm"], layers["psdm"]
-
-    # gates and their type
-    gates = (poly & diff).merged()
-    nfet = gates.not_overlapping(nwell).overlapping(nsdm)
-    pfet = gates.inside(nwell).overlapping(psdm)
+    regions = flat_regions(kit, layout, cell)
+    gates, nfet, pfet = regions["gates"], regions["nfet"], regions["pfet"]
     unclassified = gates.not_in(nfet).not_in(pfet)
 
-    # taps of each type
-    ptap = (tap & psdm) - nwell
-    ntap = tap & nsdm & nwell
-
     # gates outside every hole of the matching tap
-    misses = (centres(nfet.not_inside(holes(ptap)), "nfet", layout.dbu)
-              + centres(pfet.not_inside(holes(ntap)), "pfet", layout.dbu)
+    misses = (centres(nfet.not_inside(holes(regions["ptap"])), "nfet", layout.dbu)
+              + centres(pfet.not_inside(holes(regions["ntap"])), "pfet", layout.dbu)
               + centres(unclassified, "unclassified", layout.dbu))
     misses.sort(key=lambda miss: (miss.x, miss.y, miss.kind))
     return Result(cell.name, gates.count(), misses)

@@ -143,7 +143,7 @@ def test_enclosed_row_carries_its_tracks_out_over_the_ring(sky130, layout):
     metal = region(layout, group.cell, sky130, "met1")
     for net in ("tail", "inp", "inn", "outa", "outb", "vss@ring"):
         port = group.port(net)
-        assert port.layer == "met1"
+        assert sky130.resolve(port.layer) == "met1"
         assert port.box.left == pytest.approx(outer.left) and port.box.right == pytest.approx(outer.right)
         assert (db.Region(port.box.to_itype(layout.dbu)) - metal).is_empty(), net
 

@@ -74,7 +74,7 @@ def label_ports(kit, layout, cell, ports, shapes, lines=None):
 
 
 def column(kit, layout, top, groups, ports):
-    """Stack (name, group) pairs top down right of a channel of met2 lines, one for each net with more than one shape."""
+    """Stack (name, group) pairs top down right of a channel of lines, one for each net with more than one shape."""
 
     # shapes of each net; a ring tie counts once where a track of its net crosses the ring
     shapes = collections.defaultdict(list)
@@ -97,7 +97,7 @@ def column(kit, layout, top, groups, ports):
         placed[name] = shift
         y = kit.snap(y - box.height() - GROUP_SPACE)
 
-    # one met2 line a routed net, met1 tracks strapped to it
+    # one channel line a routed net, tracks strapped to it
     lines = {}
     for k, net in enumerate(routed):
         x = kit.snap(LINE_PITCH / 2 + k * LINE_PITCH)
@@ -105,10 +105,10 @@ def column(kit, layout, top, groups, ports):
         for name, port in shapes[net]:
             moved = port.moved(placed[name])
             strap(kit, layout, top, moved, x)
-            pad = via(kit, layout, top, "met1", "met2", x, moved.box.center().y)
+            pad = via(kit, layout, top, "track", "channel", x, moved.box.center().y)
             ys += [pad.bottom, pad.top]
-        half = kit.via_size("met1", "met2") / 2
-        lines[net] = wire(kit, layout, top, "met2", db.DBox(x - half, min(ys), x + half, max(ys)))
+        half = kit.via_size("track", "channel") / 2
+        lines[net] = wire(kit, layout, top, "channel", db.DBox(x - half, min(ys), x + half, max(ys)))
 
     label_ports(kit, layout, top, ports,
                 {net: [port.moved(placed[name]) for name, port in found] for net, found in shapes.items()}, lines)

@@ -42,13 +42,20 @@ class Device:
 
 
 class Kit:
-    """A process: layers, the rule values that primitives need, and device drawers."""
+    """A process: layers, the rule values that primitives need, and device drawers.
+
+    The primitives name layers by role, which each kit maps to one of its own layers: diff and
+    poly, local (the first wiring layer over the contacts), local_cut, track (the layer of the
+    tracks over a row), track_cut and channel (the routing layer above the tracks).
+    """
     name = ""
     signoff_kit = ""
     vdd = 0.0
     layers = {}
+    roles = {}
     rules = {}
     models = {}
+    extent_layers = ()      # what a row of devices reaches, for spacing rows apart
 
     # ------------------------------------------------------------------------
     # Grid and sizes
@@ -75,7 +82,12 @@ class Kit:
     # Layers
     # ------------------------------------------------------------------------
 
+    def resolve(self, name):
+        """The kit's own layer name for a role, or the name itself."""
+        return self.roles.get(name, name)
+
     def layer(self, layout, name, purpose="drawing"):
+        name = self.resolve(name)
         if name not in self.layers:
             raise KitError(f"kit {self.name} has no layer '{name}'")
         entry = self.layers[name]
@@ -90,8 +102,94 @@ class Kit:
     def mosfet(self, layout, kind, w, l, fingers=1, gate="top"):
         raise NotImplementedError
 
-    def tap(self, layout, kind, box):
+    def local_cut(self, layout, cell, x, y, along="y"):
+        """The cut from local to track centred on (x, y), with the landing that the rules need.
+
+        along names the direction in which the local wire under the cut runs.
+        """
         raise NotImplementedError
 
-    def via_stack(self, layout, bottom, top, box):
+    def row_implants(self, layout, cell, kind, diffusion):
+        """Implant and well over the whole diffusion of a row."""
         raise NotImplementedError
+
+    def mos_regions(self, layout, cell):
+        """Regions of cell, flattened, for the guard-ring rule: gates, nfet, pfet, ptap and ntap.
+
+        A gate is poly over diffusion. nfet and pfet hold the gates of each polarity, and a gate
+        in neither is unclassified. ptap and ntap hold the substrate and well ties.
+        """
+        raise NotImplementedError
+
+    def tap(self, layout, kind, box, name=None):
+        raise NotImplementedError
+
+    def _tap_bar(self, layout, kind, box, name, least):
+        """The snapped bar, its cell name, and the cell already drawn under that name, if any.
+
+        An unknown kind, a bar narrower than least, or a name that holds another bar is refused.
+        """
+        if kind not in ("ptap", "ntap"):
+            raise KitError(f"kit {self.name} has no tap kind '{kind}'; it has ptap, ntap")
+        x0, y0, x1, y1 = (self.snap(v) for v in (box.left, box.bottom, box.right, box.top))
+        across = min(x1 - x0, y1 - y0)
+        if across < least - 1e-9:
+            raise KitError(f"{kind}: bar {across:g} um across is under the contacted tap width {least:g} um")
+        name = name or f"{kind}_{x0:g}_{y0:g}_{x1:g}_{y1:g}".replace(".", "p").replace("-", "m")
+        bar = db.DBox(x0, y0, x1, y1)
+        if not layout.has_cell(name):
+            return bar, name, None
+        cell = layout.cell(name)
+        drawn = db.Region(cell.begin_shapes_rec(self.layer(layout, "tap"))).bbox().to_dtype(layout.dbu)
+        if drawn != bar:
+            raise KitError(f"{kind}: a cell named {name} holds another bar, {drawn}")
+        well = not db.Region(cell.begin_shapes_rec(self.layer(layout, "nwell"))).is_empty()
+        if well != (kind == "ntap"):
+            raise KitError(f"{kind}: a cell named {name} holds a bar of the other kind")
+        return bar, name, cell
+
+    def via_stack(self, layout, bottom, top, box, cell=None):
+        """Cuts and metal from bottom to top over box (um), drawn into cell, or a new cell returned."""
+        metals = self.rules["metals"]
+        bottom, top = self.resolve(bottom), self.resolve(top)
+        if bottom not in metals or top not in metals or metals.index(bottom) >= metals.index(top):
+            raise KitError(f"kit {self.name}: no via stack from {bottom} to {top}")
+        chain = metals[metals.index(bottom):metals.index(top) + 1]
+        cuts = []
+        for lower, upper in zip(chain, chain[1:]):
+            cut, size, space, below, above = self.rules["cuts"][(lower, upper)]
+            inner = box.enlarged(-max(below, above), -max(below, above))
+            boxes = cut_array(inner, size, space, self.rules["grid"])
+            if not boxes:
+                raise KitError(f"kit {self.name}: {box} is too small for a {cut} from {lower} to {upper}")
+            cuts.append((cut, boxes))
+        target = cell if cell is not None else layout.create_cell(f"via_{bottom}_{top}")
+        for metal in chain:
+            target.shapes(self.layer(layout, metal)).insert(box)
+        for cut, boxes in cuts:
+            for cut_box in boxes:
+                target.shapes(self.layer(layout, cut)).insert(cut_box)
+        return target
+
+    def via_size(self, lower, upper):
+        """Least square metal that holds one cut between two adjacent metals."""
+        lower, upper = self.resolve(lower), self.resolve(upper)
+        _, size, _, below, above = self.rules["cuts"][(lower, upper)]
+        return self.snap_up(size + 2 * max(below, above))
+
+
+def cut_array(box, size, space, grid):
+    """Cut boxes centred in box (um), as many as fit at the spacing."""
+    def fit(length):
+        return max(0, int((length + space + 1e-9) // (size + space)))
+    nx, ny = fit(box.width()), fit(box.height())
+    if nx == 0 or ny == 0:
+        return []
+
+    def start(low, length, n):
+        used = n * size + (n - 1) * space
+        return round(round((low + (length - used) / 2) / grid) * grid, 6)
+    x0, y0 = start(box.left, box.width(), nx), start(box.bottom, box.height(), ny)
+    return [db.DBox(x0 + i * (size + space), y0 + j * (size + space),
+                    x0 + i * (size + space) + size, y0 + j * (size + space) + size)
+            for i in range(nx) for j in range(ny)]

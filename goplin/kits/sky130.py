@@ -2,8 +2,6 @@
 # kits/sky130.py  SKY130 layers, rules and gdstk device drawers
 # ----------------------------------------------------------------------------
 
-import math
-
 import gdstk
 import klayout.db as db
 
@@ -37,6 +35,16 @@ class Sky130(Kit):
         "boundary": {"drawing": (235, 4)},
     }
 
+    roles = {
+        "local":     "li1",
+        "local_cut": "mcon",
+        "track":     "met1",
+        "track_cut": "via",
+        "channel":   "met2",
+    }
+
+    extent_layers = ("diff", "poly", "li1", "npc")
+
     models = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
     rules = {
@@ -61,6 +69,8 @@ class Sky130(Kit):
         "li_width":        0.17,
         "li_space":        0.17,
         "li_end":          0.08,
+        "local_end":       0.08,    # overlap of two local wires that join
+        "track_end":       0.145,   # track beyond the outermost strip centre
         "track_width":     0.26,    # met1 that carries via1 and mcon
         "track_pitch":     0.46,
         "metals":          ["li1", "met1", "met2", "met3", "met4"],
@@ -175,26 +185,48 @@ class Sky130(Kit):
         return Device(cell, ports, kind, w, l, fingers, regions, gates, pitch, db.DBox(0, 0, length, w))
 
     # ------------------------------------------------------------------------
+    # Rows
+    # ------------------------------------------------------------------------
+
+    def local_cut(self, layout, cell, x, y, along="y"):
+        """An mcon on the crossing; li1 needs no enclosure of it and the met1 track holds it."""
+        c = self.rules["contact"]
+        cell.shapes(self.layer(layout, "mcon")).insert(db.DBox(x - c / 2, y - c / 2, x + c / 2, y + c / 2))
+
+    def row_implants(self, layout, cell, kind, diffusion):
+        r = self.rules
+        implant = diffusion.enlarged(r["implant"], r["implant"])
+        cell.shapes(self.layer(layout, "nsdm" if kind == "nfet" else "psdm")).insert(implant)
+        if kind == "pfet":
+            e = r["nwell_enclosure"]
+            cell.shapes(self.layer(layout, "nwell")).insert(diffusion.enlarged(e, e))
+
+    def mos_regions(self, layout, cell):
+        def flat(name):
+            return db.Region(cell.begin_shapes_rec(self.layer(layout, name)))
+        diff, tap, poly = flat("diff"), flat("tap"), flat("poly")
+        nwell, nsdm, psdm = flat("nwell"), flat("nsdm"), flat("psdm")
+        gates = (poly & diff).merged()
+        return {
+            "gates": gates,
+            "nfet":  gates.not_overlapping(nwell).overlapping(nsdm),
+            "pfet":  gates.inside(nwell).overlapping(psdm),
+            "ptap":  (tap & psdm) - nwell,
+            "ntap":  tap & nsdm & nwell,
+        }
+
+    # ------------------------------------------------------------------------
     # Taps
     # ------------------------------------------------------------------------
 
     def tap(self, layout, kind, box, name=None):
         """A tap bar filling box (um), contacted along its length."""
-        if kind not in ("ptap", "ntap"):
-            raise KitError(f"kit {self.name} has no tap kind '{kind}'; it has ptap, ntap")
         r = self.rules
         c, e = r["contact"], r["tap_contact"]
-        x0, y0, x1, y1 = (self.snap(v) for v in (box.left, box.bottom, box.right, box.top))
-        across = min(x1 - x0, y1 - y0)
-        if across < c + 2 * e - 1e-9:
-            raise KitError(f"{kind}: bar {across:g} um across is under the contacted tap width {c + 2 * e:g} um")
-        name = name or f"{kind}_{x0:g}_{y0:g}_{x1:g}_{y1:g}".replace(".", "p").replace("-", "m")
-        if layout.has_cell(name):
-            cell = layout.cell(name)
-            drawn = db.Region(cell.shapes(self.layer(layout, "tap"))).bbox().to_dtype(layout.dbu)
-            if drawn != db.DBox(x0, y0, x1, y1):
-                raise KitError(f"{kind}: a cell named {name} holds another bar, {drawn}")
-            return Device(cell, self._tap_ports(x0, y0, x1, y1), kind)
+        bar, name, drawn = self._tap_bar(layout, kind, box, name, c + 2 * e)
+        x0, y0, x1, y1 = bar.left, bar.bottom, bar.right, bar.top
+        if drawn is not None:
+            return Device(drawn, self._tap_ports(x0, y0, x1, y1), kind)
         cell = gdstk.Cell(name)
         add = _adder(cell, self)
         add("tap", x0, y0, x1, y1)
@@ -229,54 +261,6 @@ class Sky130(Kit):
             m = (x0 + x1) / 2
             box = db.DBox(m - c / 2, y0 + e - r["li_end"], m + c / 2, y1 - e + r["li_end"])
         return {"tie": Port("li1", box)}
-
-    # ------------------------------------------------------------------------
-    # Vias
-    # ------------------------------------------------------------------------
-
-    def via_stack(self, layout, bottom, top, box, cell=None):
-        """Cuts and metal from bottom to top over box (um), drawn into cell, or a new cell returned."""
-        metals = self.rules["metals"]
-        if bottom not in metals or top not in metals or metals.index(bottom) >= metals.index(top):
-            raise KitError(f"kit {self.name}: no via stack from {bottom} to {top}")
-        chain = metals[metals.index(bottom):metals.index(top) + 1]
-        cuts = []
-        for lower, upper in zip(chain, chain[1:]):
-            cut, size, space, below, above = self.rules["cuts"][(lower, upper)]
-            inner = box.enlarged(-max(below, above), -max(below, above))
-            boxes = cut_array(inner, size, space, self.rules["grid"])
-            if not boxes:
-                raise KitError(f"kit {self.name}: {box} is too small for a {cut} from {lower} to {upper}")
-            cuts.append((cut, boxes))
-        target = cell if cell is not None else layout.create_cell(f"via_{bottom}_{top}")
-        for metal in chain:
-            target.shapes(self.layer(layout, metal)).insert(box)
-        for cut, boxes in cuts:
-            for cut_box in boxes:
-                target.shapes(self.layer(layout, cut)).insert(cut_box)
-        return target
-
-    def via_size(self, lower, upper):
-        """Least square metal that holds one cut between two adjacent metals."""
-        _, size, _, below, above = self.rules["cuts"][(lower, upper)]
-        return self.snap_up(size + 2 * max(below, above))
-
-
-def cut_array(box, size, space, grid):
-    """Cut boxes centred in box (um), as many as fit at the spacing."""
-    def fit(length):
-        return max(0, int((length + space + 1e-9) // (size + space)))
-    nx, ny = fit(box.width()), fit(box.height())
-    if nx == 0 or ny == 0:
-        return []
-
-    def start(low, length, n):
-        used = n * size + (n - 1) * space
-        return round(round((low + (length - used) / 2) / grid) * grid, 6)
-    x0, y0 = start(box.left, box.width(), nx), start(box.bottom, box.height(), ny)
-    return [db.DBox(x0 + i * (size + space), y0 + j * (size + space),
-                    x0 + i * (size + space) + size, y0 + j * (size + space) + size)
-            for i in range(nx) for j in range(ny)]
 
 
 def _adder(cell, kit):

@@ -27,16 +27,19 @@ def guard_ring(kit, layout, kind, box, name=None):
         "left":   db.DBox(x0 - t, y0, x0, y1),
         "right":  db.DBox(x1, y0, x1 + t, y1),
     }
+    ties = {}
     for side, bar in bars.items():
         tap = kit.tap(layout, kind, bar, name=f"{name}_{side}")
         cell.insert(db.DCellInstArray(tap.cell.cell_index(), db.DTrans()))
+        ties[side] = tap.port("tie").box
 
-    # corners of the contact ring
-    li = kit.layer(layout, "li1")
-    e = r["tap_contact"]
-    for xc in (x0 - t / 2, x1 + t / 2):
-        cell.shapes(li).insert(db.DBox(xc - c / 2, y0 - t / 2 - c / 2, xc + c / 2, y0 + e))
-        cell.shapes(li).insert(db.DBox(xc - c / 2, y1 - e, xc + c / 2, y1 + t / 2 + c / 2))
+    # corners of the contact ring, each side bar's wire joined to both end bars
+    local = kit.layer(layout, "local")
+    overlap = r["local_end"]
+    for side in ("left", "right"):
+        tie = ties[side]
+        cell.shapes(local).insert(db.DBox(tie.left, ties["bottom"].bottom, tie.right, tie.bottom + overlap))
+        cell.shapes(local).insert(db.DBox(tie.left, tie.top - overlap, tie.right, ties["top"].top))
 
     if kind == "ntap":
         n = r["nwell_enclosure"]
@@ -45,22 +48,23 @@ def guard_ring(kit, layout, kind, box, name=None):
 
 
 def _record(kit, cell, kind, x0, y0, x1, y1):
+    """Ports along the middle of each bar, on the local layer."""
     t = kit.rules["tap_width"]
     c = kit.rules["contact"]
     ports = {
-        "bottom": Port("li1", db.DBox(x0 - t / 2, y0 - t / 2 - c / 2, x1 + t / 2, y0 - t / 2 + c / 2)),
-        "top":    Port("li1", db.DBox(x0 - t / 2, y1 + t / 2 - c / 2, x1 + t / 2, y1 + t / 2 + c / 2)),
-        "left":   Port("li1", db.DBox(x0 - t / 2 - c / 2, y0 - t / 2, x0 - t / 2 + c / 2, y1 + t / 2)),
-        "right":  Port("li1", db.DBox(x1 + t / 2 - c / 2, y0 - t / 2, x1 + t / 2 + c / 2, y1 + t / 2)),
+        "bottom": Port("local", db.DBox(x0 - t / 2, y0 - t / 2 - c / 2, x1 + t / 2, y0 - t / 2 + c / 2)),
+        "top":    Port("local", db.DBox(x0 - t / 2, y1 + t / 2 - c / 2, x1 + t / 2, y1 + t / 2 + c / 2)),
+        "left":   Port("local", db.DBox(x0 - t / 2 - c / 2, y0 - t / 2, x0 - t / 2 + c / 2, y1 + t / 2)),
+        "right":  Port("local", db.DBox(x1 + t / 2 - c / 2, y0 - t / 2, x1 + t / 2 + c / 2, y1 + t / 2)),
     }
     return Device(cell, ports, kind, diffusion=db.DBox(x0 - t, y0 - t, x1 + t, y1 + t))
 
 
 def enclose(kit, layout, row, kind, net, name, margin=0.3):
     """Ring a row of devices, tie the ring to net at its lower corners, and carry every track out over the ring."""
-    li1 = kit.layer(layout, "li1")
+    local = kit.layer(layout, "local")
     inner = db.Region()
-    for layer in ("diff", "poly", "li1"):
+    for layer in ("diff", "poly", "local"):
         inner += db.Region(row.cell.begin_shapes_rec(kit.layer(layout, layer)))
     box = inner.bbox().to_dtype(layout.dbu).enlarged(margin, margin)
     ring = guard_ring(kit, layout, kind, box, name=f"{name}_ring")
@@ -72,24 +76,23 @@ def enclose(kit, layout, row, kind, net, name, margin=0.3):
     c = kit.rules["contact"]
     half = kit.rules["track_width"] / 2
     left, right = box.left - t, box.right + t
-    met1 = kit.layer(layout, "met1")
-    mcon = kit.layer(layout, "mcon")
+    track_layer = kit.layer(layout, "track")
     ports = {}
     for track_net, port in row.ports.items():
         track = db.DBox(left, port.box.bottom, right, port.box.top)
-        cell.shapes(met1).insert(track)
-        ports[track_net] = Port("met1", track)
+        cell.shapes(track_layer).insert(track)
+        ports[track_net] = Port("track", track)
         if track_net == net:
             for xc in (box.left - t / 2, box.right + t / 2):
                 yc = track.center().y
-                cell.shapes(mcon).insert(db.DBox(xc - c / 2, yc - c / 2, xc + c / 2, yc + c / 2))
-                cell.shapes(li1).insert(db.DBox(xc - c / 2, yc - c / 2, xc + c / 2, yc + c / 2))
+                kit.local_cut(layout, cell, xc, yc, along="y")
+                cell.shapes(local).insert(db.DBox(xc - c / 2, yc - c / 2, xc + c / 2, yc + c / 2))
     yc = box.bottom - t / 2
     tie = db.DBox(left, yc - half, right, yc + half)
     for xc in (box.left - t / 2, box.right + t / 2):
-        cell.shapes(mcon).insert(db.DBox(xc - c / 2, yc - c / 2, xc + c / 2, yc + c / 2))
-    cell.shapes(met1).insert(tie)
-    ports[f"{net}@ring"] = Port("met1", tie)
+        kit.local_cut(layout, cell, xc, yc, along="x")
+    cell.shapes(track_layer).insert(tie)
+    ports[f"{net}@ring"] = Port("track", tie)
     group = Device(cell, ports, row.kind, row.w, row.l, row.fingers, row.regions, row.gates, row.pitch, row.diffusion)
     group.ring = ring
     group.row = row

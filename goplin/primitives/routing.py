@@ -8,7 +8,7 @@ from ..kits import KitError, Port
 
 
 def wire(kit, layout, cell, layer, box):
-    width = kit.rules["metal_width"][layer]
+    width = kit.rules["metal_width"][kit.resolve(layer)]
     if min(box.width(), box.height()) < width - 1e-9:
         raise KitError(f"{layer} wire {box} is narrower than {width} um")
     cell.shapes(kit.layer(layout, layer)).insert(box)
@@ -18,6 +18,7 @@ def wire(kit, layout, cell, layer, box):
 def via(kit, layout, cell, lower, upper, x, y):
     """A via stack centred on (x, y), each metal a square that holds one cut."""
     metals = kit.rules["metals"]
+    lower, upper = kit.resolve(lower), kit.resolve(upper)
     chain = metals[metals.index(lower):metals.index(upper) + 1]
     size = max(kit.via_size(a, b) for a, b in zip(chain, chain[1:]))
     half = size / 2

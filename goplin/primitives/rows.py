@@ -52,7 +52,7 @@ def alternating(pattern):
 
 
 def finger_row(kit, layout, kind, w, l, sequence, nets, gate_sides, order=None, name="row"):
-    """Draw the row and a met1 track for each net over it; the tracks are the row's ports.
+    """Draw the row and a track for each net over it; the tracks are the row's ports.
 
     w is the finger width of every device, or a map from device to finger width; fingers of
     unequal width stand on separate diffusion, aligned at the bottom. gate_sides maps each gate
@@ -63,8 +63,6 @@ def finger_row(kit, layout, kind, w, l, sequence, nets, gate_sides, order=None, 
     fingers = plan(sequence, nets, widths)
     w = max(finger.width for finger in fingers)
     r = kit.rules
-    sd = kit.sd_width(l)
-    pitch = l + sd
     starts = set(islands(fingers))
     all_nets = []
     for finger in fingers:
@@ -86,22 +84,25 @@ def finger_row(kit, layout, kind, w, l, sequence, nets, gate_sides, order=None, 
     track_y = {net: kit.snap(w / 2 + (k - (len(order) - 1) / 2) * step) for k, net in enumerate(order)}
 
     cell = layout.create_cell(name)
-    li = kit.layer(layout, "li1")
-    mcon = kit.layer(layout, "mcon")
-    met1 = kit.layer(layout, "met1")
+    local = kit.layer(layout, "local")
+    track_layer = kit.layer(layout, "track")
     c = r["contact"]
     strips = {net: [] for net in order}
     x = 0.0
     regions = []
     gates = []
+    previous = None
     for k, finger in enumerate(fingers):
-        if k > 0:
-            x += pitch if k not in starts else l + 2 * sd + r["diff_space"]
-            x = kit.snap(x)
         side = gate_sides.get(finger.gate)
         if side is None:
             side = "top" if track_y[finger.gate] >= w / 2 else "bottom"
         device = kit.mosfet(layout, kind, finger.width, l, 1, gate=side)
+        if k > 0 and k not in starts:
+            x = kit.snap(x + device.pitch)
+        elif k > 0:
+            x = kit.snap(x + previous.diffusion.right + r["diff_space"] - device.diffusion.left)
+        previous = device
+        pitch = device.pitch
         cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
         for index, net in ((0, finger.left), (1, finger.right)):
             box = device.port(f"sd{index}").box.moved(db.DVector(x, 0))
@@ -112,36 +113,43 @@ def finger_row(kit, layout, kind, w, l, sequence, nets, gate_sides, order=None, 
         gates.append((pad.center().x, finger.gate, finger.device))
         strips[finger.gate].append(pad)
 
-    # strips down or up to the tracks, a contact at each crossing
+    # strips down or up to the tracks, a cut at each crossing
     for net, boxes in strips.items():
         y = track_y[net]
         for box in boxes:
             reach = db.DBox(box.left, min(box.bottom, y - c / 2), box.right, max(box.top, y + c / 2))
-            cell.shapes(li).insert(reach)
-            cell.shapes(mcon).insert(db.DBox(box.center().x - c / 2, y - c / 2, box.center().x + c / 2, y + c / 2))
+            cell.shapes(local).insert(_least_area(kit, reach, w))
+            kit.local_cut(layout, cell, box.center().x, y)
 
     # one implant and well over the whole row, so that breaks in the diffusion leave no narrow gap
     diffusion = _diffusion(cell, kit, layout)
-    implant = diffusion.enlarged(r["implant"], r["implant"])
-    cell.shapes(kit.layer(layout, "nsdm" if kind == "nfet" else "psdm")).insert(implant)
-    if kind == "pfet":
-        e = r["nwell_enclosure"]
-        cell.shapes(kit.layer(layout, "nwell")).insert(diffusion.enlarged(e, e))
+    kit.row_implants(layout, cell, kind, diffusion)
 
     ports = {}
     half = r["track_width"] / 2
     for net, boxes in strips.items():
         y = track_y[net]
         xs = [box.center().x for box in boxes]
-        track = db.DBox(min(xs) - c / 2 - 0.06, y - half, max(xs) + c / 2 + 0.06, y + half)
-        cell.shapes(met1).insert(track)
-        ports[net] = Port("met1", track)
+        track = db.DBox(min(xs) - r["track_end"], y - half, max(xs) + r["track_end"], y + half)
+        cell.shapes(track_layer).insert(track)
+        ports[net] = Port("track", track)
     row = Device(cell, ports, kind, w, l, len(fingers), tuple(x for x, _ in regions),
                  tuple(x for x, _, _ in gates), pitch, diffusion)
     row.plan = fingers
     row.gate_nets = tuple((net, device) for _, net, device in gates)
     row.region_nets = tuple(net for _, net in regions)
     return row
+
+
+def _least_area(kit, strip, w):
+    """The strip, lengthened away from the diffusion's middle until it meets the local layer's least area."""
+    length = kit.rules["metal_area"][kit.resolve("local")] / strip.width()
+    if strip.height() >= length - 1e-9:
+        return strip
+    grow = kit.snap_up(length - strip.height())
+    if strip.center().y >= w / 2:
+        return db.DBox(strip.left, strip.bottom, strip.right, strip.top + grow)
+    return db.DBox(strip.left, strip.bottom - grow, strip.right, strip.top)
 
 
 def _diffusion(cell, kit, layout):
@@ -170,6 +178,6 @@ def stack(kit, layout, rows, name, space=0.4):
 
 def _extent(cell, kit, layout):
     region = db.Region()
-    for layer in ("diff", "poly", "li1", "npc"):
+    for layer in kit.extent_layers:
         region += db.Region(cell.begin_shapes_rec(kit.layer(layout, layer)))
     return region.bbox().to_dtype(layout.dbu)
