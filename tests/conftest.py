@@ -18,6 +18,11 @@ def sky130():
 
 
 @pytest.fixture
+def sg13g2():
+    return kits.load("sg13g2")
+
+
+@pytest.fixture
 def layout():
     fresh = db.Layout()
     fresh.dbu = 0.001

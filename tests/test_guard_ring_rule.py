@@ -22,6 +22,7 @@ MARGIN    = 0.3      # device cell to ring, um
 GRID      = 0.005    # SKY130 grid, um
 BAR       = 0.41     # tap bar width, um
 KNOWN_KIT = "sky130"
+KITS      = ("sky130", "sg13g2")
 
 
 def load_rule():
@@ -38,6 +39,11 @@ rule = load_rule()
 @pytest.fixture
 def kit():
     return kits.load(KNOWN_KIT)
+
+
+@pytest.fixture(params=KITS)
+def each_kit(request):
+    return kits.load(request.param)
 
 
 # ----------------------------------------------------------------------------
@@ -122,17 +128,17 @@ def kinds(result):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("kind, tap", [("nfet", "ptap"), ("pfet", "ntap")])
-def test_ringed_device_passes(kit, tmp_path, kind, tap):
+def test_ringed_device_passes(each_kit, tmp_path, kind, tap):
     layout = new_layout()
-    group(kit, layout, kind, tap, "top")
+    group(each_kit, layout, kind, tap, "top")
     path = write(layout, tmp_path)
 
-    result = rule.check(path, kit)
-    assert result.passed
+    result = rule.check(path, each_kit)
+    assert result.passed, [miss.line() for miss in result.unringed]
     assert result.devices == 1
     assert result.unringed == []
 
-    process = run(path, "--kit", KNOWN_KIT)
+    process = run(path, "--kit", each_kit.name)
     assert process.returncode == 0, process.stderr
     assert process.stdout.splitlines() == [
         "GUARD RING PASS: 1 devices, each inside a closed ring of the matching tap"]
@@ -173,18 +179,18 @@ def test_nested_rings_pass(kit, tmp_path):
 # Missing and broken rings
 # ----------------------------------------------------------------------------
 
-def test_unringed_nfet_fails(kit, tmp_path):
+def test_unringed_nfet_fails(each_kit, tmp_path):
     layout = new_layout()
-    _, device, _ = group(kit, layout, "nfet", None, "top")
+    _, device, _ = group(each_kit, layout, "nfet", None, "top")
     path = write(layout, tmp_path)
 
-    result = rule.check(path, kit)
+    result = rule.check(path, each_kit)
     assert not result.passed
     assert result.devices == 1
     x, y = gate_centre(device)
     assert result.unringed == [rule.Miss("nfet", pytest.approx(x), pytest.approx(y))]
 
-    process = run(path, "--kit", KNOWN_KIT)
+    process = run(path, "--kit", each_kit.name)
     assert process.returncode == 1
     assert process.stdout.splitlines() == [
         f"unringed nfet at ({x:.3f}, {y:.3f})",
@@ -192,14 +198,14 @@ def test_unringed_nfet_fails(kit, tmp_path):
 
 
 @pytest.mark.parametrize("side", SIDES)
-def test_ring_with_bar_deleted_fails(kit, tmp_path, side):
+def test_ring_with_bar_deleted_fails(each_kit, tmp_path, side):
     layout = new_layout()
-    _, _, ring = group(kit, layout, "nfet", "ptap", "top")
+    _, _, ring = group(each_kit, layout, "nfet", "ptap", "top")
     bar = layout.cell(f"{ring.cell.name}_{side}")
     layout.delete_cell(bar.cell_index())
     path = write(layout, tmp_path)
 
-    result = rule.check(path, kit)
+    result = rule.check(path, each_kit)
     assert not result.passed
     assert kinds(result) == ["nfet"]
 
@@ -306,12 +312,12 @@ def test_gate_at_ring_edge(kit, tmp_path, overlap, passes):
 # Inputs that cannot be judged
 # ----------------------------------------------------------------------------
 
-def test_missing_gds_fails(kit, tmp_path):
+def test_missing_gds_fails(each_kit, tmp_path):
     path = tmp_path / "absent.gds"
     with pytest.raises(rule.GuardRingError, match="no such GDS file"):
-        rule.check(path, kit)
+        rule.check(path, each_kit)
 
-    process = run(path, "--kit", KNOWN_KIT)
+    process = run(path, "--kit", each_kit.name)
     assert process.returncode == 2
     assert process.stdout == ""
     assert "no such GDS file" in process.stderr
@@ -388,16 +394,48 @@ def test_kit_without_tap_layer_fails(kit, tmp_path):
         rule.check(path, kit)
 
 
-def test_neuron_counts_every_finger_and_dummy(kit, tmp_path):
+def test_neuron_counts_every_finger_and_dummy(each_kit, tmp_path):
     """Twelve devices of two fingers each, and two dummies in each of the six rows of the neuron."""
     from goplin import build, netlist
     from goplin.cells import tab_neuron
-    schematic = ROOT / "schematics" / "sky130" / "tab_neuron.spice"
-    layout, cell = tab_neuron.build(kit, schematic)
+    schematic = ROOT / "schematics" / each_kit.name / "tab_neuron.spice"
+    layout, cell = tab_neuron.build(each_kit, schematic)
     path = tmp_path / "tab_neuron.gds"
     build.write_gds(layout, cell, path)
-    result = rule.check(str(path), kit)
-    devices, _ = netlist.read(schematic, "tab_neuron", kit.models.values())
+    result = rule.check(str(path), each_kit)
+    devices, _ = netlist.read(schematic, "tab_neuron", each_kit.models.values())
     assert sum(device.m for device in devices.values()) == 24
     assert result.devices == 24 + 2 * 6
-    assert result.passed
+    assert result.passed, [miss.line() for miss in result.unringed]
+
+
+# ----------------------------------------------------------------------------
+# SG13G2 bodies
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, tap", [("nfet", "ntap"), ("pfet", "ptap")])
+def test_sg13g2_device_in_ring_of_the_other_tap_fails(sg13g2, tmp_path, kind, tap):
+    # Kit bars carry their own well, so the inside of an n-tap ring stays p-substrate.
+    layout = new_layout()
+    top = layout.create_cell("top")
+    hole = db.DBox(0.0, 0.0, 5.0, 5.0)
+    for side, bar in ring_bars(hole, sg13g2.rules["tap_width"]).items():
+        place(top, sg13g2.tap(layout, tap, bar, name=f"bar_{side}").cell)
+    device = sg13g2.mosfet(layout, kind, 1.0, 0.5, 1)
+    x, y = 2.0, 2.0
+    place(top, device.cell, x, y)
+    path = write(layout, tmp_path)
+
+    result = rule.check(path, sg13g2)
+    assert result.devices == 1
+    gx, gy = gate_centre(device, x, y)
+    assert result.unringed == [rule.Miss(kind, pytest.approx(gx), pytest.approx(gy))]
+
+
+def test_sg13g2_nfet_under_ntap_ring_well_is_unclassified(sg13g2, tmp_path):
+    layout = new_layout()
+    group(sg13g2, layout, "nfet", "ntap", "top")
+    path = write(layout, tmp_path)
+
+    result = rule.check(path, sg13g2)
+    assert kinds(result) == ["unclassified"]

@@ -8,6 +8,7 @@ import pytest
 
 from goplin import kits
 from goplin.bridge import copy_gdstk_cell
+from goplin.primitives.guard_ring import guard_ring
 
 
 def count(layout, cell, kit, layer):
@@ -23,6 +24,7 @@ def test_unknown_kit_names_the_known_ones():
         kits.load("nokit")
     assert "nokit" in str(error.value)
     assert "sky130" in str(error.value)
+    assert "sg13g2" in str(error.value)
 
 
 def test_sky130_members(sky130):
@@ -166,3 +168,243 @@ def test_bridge_refuses_a_second_copy(layout):
     copy_gdstk_cell(source, layout)
     with pytest.raises(ValueError, match="already"):
         copy_gdstk_cell(source, layout)
+
+
+# ----------------------------------------------------------------------------
+# SG13G2 members and size limits
+# ----------------------------------------------------------------------------
+
+def flat(layout, cell, kit, layer):
+    return db.Region(cell.begin_shapes_rec(kit.layer(layout, layer)))
+
+
+def variant(device):
+    return next(device.cell.each_inst()).cell
+
+
+def contacts_per_region(layout, cell, kit):
+    """Diffusion contacts in each source and drain region of cell, left to right."""
+    diffusion = flat(layout, cell, kit, "Activ") - flat(layout, cell, kit, "GatPoly")
+    contacts = flat(layout, cell, kit, "Cont")
+    regions = sorted(diffusion.merged().each(), key=lambda polygon: polygon.bbox().left)
+    return [contacts.inside(db.Region(polygon)).count() for polygon in regions]
+
+
+def gate_boxes(layout, cell, kit):
+    gates = (flat(layout, cell, kit, "GatPoly") & flat(layout, cell, kit, "Activ")).merged()
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in gates.each()]
+
+
+def test_sg13g2_members(sg13g2):
+    assert sg13g2.name == "sg13g2"
+    assert sg13g2.signoff_kit == "ihp-sg13g2"
+    assert sg13g2.vdd == 1.2
+    assert sg13g2.models == {"nfet": "sg13_lv_nmos", "pfet": "sg13_lv_pmos"}
+    assert sg13g2.layers["Metal1"]["drawing"] == (8, 0)
+    assert sg13g2.layers["Activ"]["drawing"] == (1, 0)
+
+
+@pytest.mark.parametrize("kind, w, l, fingers, words", [
+    ("nfet", 0.245, 0.5,  1, ["sg13_lv_nmos", "0.245", "10 nm step", "no contacts"]),
+    ("pfet", 0.245, 0.5,  2, ["sg13_lv_pmos", "0.245", "10 nm step", "no contacts"]),
+    ("nfet", 0.295, 0.5,  1, ["sg13_lv_nmos", "0.295", "10 nm step", "no contacts"]),
+    ("pfet", 0.295, 0.5,  4, ["sg13_lv_pmos", "0.295", "10 nm step", "no contacts"]),
+    ("nfet", 0.145, 0.5,  1, ["sg13_lv_nmos", "width", "0.15"]),
+    ("pfet", 1.0,   0.13, 1, ["sg13_lv_pmos", "length 0.13"]),
+    ("nfet", 1.0,   0.5,  0, ["sg13_lv_nmos", "finger count", "1"]),
+], ids=["w0p245_n", "w0p245_p", "w0p295_n", "w0p295_p", "w0p145", "l0p13", "fingers0"])
+def test_sg13g2_size_is_refused_and_nothing_is_written(sg13g2, layout, kind, w, l, fingers, words):
+    with pytest.raises(kits.KitError) as error:
+        sg13g2.mosfet(layout, kind, w, l, fingers)
+    for word in words:
+        assert word in str(error.value)
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_sg13g2_row_length_limit(sg13g2, layout, kind):
+    limit, step = sg13g2.rules["min_row_l"], sg13g2.rules["grid"]
+    with pytest.raises(kits.KitError) as error:
+        sg13g2.mosfet(layout, kind, 1.0, limit - step, 2)
+    message = str(error.value)
+    assert sg13g2.models[kind] in message
+    assert f"length {limit - step:g} um is under {limit:g} um" in message
+    assert layout.cells() == 0
+
+    device = sg13g2.mosfet(layout, kind, 1.0, limit, 2)
+    assert min(contacts_per_region(layout, variant(device), sg13g2)) >= 1
+    assert [box.width() for box in gate_boxes(layout, variant(device), sg13g2)] == [pytest.approx(limit)] * 2
+
+
+# ----------------------------------------------------------------------------
+# SG13G2 contacts on every finger
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, w, l, fingers", [
+    ("nfet", 0.5,   0.5, 2),
+    ("nfet", 0.3,   0.5, 1),
+    ("nfet", 0.25,  0.5, 1),
+    ("nfet", 0.15,  0.5, 1),
+    ("nfet", 0.305, 0.5, 2),
+    ("nfet", 1.0,   0.5, 3),
+    ("nfet", 0.49,  0.5, 4),
+    ("pfet", 0.5,   0.5, 2),
+    ("pfet", 0.15,  0.5, 1),
+    ("pfet", 0.25,  0.5, 3),
+    ("pfet", 1.0,   1.0, 3),
+])
+def test_sg13g2_every_region_is_contacted(sg13g2, layout, kind, w, l, fingers):
+    device = sg13g2.mosfet(layout, kind, w, l, fingers)
+    cell = variant(device)
+
+    contacts = contacts_per_region(layout, cell, sg13g2)
+    assert len(contacts) == fingers + 1
+    assert min(contacts) >= 1, contacts
+
+    gates = gate_boxes(layout, cell, sg13g2)
+    assert len(gates) == fingers
+    for box in gates:
+        assert box.width() == pytest.approx(l)
+        assert box.height() == pytest.approx(w)
+
+
+@pytest.mark.parametrize("gate", ["top", "bottom"])
+def test_sg13g2_ports_lie_on_drawn_metal(sg13g2, layout, gate):
+    device = sg13g2.mosfet(layout, "nfet", 1.0, 0.5, 2, gate=gate)
+    drawn = flat(layout, device.cell, sg13g2, "Metal1")
+    assert sorted(device.ports) == ["g0", "g1", "sd0", "sd1", "sd2"]
+    for name, port in device.ports.items():
+        assert port.layer == "Metal1"
+        assert (db.Region(port.box.to_itype(layout.dbu)) - drawn).is_empty(), name
+    if gate == "top":
+        assert device.port("g0").box.bottom > device.w
+    else:
+        assert device.port("g0").box.top < 0
+
+
+def test_sg13g2_same_device_is_drawn_once(sg13g2, layout):
+    first = sg13g2.mosfet(layout, "pfet", 1.0, 0.5, 2)
+    cells = layout.cells()
+    second = sg13g2.mosfet(layout, "pfet", 1.0, 0.5, 2)
+    assert second.cell.cell_index() == first.cell.cell_index()
+    assert second.ports == first.ports
+    assert layout.cells() == cells
+
+
+@pytest.mark.parametrize("w, fingers", [("0.49u", 2), ("0.98u", 4)])
+def test_sg13g2_pcell_leaves_narrow_off_step_fingers_uncontacted(sg13g2, layout, w, fingers):
+    cell = layout.create_cell("nmos", "SG13_dev", {"w": w, "l": "0.13u", "ng": fingers})
+    assert len(gate_boxes(layout, cell, sg13g2)) == fingers
+    assert contacts_per_region(layout, cell, sg13g2) == [0] * (fingers + 1)
+
+
+def test_sg13g2_pcell_draws_one_micron_in_three_fingers_short(sg13g2, layout):
+    cell = layout.create_cell("nmos", "SG13_dev", {"w": "1.0u", "l": "0.13u", "ng": 3})
+    widths = [box.height() for box in gate_boxes(layout, cell, sg13g2)]
+    assert widths == [pytest.approx(0.33)] * 3
+    assert sum(widths) == pytest.approx(0.99)
+
+
+def test_sg13g2_kit_draws_the_whole_finger_width(sg13g2, layout):
+    # The total of 1.005 um divided by three falls just under 0.335 in floating point.
+    device = sg13g2.mosfet(layout, "nfet", 0.335, 0.5, 3)
+    widths = [box.height() for box in gate_boxes(layout, variant(device), sg13g2)]
+    assert widths == [pytest.approx(0.335)] * 3
+
+
+# ----------------------------------------------------------------------------
+# SG13G2 tap bars
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, box", [
+    ("ptap", db.DBox(0.0, 0.0, 5.0, 0.36)),
+    ("ntap", db.DBox(0.0, 0.0, 0.36, 5.0)),
+    ("ptap", db.DBox(0.0, 0.0, 0.5, 3.0)),
+    ("ntap", db.DBox(0.0, 0.0, 0.36, 0.36)),
+], ids=["ptap_x", "ntap_y", "ptap_wide", "ntap_square"])
+def test_sg13g2_tap_bar_is_contacted_along_its_length(sg13g2, layout, kind, box):
+    tap = sg13g2.tap(layout, kind, box)
+    activ = flat(layout, tap.cell, sg13g2, "Activ")
+    contacts = flat(layout, tap.cell, sg13g2, "Cont")
+    metal = flat(layout, tap.cell, sg13g2, "Metal1").merged()
+    r = sg13g2.rules
+
+    # contacts from end to end with no gap
+    horizontal = box.width() >= box.height()
+    cuts = [polygon.bbox().to_dtype(layout.dbu) for polygon in contacts.each()]
+    starts = sorted(round(cut.left if horizontal else cut.bottom, 3) for cut in cuts)
+    start, stop = (box.left, box.right) if horizontal else (box.bottom, box.top)
+    assert starts[0] - start <= r["tap_end"] + r["contact_pitch"]
+    assert stop - (starts[-1] + r["contact"]) <= r["tap_end"] + r["contact_pitch"]
+    assert all(b - a == pytest.approx(r["contact_pitch"]) for a, b in zip(starts, starts[1:]))
+
+    assert activ.bbox().to_dtype(layout.dbu) == box
+    assert (contacts - activ.sized(-70)).is_empty()
+    assert contacts.space_check(180).is_empty()
+    assert metal.count() == 1
+    assert (contacts - metal).is_empty()
+    assert tap.port("tie").box == metal.bbox().to_dtype(layout.dbu)
+
+
+def test_sg13g2_ptap_has_psd_and_no_well(sg13g2, layout):
+    tap = sg13g2.tap(layout, "ptap", db.DBox(0.0, 0.0, 5.0, 0.36))
+    activ = flat(layout, tap.cell, sg13g2, "Activ")
+    assert (activ - flat(layout, tap.cell, sg13g2, "pSD")).is_empty()
+    assert flat(layout, tap.cell, sg13g2, "NWell").is_empty()
+
+
+def test_sg13g2_ntap_has_well_around_it_and_no_buried_layer(sg13g2, layout):
+    tap = sg13g2.tap(layout, "ntap", db.DBox(0.0, 0.0, 5.0, 0.36))
+    activ = flat(layout, tap.cell, sg13g2, "Activ")
+    well = flat(layout, tap.cell, sg13g2, "NWell")
+    assert (activ.sized(240) - well).is_empty()
+    assert flat(layout, tap.cell, sg13g2, "nBuLay").is_empty()
+    assert flat(layout, tap.cell, sg13g2, "pSD").is_empty()
+
+
+def test_sg13g2_regions_sort_gates_and_taps(sg13g2, layout):
+    top = layout.create_cell("top")
+    for kind, y in (("nfet", 0.0), ("pfet", 4.0)):
+        device = sg13g2.mosfet(layout, kind, 1.0, 0.5, 2)
+        top.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(db.DVector(0.0, y))))
+    for kind, y in (("ptap", -2.0), ("ntap", 8.0)):
+        tap = sg13g2.tap(layout, kind, db.DBox(0.0, y, 3.0, y + 0.36))
+        top.insert(db.DCellInstArray(tap.cell.cell_index(), db.DTrans()))
+
+    regions = sg13g2.mos_regions(layout, top)
+    counts = {name: region.merged().count() for name, region in regions.items()}
+    assert counts == {"gates": 4, "nfet": 2, "pfet": 2, "ptap": 1, "ntap": 1}
+    assert regions["pfet"].bbox().bottom == 4000
+    assert regions["ntap"].bbox().bottom == 8000
+
+
+def test_sg13g2_ring_corners_keep_the_contact_space(sg13g2, layout):
+    ring = guard_ring(sg13g2, layout, "ptap", db.DBox(0.0, 0.0, 2.17, 4.33))
+    contacts = flat(layout, ring.cell, sg13g2, "Cont")
+    assert contacts.count() > 4
+    assert contacts.space_check(180).is_empty()
+
+
+def test_sg13g2_tap_bar_too_narrow(sg13g2, layout):
+    with pytest.raises(kits.KitError, match="ntap.*0.355.*0.36"):
+        sg13g2.tap(layout, "ntap", db.DBox(0.0, 0.0, 5.0, 0.355))
+    assert layout.cells() == 0
+
+
+def test_sg13g2_tap_name_held_by_another_bar(sg13g2, layout):
+    first = sg13g2.tap(layout, "ptap", db.DBox(0.0, 0.0, 5.0, 0.36), name="bar")
+    again = sg13g2.tap(layout, "ptap", db.DBox(0.0, 0.0, 5.0, 0.36), name="bar")
+    assert again.cell.cell_index() == first.cell.cell_index()
+    with pytest.raises(kits.KitError, match="bar holds another bar"):
+        sg13g2.tap(layout, "ptap", db.DBox(0.0, 0.0, 4.0, 0.36), name="bar")
+    assert layout.cells() == 1
+
+
+@pytest.mark.parametrize("first, second", [("ptap", "ntap"), ("ntap", "ptap")])
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_tap_name_held_by_the_other_kind(layout, kit_name, first, second):
+    kit = kits.load(kit_name)
+    width = kit.rules["tap_width"]
+    kit.tap(layout, first, db.DBox(0.0, 0.0, 5.0, width), name="bar")
+    with pytest.raises(kits.KitError, match="other kind"):
+        kit.tap(layout, second, db.DBox(0.0, 0.0, 5.0, width), name="bar")

@@ -4,7 +4,7 @@
 
 from .base import Kit, KitError, Device, Port
 
-KNOWN = ("sky130",)
+KNOWN = ("sky130", "sg13g2")
 
 
 class UnknownKit(KitError):
@@ -15,6 +15,9 @@ def load(name):
     if name == "sky130":
         from .sky130 import Sky130
         return Sky130()
+    if name == "sg13g2":
+        from .sg13g2 import Sg13g2
+        return Sg13g2()
     raise UnknownKit(f"unknown kit '{name}'; the known kits are {', '.join(KNOWN)}")
 
 
