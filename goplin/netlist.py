@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import pathlib
 
 import klayout.db as db
 
@@ -48,8 +49,33 @@ def _microns(value, what):
     return round(value * 1e6, 6) if value < 1e-3 else round(value, 6)
 
 
+def _check_text(path):
+    """Refuse what KLayout's reader would take silently or choke on, before it sees the file."""
+    try:
+        text = pathlib.Path(path).read_bytes().decode("utf-8")
+    except OSError as error:
+        raise SchematicError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise SchematicError(f"{path}: not a text file (byte {error.start} is not UTF-8)") from None
+    opened = closed = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("*", 1)[0].split(";", 1)[0].lower().split()
+        if not words:
+            continue
+        opened += words[0] == ".subckt"
+        closed += words[0] == ".ends"
+
+        # An empty value before another parameter makes the reader allocate without end.
+        for k, word in enumerate(words):
+            if word.endswith("=") and (k + 1 == len(words) or "=" in words[k + 1]):
+                raise SchematicError(f"{path}:{number}: a parameter has no value")
+    if opened != closed:
+        raise SchematicError(f"{path}: {opened} .subckt lines against {closed} .ends lines")
+
+
 def read(path, cell, models):
     """({instance: Mos}, [ports in order]) of cell in the SPICE file at path."""
+    _check_text(path)
     reader = _Reader(models)
     netlist = db.Netlist()
     try:
