@@ -7,6 +7,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CORES   := $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KITS    ?= sky130 sg13g2
 
 # Two sign-off runs side by side on half the cores each from four cores up, else one at a time
 ifeq ($(shell test $(CORES) -ge 4 && echo wide),wide)
@@ -43,10 +44,12 @@ venv: $(VENV)/done
 layouts: venv
 	$(PY) -m goplin.build
 
+# The guard-ring rule on every built layout of the kits named
 check-rings: layouts
-	@set -e; for gds in build/*/gds/*.gds; do \
-	  kit=$$(basename $$(dirname $$(dirname $$gds))); \
-	  echo "$$gds"; $(PY) rules/guard_ring.py $$gds --kit $$kit; \
+	@set -e; for kit in $(KITS); do \
+	  for gds in build/$$kit/gds/*.gds; do \
+	    echo "$$gds"; $(PY) rules/guard_ring.py $$gds --kit $$kit; \
+	  done; \
 	done
 
 # ----------------------------------------------------------------------------

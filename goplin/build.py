@@ -19,6 +19,12 @@ CELLS = {
         ("current_mirror", primitive_cells.current_mirror_cell, "schematics/sky130/current_mirror.spice"),
         ("guard_ring",     primitive_cells.guard_ring_cell,     "schematics/sky130/guard_ring.spice"),
     ],
+    "sg13g2": [
+        ("tab_neuron",     tab_neuron.build,                    "schematics/sg13g2/tab_neuron.spice"),
+        ("diff_pair",      primitive_cells.diff_pair_cell,      "schematics/sg13g2/diff_pair.spice"),
+        ("current_mirror", primitive_cells.current_mirror_cell, "schematics/sg13g2/current_mirror.spice"),
+        ("guard_ring",     primitive_cells.guard_ring_cell,     "schematics/sg13g2/guard_ring.spice"),
+    ],
 }
 
 

@@ -5,11 +5,12 @@
 import klayout.db as db
 import pytest
 
-from goplin import build, netlist
+from goplin import build, kits, netlist
 from goplin.cells import tab_neuron
 from goplin.kits import KitError
 
 SCHEMATIC = "schematics/sky130/tab_neuron.spice"
+KITS      = ["sky130", "sg13g2"]
 
 
 def gate_areas(layout, cell, kit):
@@ -18,22 +19,26 @@ def gate_areas(layout, cell, kit):
     return sorted(round(polygon.area() * layout.dbu ** 2, 4) for polygon in gates.each())
 
 
-def test_build_twice_gives_the_same_bytes(sky130, root, tmp_path):
+@pytest.mark.parametrize("kit_name", KITS)
+def test_build_twice_gives_the_same_bytes(kit_name, root, tmp_path):
+    kit = kits.load(kit_name)
     paths = []
     for k in range(2):
-        layout, cell = tab_neuron.build(sky130, root / SCHEMATIC)
+        layout, cell = tab_neuron.build(kit, root / f"schematics/{kit_name}/tab_neuron.spice")
         path = tmp_path / f"build{k}" / "tab_neuron.gds"
         build.write_gds(layout, cell, path)
         paths.append(path)
     assert paths[0].read_bytes() == paths[1].read_bytes()
 
 
-def test_every_port_is_labelled_on_metal_in_the_top_cell(sky130, root):
-    layout, cell = tab_neuron.build(sky130, root / SCHEMATIC)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_every_port_is_labelled_on_metal_in_the_top_cell(kit_name, root):
+    kit = kits.load(kit_name)
+    layout, cell = tab_neuron.build(kit, root / f"schematics/{kit_name}/tab_neuron.spice")
     found = {}
-    for metal in ("li1", "met1", "met2", "met3", "met4"):
-        drawn = db.Region(cell.begin_shapes_rec(sky130.layer(layout, metal)))
-        for shape in cell.shapes(sky130.layer(layout, metal, "label")).each():
+    for metal in kit.metal_stack():
+        drawn = db.Region(cell.begin_shapes_rec(kit.layer(layout, metal)))
+        for shape in cell.shapes(kit.layer(layout, metal, "label")).each():
             point = shape.text_trans.disp
             assert drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() > 0, shape.text_string
             found[shape.text_string] = metal
@@ -97,7 +102,8 @@ def test_build_command_reports_area(root, tmp_path, capsys):
     assert build.main(["--root", str(root), "--out", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "tab_neuron" in out and "um2" in out
-    assert (tmp_path / "sky130" / "gds" / "tab_neuron.gds").exists()
+    for kit_name in KITS:
+        assert (tmp_path / kit_name / "gds" / "tab_neuron.gds").exists()
 
 
 def test_build_command_with_unknown_kit(root, tmp_path, capsys):

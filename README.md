@@ -15,7 +15,7 @@ make test    # unit tests, the guard-ring rule, and a sign-off run of every conf
 
 ## 2 Tools
 
-The project needs the following tools on the machine, and the process kits under `$PDK_ROOT` (sky130A, and ihp-sg13g2 for the SG13G2 blocks).
+The project needs the following tools on the machine, and the process kits sky130A and ihp-sg13g2 under `$PDK_ROOT`. The SG13G2 devices are the kit's SG13_dev PCells, which the library loads from the kit's KLayout folder.
 
 | tool | used for |
 |---|---|
@@ -30,7 +30,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 
 | folder | contains |
 |---|---|
-| goplin/kits | kit objects and device drawers |
+| goplin/kits | kit objects and device drawers, one for each process |
 | goplin/primitives | diff pair, current mirror, guard ring, rows of fingers, routing |
 | goplin/cells | cell generators |
 | goplin/analysis | figures from simulation output, cross-checks |
