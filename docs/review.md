@@ -29,9 +29,9 @@ The test cases below fail and stay in the suite as expected failures, so CI does
 
 ## 3 Runs
 
-The CI times below were taken on this project's machine with `.ci/run` on a clean clone of main and an empty HOME, including the creation of the Python environment. Each run ended with SIGNOFF PASS on primitives_sky130 and tab_neuron_sky130.
+The CI times below were taken on this project's machine with `.ci/run` on a clean clone of main and an empty HOME, including the creation of the Python environment from the pip cache that `.ci/run` keeps under TMPDIR. Each run signed off four configurations. primitives_sky130, tab_neuron_sky130 and primitives_sg13g2 ended with SIGNOFF PASS, and tab_neuron_sg13g2 ended with SIGNOFF OPEN on its one open row, tail_current. The 8-core run shared the machine with schematic simulations of the SG13G2 sizing note.
 
 | run | cores | wall time |
 |---|---|---|
-| `.ci/run` | 8 | 2 min 15 s |
-| `taskset -c 0,1 .ci/run` | 2 | 2 min 48 s |
+| `.ci/run` | 8 | 1 min 24 s |
+| `taskset -c 0,1 .ci/run` | 2 | 2 min 42 s |
