@@ -2,6 +2,10 @@
 # test_kits.py  Kit loading, size limits, drawers and the bridge
 # ----------------------------------------------------------------------------
 
+import os
+import subprocess
+import sys
+
 import gdstk
 import klayout.db as db
 import pytest
@@ -408,3 +412,14 @@ def test_tap_name_held_by_the_other_kind(layout, kit_name, first, second):
     kit.tap(layout, first, db.DBox(0.0, 0.0, 5.0, width), name="bar")
     with pytest.raises(kits.KitError, match="other kind"):
         kit.tap(layout, second, db.DBox(0.0, 0.0, 5.0, width), name="bar")
+
+
+def test_sg13g2_pcells_load_beside_a_blocked_temporary_folder(root, tmp_path):
+    # The PCell library writes module copies by fixed names into the temporary folder. A folder
+    # in the way of one of those names stands in for a second build that holds the same name.
+    (tmp_path / "bondpad_code_pre.py").mkdir()
+    loaded = subprocess.run([sys.executable, "-c", "from goplin import kits; kits.load('sg13g2')"],
+                            cwd=root, env={**os.environ, "TMPDIR": str(tmp_path)},
+                            capture_output=True, text=True, timeout=120)
+    assert loaded.returncode == 0, loaded.stdout + loaded.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bondpad_code_pre.py"]

@@ -5,6 +5,7 @@
 import os
 import pathlib
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -27,12 +28,18 @@ def load_pcells():
     import pya
 
     # The library warns through KLayout's logger about a package it only uses to name
-    # its host process, so the logger is quietened while it loads.
+    # its host process, so the logger is quietened while it loads. It also writes copies
+    # of its modules into the temporary folder under fixed names and deletes them again,
+    # so two builds at once delete each other's copies; each load gets a folder of its own.
     verbosity = pya.Logger.verbosity
     pya.Logger.set_verbosity(-1)
+    shared = tempfile.tempdir
     try:
-        import sg13g2_pycell_lib  # noqa: F401
+        with tempfile.TemporaryDirectory(prefix="goplin-pcells-") as private:
+            tempfile.tempdir = private
+            import sg13g2_pycell_lib  # noqa: F401
     finally:
+        tempfile.tempdir = shared
         pya.Logger.set_verbosity(verbosity)
     if db.Library.library_by_name(LIBRARY) is None:
         raise KitError(f"kit sg13g2: the PCell library {LIBRARY} did not register")
@@ -101,6 +108,8 @@ class Sg13g2(Kit):
         "contact_pitch":   0.34,
         "tie_width":       0.26,    # Metal1 across a tie bar
         "local_end":       0.05,
+        "via_side":        0.01,    # Metal1 beside a Via1 across its wire
+        "via_top_side":    0.005,   # Metal2 beside a Via1 across its wire
         "track_end":       0.145,
         "track_width":     0.22,
         "track_pitch":     0.48,    # a Via2 landing beside the next track keeps M2.b
@@ -167,7 +176,7 @@ class Sg13g2(Kit):
 
         # contact pad on each gate, beyond the diffusion on the chosen side
         r = self.rules
-        c, half = r["contact"], r["contact"] / 2
+        half = r["contact"] / 2
         pad = max(l, r["poly_pad"])
         poly = self.layer(layout, "GatPoly")
 
@@ -214,8 +223,6 @@ class Sg13g2(Kit):
             raise KitError(f"{self.models[kind]}: finger width {w:g} um gave {len(straps)} contacted "
                            f"source and drain regions, not {fingers + 1}")
         ports = {f"sd{i}": Port("Metal1", box.to_dtype(dbu)) for i, box in enumerate(straps)}
-        r = self.rules
-        half = r["contact"] / 2
         pads = sorted(polygon.bbox().center() for polygon in db.Region(cell.shapes(self.layer(layout, "Cont"))).each())
         gate_y = [round(centre.y * dbu, 6) for centre in pads]
         if len(gate_y) != fingers:
@@ -235,7 +242,7 @@ class Sg13g2(Kit):
         """A Via1 with a Metal1 landing that ends 0.05 um past the cut along its wire, and a Metal2 landing along x."""
         r = self.rules
         _, size, _, _, end = r["cuts"][("Metal1", "Metal2")]
-        side = size / 2 + 0.01
+        side = size / 2 + r["via_side"]
         long = size / 2 + end
         half = size / 2
         cell.shapes(self.layer(layout, "Via1")).insert(db.DBox(x - half, y - half, x + half, y + half))
@@ -244,7 +251,8 @@ class Sg13g2(Kit):
         else:
             landing = db.DBox(x - long, y - side, x + long, y + side)
         cell.shapes(self.layer(layout, "Metal1")).insert(landing)
-        cell.shapes(self.layer(layout, "Metal2")).insert(db.DBox(x - long, y - half - 0.005, x + long, y + half + 0.005))
+        upper = half + r["via_top_side"]
+        cell.shapes(self.layer(layout, "Metal2")).insert(db.DBox(x - long, y - upper, x + long, y + upper))
 
     def row_implants(self, layout, cell, kind, diffusion):
         if kind != "pfet":
@@ -255,9 +263,7 @@ class Sg13g2(Kit):
         cell.shapes(self.layer(layout, "NWell")).insert(diffusion.enlarged(e, e))
 
     def mos_regions(self, layout, cell):
-        def flat(name):
-            return db.Region(cell.begin_shapes_rec(self.layer(layout, name)))
-        activ, poly, nwell, psd = flat("Activ"), flat("GatPoly"), flat("NWell"), flat("pSD")
+        activ, poly, nwell, psd = (self.flat(layout, cell, name) for name in ("Activ", "GatPoly", "NWell", "pSD"))
         gates = (poly & activ).merged()
         return {
             "gates": gates,
