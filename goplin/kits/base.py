@@ -96,6 +96,10 @@ class Kit:
             raise KitError(f"kit {self.name} has no {purpose} purpose on layer '{name}'")
         return layout.layer(*pair)
 
+    def flat(self, layout, cell, name):
+        """The shapes of a layer in cell and below it, as one region."""
+        return db.Region(cell.begin_shapes_rec(self.layer(layout, name)))
+
     def metal_stack(self):
         return self.rules["metals"]
 

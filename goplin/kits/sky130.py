@@ -202,10 +202,8 @@ class Sky130(Kit):
             cell.shapes(self.layer(layout, "nwell")).insert(diffusion.enlarged(e, e))
 
     def mos_regions(self, layout, cell):
-        def flat(name):
-            return db.Region(cell.begin_shapes_rec(self.layer(layout, name)))
-        diff, tap, poly = flat("diff"), flat("tap"), flat("poly")
-        nwell, nsdm, psdm = flat("nwell"), flat("nsdm"), flat("psdm")
+        diff, tap, poly, nwell, nsdm, psdm = (self.flat(layout, cell, name)
+                                              for name in ("diff", "tap", "poly", "nwell", "nsdm", "psdm"))
         gates = (poly & diff).merged()
         return {
             "gates": gates,
