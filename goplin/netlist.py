@@ -59,8 +59,8 @@ def _check_text(path):
         raise SchematicError(f"{path}: not a text file (byte {error.start} is not UTF-8)") from None
     opened = closed = 0
     for number, line in enumerate(text.splitlines(), 1):
-        words = line.split("*", 1)[0].split(";", 1)[0].lower().split()
-        if not words:
+        words = line.split(";", 1)[0].split(" $", 1)[0].lower().split()
+        if not words or words[0].startswith("*"):
             continue
         opened += words[0] == ".subckt"
         closed += words[0] == ".ends"
