@@ -239,23 +239,23 @@ def test_nfet_in_ntap_ring_fails(kit, tmp_path):
     assert result.unringed == [rule.Miss("nfet", 2.5, 2.5)]
 
 
-def test_nfet_under_ntap_ring_well_is_unclassified(kit, tmp_path):
-    # The primitive fills an n-tap ring with n-well, so the nfet gate sits in n-well with nsdm.
+def test_nfet_under_ntap_ring_well_is_unclassified(each_kit, tmp_path):
+    # The primitive fills an n-tap ring with n-well, so the nfet gate sits in n-well.
     layout = new_layout()
-    group(kit, layout, "nfet", "ntap", "top")
+    group(each_kit, layout, "nfet", "ntap", "top")
     path = write(layout, tmp_path)
 
-    result = rule.check(path, kit)
+    result = rule.check(path, each_kit)
     assert kinds(result) == ["unclassified"]
     assert result.unringed[0].line().startswith("unclassified gate at (")
 
 
-def test_pfet_in_ptap_ring_fails(kit, tmp_path):
+def test_pfet_in_ptap_ring_fails(each_kit, tmp_path):
     layout = new_layout()
-    _, device, _ = group(kit, layout, "pfet", "ptap", "top")
+    _, device, _ = group(each_kit, layout, "pfet", "ptap", "top")
     path = write(layout, tmp_path)
 
-    result = rule.check(path, kit)
+    result = rule.check(path, each_kit)
     x, y = gate_centre(device)
     assert result.unringed == [rule.Miss("pfet", pytest.approx(x), pytest.approx(y))]
 
@@ -430,12 +430,3 @@ def test_sg13g2_device_in_ring_of_the_other_tap_fails(sg13g2, tmp_path, kind, ta
     assert result.devices == 1
     gx, gy = gate_centre(device, x, y)
     assert result.unringed == [rule.Miss(kind, pytest.approx(gx), pytest.approx(gy))]
-
-
-def test_sg13g2_nfet_under_ntap_ring_well_is_unclassified(sg13g2, tmp_path):
-    layout = new_layout()
-    group(sg13g2, layout, "nfet", "ntap", "top")
-    path = write(layout, tmp_path)
-
-    result = rule.check(path, sg13g2)
-    assert kinds(result) == ["unclassified"]
