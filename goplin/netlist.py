@@ -25,6 +25,17 @@ class Mos:
     m: int      # fingers
 
 
+@dataclasses.dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    top: str    # first terminal, the top plate of a MIM
+    bottom: str
+    w: float    # um
+    l: float    # um
+    m: int
+
+
 class _Reader(db.NetlistSpiceReaderDelegate):
     """Takes X lines that call a kit transistor as devices, keeping their raw parameters."""
 
@@ -73,10 +84,14 @@ def _check_text(path):
         raise SchematicError(f"{path}: {opened} .subckt lines against {closed} .ends lines")
 
 
-def read(path, cell, models):
-    """({instance: Mos}, [ports in order]) of cell in the SPICE file at path."""
+def read(path, cell, models, capacitors=()):
+    """({instance: Mos or Capacitor}, [ports in order]) of cell in the SPICE file at path.
+
+    X lines that call one of models are transistors, and those that call one of capacitors are
+    two-terminal capacitors."""
     _check_text(path)
-    reader = _Reader(models)
+    capacitors = {model.upper() for model in capacitors}
+    reader = _Reader([*models, *capacitors])
     netlist = db.Netlist()
     try:
         netlist.read(str(path), db.NetlistSpiceReader(reader))
@@ -90,12 +105,18 @@ def read(path, cell, models):
     for owner, name, model, nets, params in reader.found:
         if owner != circuit.name:
             continue
-        if len(nets) != 4:
-            raise SchematicError(f"{path}: {name} has {len(nets)} terminals, not 4")
         key = name.lower()
         m = params.get("M", 1.0)
         if m != int(m) or m < 1:
-            raise SchematicError(f"{path}: {key} has m = {m}, not a whole number of fingers")
+            raise SchematicError(f"{path}: {key} has m = {m}, not a whole number")
+        if model.upper() in capacitors:
+            if len(nets) != 2:
+                raise SchematicError(f"{path}: capacitor {key} has {len(nets)} terminals, not 2")
+            devices[key] = Capacitor(key, model.lower(), *(net.lower() for net in nets),
+                                     _microns(params.get("W"), f"{key} w"), _microns(params.get("L"), f"{key} l"), int(m))
+            continue
+        if len(nets) != 4:
+            raise SchematicError(f"{path}: {name} has {len(nets)} terminals, not 4")
         devices[key] = Mos(key, model.lower(), *(net.lower() for net in nets),
                            _microns(params.get("W"), f"{key} w"), _microns(params.get("L"), f"{key} l"), int(m))
     return devices, ports

@@ -115,3 +115,27 @@ def test_truncated_schematic_is_refused(tmp_path):
     path = write(tmp_path, DECK[:DECK.index("xm2")])
     with pytest.raises(netlist.SchematicError):
         netlist.read(path, "pair", models())
+
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+
+CAPACITOR = DECK.replace(".ends", "xc1  out  vss  cap_cmim w=20u l=15u\n.ends")
+
+
+def test_capacitor_is_read_with_its_plates(tmp_path):
+    kit = kits.load("sg13g2")
+    devices, _ = netlist.read(write(tmp_path, CAPACITOR), "pair", kit.models.values(), kit.capacitors.values())
+    assert devices["c1"] == netlist.Capacitor("c1", "cap_cmim", "out", "vss", 20.0, 15.0, 1)
+    assert isinstance(devices["m1"], netlist.Mos)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("xc1  out  vss", "xc1  out", "1 terminals, not 2"),
+    ("w=20u l=15u", "w=20u", "c1 l is missing"),
+], ids=["one_terminal", "no_length"])
+def test_garbled_capacitor_line_is_refused(tmp_path, old, new, words):
+    kit = kits.load("sg13g2")
+    with pytest.raises(netlist.SchematicError, match=words):
+        netlist.read(write(tmp_path, CAPACITOR.replace(old, new)), "pair", kit.models.values(), kit.capacitors.values())

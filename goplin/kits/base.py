@@ -55,6 +55,7 @@ class Kit:
     roles = {}
     rules = {}
     models = {}
+    capacitors = {}
     extent_layers = ()      # what a row of devices reaches, for spacing rows apart
 
     # ------------------------------------------------------------------------

@@ -84,6 +84,7 @@ class Sg13g2(Kit):
     extent_layers = ("Activ", "GatPoly", "Metal1")
 
     models = {"nfet": "sg13_lv_nmos", "pfet": "sg13_lv_pmos"}
+    capacitors = {"mim": "cap_cmim"}
 
     rules = {
         "grid":            0.005,

@@ -46,6 +46,7 @@ class Sky130(Kit):
     extent_layers = ("diff", "poly", "li1", "npc")
 
     models = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+    capacitors = {"mim": "sky130_fd_pr__cap_mim_m3_1"}
 
     rules = {
         "grid":            0.005,
