@@ -18,7 +18,7 @@ else
   JOBS     := $(CORES)
 endif
 
-.PHONY: all venv layouts unit check-rings signoff test clean
+.PHONY: all venv layouts unit check-rings signoff test study clean
 
 all: layouts
 
@@ -71,6 +71,15 @@ signoff: layouts
 	exit $$status
 
 test: unit check-rings signoff
+
+# ----------------------------------------------------------------------------
+# Sizing study
+# ----------------------------------------------------------------------------
+
+# The full study of one kit, run outside CI: make study STUDY_KIT=sky130
+study: venv
+	@test -n "$(STUDY_KIT)" || { echo "study: name the kit, as in make study STUDY_KIT=sky130"; exit 1; }
+	$(PY) -m goplin.sizing.study --kit $(STUDY_KIT)
 
 clean:
 	rm -rf build spec

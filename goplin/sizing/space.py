@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------------
+# sizing/space.py  Study parameters and schematic rendering
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import difflib
+import functools
+import re
+
+from .. import kits
+
+
+class SpaceError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Range:
+    low: float
+    high: float
+    step: float
+
+
+# device groups of the neuron that share one size
+GROUPS = {
+    "pair":    ("m1x", "m2x", "m1y", "m2y"),
+    "load":    ("mp1", "mp2"),
+    "tail":    ("mb", "mtx", "mty", "mts"),
+    "sigmoid": ("m3a", "m3b"),
+}
+CAPACITOR = "cavg"
+CAPACITOR_NETS = ("avg", "vss")
+
+# Widths are finger widths on a 10 nm step, which also keeps SG13G2 fingers under 0.3 um
+# contacted. SG13G2 lengths start at the kit's shortest row length.
+SPACES = {
+    "sky130": {
+        "pair_w":    Range(0.42, 3.0, 0.01), "pair_l":    Range(0.15, 3.0, 0.01),
+        "load_w":    Range(0.42, 3.0, 0.01), "load_l":    Range(0.5, 5.0, 0.01),
+        "tail_w":    Range(0.42, 2.0, 0.01), "tail_l":    Range(0.5, 6.0, 0.01),
+        "sigmoid_w": Range(0.42, 3.0, 0.01), "sigmoid_l": Range(0.15, 3.0, 0.01),
+        "cap_w":     Range(4.0, 28.0, 0.1),  "cap_l":     Range(4.0, 28.0, 0.1),
+    },
+    "sg13g2": {
+        "pair_w":    Range(0.15, 2.0, 0.01), "pair_l":    Range(0.45, 3.0, 0.01),
+        "load_w":    Range(0.15, 3.0, 0.01), "load_l":    Range(0.45, 5.0, 0.01),
+        "tail_w":    Range(0.15, 1.0, 0.01), "tail_l":    Range(0.45, 8.0, 0.01),
+        "sigmoid_w": Range(0.15, 2.0, 0.01), "sigmoid_l": Range(0.45, 3.0, 0.01),
+        "cap_w":     Range(4.0, 28.0, 0.1),  "cap_l":     Range(4.0, 28.0, 0.1),
+    },
+}
+
+# finger counts per device; SKY130 keeps the schematic's two fingers
+FINGERS = {
+    "sky130": {},
+    "sg13g2": {f"{group}_fingers": (2, 4) for group in GROUPS},
+}
+FIXED_FINGERS = 2
+
+DEVICE = re.compile(r"^(x(\w+))(\s.*)$", re.I)
+PARAMETER = re.compile(r"\b([wlm])=(\S+)", re.I)
+
+
+def parameters(kit_name):
+    """(float ranges, finger choices) of a kit's study."""
+    if kit_name not in SPACES:
+        raise SpaceError(f"no study space for kit '{kit_name}'; known kits are {', '.join(SPACES)}")
+    return SPACES[kit_name], FINGERS[kit_name]
+
+
+def suggest(trial, kit_name):
+    """The sizes of an Optuna trial."""
+    ranges, choices = parameters(kit_name)
+    sizes = {name: trial.suggest_float(name, r.low, r.high, step=r.step) for name, r in ranges.items()}
+    sizes |= {name: trial.suggest_categorical(name, list(options)) for name, options in choices.items()}
+    return normalise(kit_name, sizes)
+
+
+def normalise(kit_name, sizes):
+    """Sizes rounded to their steps, checked against the space, fingers filled in."""
+    ranges, choices = parameters(kit_name)
+    fixed = {f"{group}_fingers": FIXED_FINGERS for group in GROUPS if f"{group}_fingers" not in choices}
+    missing = [name for name in (*ranges, *choices) if name not in sizes]
+    extra = [name for name in sizes if name not in ranges and name not in choices
+             and not (name in fixed and sizes[name] == fixed[name])]
+    if missing or extra:
+        raise SpaceError(f"sizes for {kit_name} lack {missing} and hold unknown {extra}")
+    found = {}
+    for name, r in ranges.items():
+        value = round(round(float(sizes[name]) / r.step) * r.step, 6)
+        if not r.low - 1e-9 <= value <= r.high + 1e-9:
+            raise SpaceError(f"{name} = {value:g} is outside {r.low:g} to {r.high:g}")
+        found[name] = value
+    for name, options in choices.items():
+        if sizes[name] not in options:
+            raise SpaceError(f"{name} = {sizes[name]!r} is none of {options}")
+        found[name] = int(sizes[name])
+    return found | fixed
+
+
+# ----------------------------------------------------------------------------
+# Schematic rendering
+# ----------------------------------------------------------------------------
+
+def _number(kit_name, value):
+    text = f"{value:.6g}"
+    return f"{text}u" if kit_name == "sg13g2" else text
+
+
+def _resize(line, kit_name, sizes):
+    def replace(match):
+        key = match[1].lower()
+        if key == "m" and "m" not in sizes:
+            return match[0]
+        value = sizes[key]
+        return f"{match[1]}={value}" if key == "m" else f"{match[1]}={_number(kit_name, value)}"
+    found = {match[1].lower() for match in PARAMETER.finditer(line)}
+    if not {"w", "l"} <= found:
+        raise SpaceError(f"the device line '{line.strip()}' has no w and l to resize")
+    return PARAMETER.sub(replace, line)
+
+
+@functools.lru_cache(maxsize=None)
+def kit(kit_name):
+    return kits.load(kit_name)
+
+
+def capacitor_line(kit_name, w, l):
+    model = kit(kit_name).capacitors["mim"]
+    top, bottom = CAPACITOR_NETS
+    tail = " m=1" if kit_name == "sky130" else ""
+    return f"x{CAPACITOR:<5}{top:<6}{bottom:<8}{model} w={_number(kit_name, w)} l={_number(kit_name, l)}{tail}"
+
+
+def render(text, kit_name, sizes):
+    """The schematic text with every group's devices and the averaging capacitor at sizes."""
+    sizes = normalise(kit_name, sizes)
+    wanted = {device: group for group, devices in GROUPS.items() for device in devices}
+    seen, lines, capacitor = set(), [], False
+    for line in text.splitlines():
+        match = DEVICE.match(line)
+        if match and match[2].lower() in wanted:
+            group = wanted[match[2].lower()]
+            seen.add(match[2].lower())
+            line = _resize(line, kit_name, {"w": sizes[f"{group}_w"], "l": sizes[f"{group}_l"],
+                                            "m": sizes[f"{group}_fingers"]})
+        elif match and match[2].lower() == CAPACITOR:
+            line, capacitor = capacitor_line(kit_name, sizes["cap_w"], sizes["cap_l"]), True
+        elif line.strip().lower().startswith(".ends") and not capacitor:
+            lines += ["* averaging capacitor", capacitor_line(kit_name, sizes["cap_w"], sizes["cap_l"]), ""]
+            capacitor = True
+        lines.append(line)
+    missing = sorted(set(wanted) - seen)
+    if missing:
+        raise SpaceError(f"the schematic has no devices {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def diff(old, new, name):
+    return "".join(difflib.unified_diff(old.splitlines(True), new.splitlines(True), f"a/{name}", f"b/{name}"))

@@ -1,0 +1,383 @@
+# ----------------------------------------------------------------------------
+# sizing/study.py  Optuna sizing study of the neuron, batch ngspice
+# ----------------------------------------------------------------------------
+
+import argparse
+import concurrent.futures
+import csv
+import dataclasses
+import json
+import math
+import multiprocessing
+import os
+import pathlib
+import shutil
+import sys
+import time
+import warnings
+
+import optuna
+
+from . import corners, space, trial
+
+SEED      = 1
+BATCH     = 8
+STARTUP   = 16      # random trials before TPE models the results
+TRIALS    = 160
+STUDY     = "tab_neuron_{kit}"
+ROOT      = trial.ROOT
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Record:
+    """One trial as the report shows it."""
+    number: int
+    state: str                  # complete or failed
+    sizes: dict
+    area: float = math.nan
+    objective: float = math.nan
+    violations: list = dataclasses.field(default_factory=list)
+    worst: dict = dataclasses.field(default_factory=dict)
+    figures: dict = dataclasses.field(default_factory=dict)
+    error: str = ""
+
+    @property
+    def feasible(self):
+        return self.state == "complete" and all(value <= 0 for value in self.violations)
+
+    @property
+    def violation(self):
+        return sum(max(value, 0.0) for value in self.violations)
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+def study_corners(kit_name, names=None, root=ROOT):
+    """The sign-off corners of the kit's limits file and the study's two crossings, or those named."""
+    signoff = corners.read_corners(pathlib.Path(root) / trial.LIMITS.format(kit=kit_name), kit_name)
+    found = signoff + corners.crossings(signoff, space.kit(kit_name).vdd)
+    if names:
+        known = {corner.name: corner for corner in found}
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            raise StudyError(f"unknown corners {unknown}; the study knows {', '.join(known)}")
+        found = [known[name] for name in names]
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Study
+# ----------------------------------------------------------------------------
+
+def _sampler(seed, startup):
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+        return optuna.samplers.TPESampler(seed=seed, n_startup_trials=startup, multivariate=True)
+
+
+def run(kit_name, trials, folder, batch=BATCH, workers=None, seed=SEED, corner_names=None, storage=None,
+        startup=STARTUP, log=print):
+    """Ask fixed batches from one seeded sampler, simulate each batch in parallel and tell in trial order.
+
+    Returns the records of every trial and the wall time in seconds."""
+    if trials < 1 or batch < 1:
+        raise StudyError(f"{trials} trials in batches of {batch}: both must be at least 1")
+    workers = workers or os.cpu_count() or 1
+    chosen = study_corners(kit_name, corner_names)
+    table = trial.rows(kit_name)
+    folder = pathlib.Path(folder)
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(study_name=STUDY.format(kit=kit_name), storage=storage, sampler=_sampler(seed, startup),
+                                direction="minimize", load_if_exists=storage is not None)
+
+    started = time.monotonic()
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        while len(study.trials) < trials:
+            asked = [study.ask() for _ in range(min(batch, trials - len(study.trials)))]
+            jobs = [(kit_name, t.number, space.suggest(t, kit_name), str(folder / f"trial_{t.number:04d}"), chosen)
+                    for t in asked]
+            for t, result in zip(asked, pool.map(trial.evaluate, jobs)):
+                _tell(study, t, result, table)
+            done = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE]
+            log(f"{kit_name}: {len(study.trials)} of {trials} trials, {len(study.trials) - len(done)} failed, "
+                f"{time.monotonic() - started:.0f} s")
+    return [record(t, kit_name) for t in study.trials], time.monotonic() - started
+
+
+def _tell(study, asked, result, table):
+    asked.set_user_attr("area", result.area)
+    asked.set_user_attr("figures", result.figures)
+    if result.error:
+        asked.set_user_attr("error", result.error)
+        study.tell(asked, state=optuna.trial.TrialState.FAIL)
+        return
+    try:
+        objective, violations, worst = trial.judge(result, table)
+    except trial.TrialError as error:
+        asked.set_user_attr("error", str(error))
+        study.tell(asked, state=optuna.trial.TrialState.FAIL)
+        return
+    for row, violation in zip(table, violations):
+        asked.set_constraint(row.name, violation)
+    asked.set_user_attr("worst", worst)
+    study.tell(asked, objective)
+
+
+def record(frozen, kit_name):
+    sizes = space.normalise(kit_name, frozen.params)
+    attrs = frozen.user_attrs
+    if frozen.state == optuna.trial.TrialState.COMPLETE:
+        return Record(frozen.number, "complete", sizes, attrs.get("area", math.nan), frozen.value,
+                      list(frozen.constraints.values()), attrs.get("worst", {}), attrs.get("figures", {}))
+    return Record(frozen.number, "failed", sizes, attrs.get("area", math.nan), error=attrs.get("error", frozen.state.name))
+
+
+def ranking(records):
+    """Trials best first: feasible by objective, then the rest by their summed violation, failed last."""
+    def key(entry):
+        if entry.state != "complete":
+            return (2, 0.0, entry.number)
+        if entry.feasible:
+            return (0, entry.objective, entry.number)
+        return (1, entry.violation, entry.number)
+    return sorted(records, key=key)
+
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+
+def trial_table(records, path, command=""):
+    """A CSV of every trial: number, rank, state, sizes, area, objective and summed violation."""
+    ranks = {entry.number: k for k, entry in enumerate(ranking(records), 1)}
+    names = sorted({name for entry in records for name in entry.sizes})
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        if command:
+            handle.write(f"# generated by {command}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["number", "rank", "state", *names, "area_um2", "noise_mv", "violation"])
+        for entry in sorted(records, key=lambda entry: entry.number):
+            writer.writerow([entry.number, ranks[entry.number], entry.state, *(entry.sizes.get(name, "") for name in names),
+                             f"{entry.area:.2f}", f"{entry.objective:.6g}", f"{entry.violation:.6g}"])
+
+
+def read_table(path):
+    try:
+        with pathlib.Path(path).open(newline="") as handle:
+            rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    except OSError as error:
+        raise StudyError(f"{path}: cannot be read ({error.strerror})") from None
+    if not rows or "rank" not in rows[0]:
+        raise StudyError(f"{path} holds no trial table")
+    return rows
+
+
+def _plot(records, best, reference, limit, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    done = [entry for entry in records if entry.state == "complete"]
+    for feasible, style, name in ((False, "x", "misses a row"), (True, "o", "meets every row")):
+        chosen = [entry for entry in done if entry.feasible == feasible]
+        axes.scatter([entry.area for entry in chosen], [entry.objective for entry in chosen], marker=style, s=18,
+                     label=f"{name} ({len(chosen)})")
+    if best is not None:
+        axes.scatter([best.area], [best.objective], marker="*", s=160, color="black", label=f"chosen, trial {best.number}")
+    if reference is not None and reference.state == "complete":
+        axes.scatter([reference.area], [reference.objective], marker="s", s=50, color="red", label="hand-sized")
+    axes.axvline(limit, color="grey", linestyle="--", linewidth=1)
+    axes.set_xlabel("cell area (um2)")
+    axes.set_ylabel("worst-corner noise at avg (mV rms)")
+    axes.set_yscale("log")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def _corner_table(entry, table, names):
+    limits = {row.name: row for row in table}
+    lines = ["| row | " + " | ".join(names) + " | worst | least margin |", "|---" * (len(names) + 3) + "|"]
+    for row in table:
+        if row.figure == "area_um2":
+            cells = [f"{entry.area:.2f}"] * len(names)
+            values = [entry.area]
+        else:
+            values = [entry.figures[name][row.figure] for name in names]
+            cells = [f"{value:.4g}" for value in values]
+        picked, _ = trial.worst(row, values)
+        margin = _margin(limits[row.name], picked)
+        lines.append(f"| {row.name} | " + " | ".join(cells) + f" | {picked:.4g} | {margin} |")
+    return lines
+
+
+def _margin(row, value):
+    """Distance of value inside the row's locked limit, as a share of the row's scale."""
+    low = row.low - trial.MARGINS[row.figure] * row.scale
+    high = row.high + trial.MARGINS[row.figure] * row.scale
+    inside = min(value - low, high - value) / row.scale
+    return f"{inside:+.1%}"
+
+
+def write_report(kit_name, records, reference, wall, workers, settings, out):
+    """report.md, trials.csv, chosen.json and noise_area.png under out."""
+    out = pathlib.Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    table = trial.rows(kit_name)
+    names = [corner.name for corner in study_corners(kit_name, settings["corners"])]
+    ordered = ranking(records)
+    best = ordered[0] if ordered and ordered[0].state == "complete" else None
+    failed = sum(entry.state != "complete" for entry in records)
+    feasible = sum(entry.feasible for entry in records)
+    area_row = [row for row in table if row.figure == "area_um2"][0]
+
+    trial_table(records, out / "trials.csv")
+    _plot(records, best, reference, area_row.high, out / "noise_area.png")
+    if best is not None:
+        (out / "chosen.json").write_text(json.dumps({"kit": kit_name, "trial": best.number, "sizes": best.sizes},
+                                                    indent=2, sort_keys=True) + "\n")
+
+    command = (f"python -m goplin.sizing.study --kit {kit_name} --trials {settings['trials']} --batch {settings['batch']} "
+               f"--seed {settings['seed']}")
+    lines = [
+        f"# Sizing study of the TAB hidden neuron, {kit_name}",
+        "",
+        f"This report is generated by `{command}` with {workers} workers. Edits are lost on the next run.",
+        "",
+        "## 1 Study",
+        "",
+        f"Each trial drew the neuron with its sizes and simulated its schematic netlist at {len(names)} corners "
+        f"({', '.join(names)}), one ngspice process per corner. The objective is the worst-corner integrated noise at "
+        f"`avg`, 10 Hz to 1 MHz. Every binding row is a constraint, held at every corner with the study's margin.",
+        "",
+        "The run is summarised in the following table.",
+        "",
+        "| item | value |",
+        "|---|---|",
+        f"| trials | {len(records)} |",
+        f"| failed trials | {failed} |",
+        f"| trials meeting every row with margin | {feasible} |",
+        f"| workers | {workers} |",
+        f"| batch | {settings['batch']} trials |",
+        f"| seed | {settings['seed']} |",
+        f"| wall time | {wall / 60:.1f} min |",
+        f"| trials per minute | {len(records) / (wall / 60):.1f} |",
+        "",
+    ]
+    if best is None:
+        lines += ["No trial completed, so no point is chosen.", ""]
+    else:
+        state = "meets every row with margin" if best.feasible else \
+            f"misses a row, with the least summed violation ({best.violation:.4g}) of all trials"
+        lines += [
+            "## 2 Chosen point",
+            "",
+            f"Trial {best.number} is chosen. It {state}. Its sizes are given below, in um, with the hand-sized "
+            "schematic's for comparison.",
+            "",
+            "| parameter | chosen | hand-sized |",
+            "|---|---|---|",
+        ]
+        hand = settings.get("hand_sizes", {})
+        lines += [f"| {name} | {value:g} | {hand.get(name, '')} |" for name, value in best.sizes.items()]
+        lines += ["", "The figures of the chosen point at every corner are listed below, with the least margin inside "
+                      "the locked limit.", "", *_corner_table(best, table, names), ""]
+        if reference is not None and reference.state == "complete":
+            lines += ["The hand-sized schematic, simulated the same way, gives the following.", "",
+                      *_corner_table(reference, table, names), ""]
+        elif reference is not None:
+            lines += [f"The hand-sized schematic failed to simulate: {reference.error}", ""]
+    lines += ["## 3 Noise against area", "", "The plot shows every completed trial.", "",
+              "![noise against area](noise_area.png)", ""]
+    if failed:
+        lines += ["## 4 Failed trials", "", "The trials below failed and were not scored.", "",
+                  "| trial | reason |", "|---|---|"]
+        lines += [f"| {entry.number} | {entry.error[:200]} |" for entry in records if entry.state != "complete"]
+        lines += [""]
+    (out / "report.md").write_text("\n".join(lines))
+    return best
+
+
+def hand_sizes(kit_name, root=ROOT):
+    """The study's parameters as the committed schematic holds them, where it does."""
+    from ..netlist import read
+    kit = space.kit(kit_name)
+    devices, _ = read(pathlib.Path(root) / "schematics" / kit_name / f"{trial.CELL}.spice", trial.CELL,
+                      kit.models.values(), kit.capacitors.values())
+    found = {}
+    for group, names in space.GROUPS.items():
+        device = devices[names[0]]
+        found |= {f"{group}_w": device.w, f"{group}_l": device.l, f"{group}_fingers": device.m}
+    if space.CAPACITOR in devices:
+        found |= {"cap_w": devices[space.CAPACITOR].w, "cap_l": devices[space.CAPACITOR].l}
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="goplin.sizing.study")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--trials", type=int, default=TRIALS)
+    parser.add_argument("--batch", type=int, default=BATCH)
+    parser.add_argument("--workers", type=int, default=None, help="default: one for each core")
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--corners", default="", help="comma-separated corner names (default: all of the study's)")
+    parser.add_argument("--storage", default="", help="Optuna storage URL (default: SQLite under the run folder)")
+    parser.add_argument("--folder", default="", help="run folder (default: build/sizing/KIT)")
+    parser.add_argument("--report", default="", help="report folder (default: sizing/KIT)")
+    parser.add_argument("--table", default="", help="write only the trial table to this file")
+    args = parser.parse_args(argv)
+
+    kit_name = args.kit
+    folder = pathlib.Path(args.folder or f"build/sizing/{kit_name}")
+    names = [name for name in args.corners.split(",") if name] or None
+    try:
+        space.parameters(kit_name)
+        if not args.storage:
+            if folder.exists():
+                shutil.rmtree(folder)
+            folder.mkdir(parents=True)
+        storage = args.storage or f"sqlite:///{(folder / 'study.db').resolve()}"
+        records, wall = run(kit_name, args.trials, folder, args.batch, args.workers, args.seed, names, storage)
+        if args.table:
+            corner_words = f" --corners {args.corners}" if args.corners else ""
+            trial_table(records, args.table, f"python -m goplin.sizing.study --kit {kit_name} --trials {args.trials} "
+                                             f"--batch {args.batch} --seed {args.seed}{corner_words} --table {args.table}")
+            return 0
+        reference = record_of(trial.evaluate((kit_name, -1, None, str(folder / "hand_sized"),
+                                              study_corners(kit_name, names))), kit_name)
+        settings = {"trials": args.trials, "batch": args.batch, "seed": args.seed, "corners": names,
+                    "hand_sizes": hand_sizes(kit_name)}
+        best = write_report(kit_name, records, reference, wall, args.workers or os.cpu_count(), settings,
+                            args.report or f"sizing/{kit_name}")
+    except (StudyError, trial.TrialError, space.SpaceError, corners.CornerError, OSError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    if best is None:
+        print("study: no trial completed", file=sys.stderr)
+        return 1
+    print(f"study: trial {best.number} chosen, {'feasible' if best.feasible else 'infeasible'}, "
+          f"noise {best.objective:.4g} mV, area {best.area:.2f} um2")
+    return 0
+
+
+def record_of(result, kit_name):
+    """A Record of a Result simulated outside the study."""
+    if result.error:
+        return Record(result.number, "failed", result.sizes or {}, result.area, error=result.error)
+    objective, violations, worst = trial.judge(result, trial.rows(kit_name))
+    return Record(result.number, "complete", result.sizes or {}, result.area, objective, violations, worst, result.figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

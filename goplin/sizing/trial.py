@@ -1,0 +1,203 @@
+# ----------------------------------------------------------------------------
+# sizing/trial.py  One trial: layout area and every corner's figures
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+import tomllib
+
+from ..analysis.post import dc_figures, step_figures
+from ..analysis.waveform import AnalysisError
+from ..cells import tab_neuron
+from ..kits import KitError
+from ..netlist import SchematicError
+from . import corners, space
+
+ROOT   = pathlib.Path(__file__).resolve().parents[2]
+DECK   = ROOT / "benches" / "tab_neuron" / "study.sp"
+CELL   = "tab_neuron"
+LIMITS = "signoff/tab_neuron_{kit}.limits.toml"
+
+# A corner's run takes 1.5 to 3 s; a run still going after this has hung.
+RUN_LIMIT = 300
+
+PRINTED = ("supply_current_na", "tail_current_na", "avg_noise_mv")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|no such (command|vector)|undefined parameter|"
+                     r"unable to open|is not a valid|could not find a valid|aborted", re.I)
+VALUE = re.compile(r"\s*(\w+) = (\S+)\s*")
+
+# Each binding row's margin inside its limit, as a share of the limit (of the band for a range).
+# The area is the drawn bounding box, which extraction leaves as it is, so it takes none.
+MARGINS = {
+    "supply_current_na": 0.10,
+    "tail_current_na":   0.10,
+    "avg_noise_mv":      0.10,
+    "avg_tau_us":        0.20,
+    "ihid_swing_ratio":  0.02,
+    "area_um2":          0.0,
+}
+OBJECTIVE = "avg_noise_mv"
+
+
+class TrialError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str     # name of the figure in a trial's results
+    low: float      # bounds with the margin taken off; -inf or inf where the row has none
+    high: float
+    scale: float    # a violation is divided by this, so rows are comparable
+
+
+@dataclasses.dataclass
+class Result:
+    number: int
+    sizes: dict
+    area: float = math.nan
+    figures: dict = dataclasses.field(default_factory=dict)     # corner: {figure: value}
+    error: str = ""
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+def rows(kit_name, root=ROOT):
+    """The binding rows of the kit's limits file, with the study's margins."""
+    path = pathlib.Path(root) / LIMITS.format(kit=kit_name)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise TrialError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TrialError(f"{path}: {error}") from None
+    found = []
+    for spec in table.get("spec", []):
+        if spec.get("stretch"):
+            continue
+        bench, _, figure = spec.get("figure", "").partition(".")
+        figure = "area_um2" if bench == CELL else figure
+        if figure not in MARGINS:
+            raise TrialError(f"{path}: binding row {spec.get('name')} holds figure {spec.get('figure')}, "
+                             f"which the study does not measure")
+        low, high = spec.get("min", -math.inf), spec.get("max", math.inf)
+        if math.isinf(low) and math.isinf(high):
+            raise TrialError(f"{path}: binding row {spec['name']} has neither min nor max")
+        band = high - low if math.isfinite(low) and math.isfinite(high) else abs(low if math.isfinite(low) else high)
+        margin = MARGINS[figure] * band
+        found.append(Row(spec["name"], figure, low + margin, high - margin, band))
+    if not found:
+        raise TrialError(f"{path} holds no binding row")
+    return found
+
+
+def excess(row, value):
+    """How far value lies past the row's bound with margin, in units of the row's scale."""
+    return max(value - row.high, row.low - value) / row.scale
+
+
+def worst(row, values):
+    """The corner value of row that lies furthest towards or past its bound, and its excess."""
+    if not values:
+        raise TrialError(f"row {row.name} has no values")
+    if not all(math.isfinite(value) for value in values):
+        raise TrialError(f"row {row.name} has a value that is not finite")
+    picked = max(values, key=lambda value: excess(row, value))
+    return picked, excess(row, picked)
+
+
+def judge(result, table):
+    """Objective, constraint violations (positive where a row is missed) and worst values of a trial."""
+    if result.error:
+        raise TrialError(f"trial {result.number} failed: {result.error}")
+    values = {}
+    for row in table:
+        if row.figure == "area_um2":
+            values[row.name] = [result.area]
+        else:
+            values[row.name] = [figures[row.figure] for figures in result.figures.values()]
+    judged = {row.name: worst(row, values[row.name]) for row in table}
+    objective = max(figures[OBJECTIVE] for figures in result.figures.values())
+    return objective, [judged[row.name][1] for row in table], {name: value for name, (value, _) in judged.items()}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def deck(kit_name, corner, schematic):
+    lines = DECK.read_text().splitlines()
+    if not lines or lines[0].lstrip().startswith(("*", ".")):
+        raise TrialError(f"{DECK} has no title line")
+    return "\n".join([lines[0], *corners.header(kit_name, corner), f".include {schematic}", *lines[1:]]) + "\n"
+
+
+def simulate(kit_name, corner, schematic, folder, limit=RUN_LIMIT):
+    """Figures of one corner, from one ngspice process that runs every analysis."""
+    if shutil.which("ngspice") is None:
+        raise TrialError("ngspice is not on the path")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(corners.spiceinit(kit_name))
+    (folder / "run.sp").write_text(deck(kit_name, corner, schematic.resolve()))
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=limit)
+    except subprocess.TimeoutExpired:
+        raise TrialError(f"{folder / 'run.sp'} ran past its limit of {limit} s") from None
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    errors = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
+    if done.returncode != 0 or errors:
+        raise TrialError(f"{folder / 'run.sp'}: ngspice exit {done.returncode}: {'; '.join(errors[:3]) or output[-300:]}")
+
+    figures = {}
+    for line in output.splitlines():
+        match = VALUE.fullmatch(line)
+        if match and match[1] in PRINTED:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise TrialError(f"{folder / 'run.log'}: '{line.strip()}' is not a number") from None
+    missing = [name for name in PRINTED if name not in figures]
+    if missing:
+        raise TrialError(f"{folder / 'run.log'}: no {', '.join(missing)} printed")
+    try:
+        figures |= dc_figures(folder) | step_figures(folder)
+    except AnalysisError as error:
+        raise TrialError(f"{folder}: {error}") from None
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise TrialError(f"{folder}: {', '.join(bad)} not finite")
+    return figures
+
+
+def area(kit_name, schematic):
+    _, cell = tab_neuron.build(space.kit(kit_name), schematic)
+    box = cell.dbbox()
+    return round(box.width() * box.height(), 4)
+
+
+def evaluate(job):
+    """A worker's part: (kit, number, sizes, folder, corners) to a Result; a failure is kept in it.
+
+    With sizes None the committed schematic is simulated as it stands."""
+    kit_name, number, sizes, folder, chosen = job
+    folder = pathlib.Path(folder)
+    result = Result(number, sizes)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        schematic = folder / f"{CELL}.spice"
+        base = (ROOT / "schematics" / kit_name / f"{CELL}.spice").read_text()
+        schematic.write_text(base if sizes is None else space.render(base, kit_name, sizes))
+        result.area = area(kit_name, schematic)
+        for corner in chosen:
+            result.figures[corner.name] = simulate(kit_name, corner, schematic, folder / corner.name)
+    except (TrialError, KitError, SchematicError, space.SpaceError, corners.CornerError, OSError) as error:
+        result.error = str(error)
+    return result

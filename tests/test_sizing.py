@@ -1,0 +1,344 @@
+# ----------------------------------------------------------------------------
+# test_sizing.py  Sizing study: corners, space, rows, runs and trial table
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import os
+import pathlib
+import subprocess
+
+import optuna
+import pytest
+
+from goplin import netlist
+from goplin.analysis.post import dc_figures, step_figures
+from goplin.sizing import apply, corners, space, study, trial
+
+ROOT     = pathlib.Path(__file__).resolve().parent.parent
+HEADERS  = ROOT / "tests" / "fixtures" / "signoff_headers"
+TABLES   = ROOT / "tests" / "cases" / "sizing"
+KITS     = ("sky130", "sg13g2")
+
+
+def limits(kit_name):
+    return ROOT / "signoff" / f"tab_neuron_{kit_name}.limits.toml"
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+# The fixtures are the heads of decks that a sign-off run wrote, with the kit root as $PDK_ROOT.
+@pytest.mark.parametrize("kit_name, name", [("sky130", "ss_low"), ("sg13g2", "ff_high")])
+def test_header_is_the_sign_off_header(kit_name, name):
+    corner = {corner.name: corner for corner in corners.read_corners(limits(kit_name), kit_name)}[name]
+    expected = (HEADERS / f"{kit_name}_{name}.sp").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    assert corners.header(kit_name, corner) == [line.rstrip() for line in expected.splitlines()[1:]]
+
+
+def test_crossings_are_cold_and_hot_at_low_supply():
+    found = study.study_corners("sg13g2")
+    assert [corner.name for corner in found] == ["tt", "ss_low", "ff_high", "sf", "fs", "ss_cold", "ff_hot"]
+    cold, hot = found[-2:]
+    assert (cold.process, cold.temp, cold.vdd, cold.res) == ("ss", -40, 1.08, "wcs")
+    assert (hot.process, hot.temp, hot.vdd, hot.res) == ("ff", 85, 1.08, "bcs")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("[[corner]]\nname = 'a'\nprocess = 'tt'\n", "lacks or garbles 'vdd'"),
+    ("[[corner]]\nname = 'a'\nprocess = 'xx'\nvdd = 1.8\ntemp = 27\n", "process 'xx'"),
+    ("[[corner]]\nname = 'a'\nprocess = 'tt'\nvdd = 1.8\ntemp = 27\nres = 'wcs'\n", "not a passive corner of sky130"),
+    ("[[corner\n", "limits.toml"),
+    ("kind = 'analog'\n", "names no corner"),
+], ids=["no_supply", "unknown_process", "other_kits_passives", "garbled", "no_corner"])
+def test_bad_corner_is_refused(tmp_path, text, words):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(corners.CornerError, match=words):
+        corners.read_corners(path, "sky130")
+
+
+def test_missing_limits_file_is_refused(tmp_path):
+    with pytest.raises(corners.CornerError, match="cannot be read"):
+        corners.read_corners(tmp_path / "absent.toml", "sky130")
+
+
+def test_unknown_kit_has_no_header():
+    with pytest.raises(corners.CornerError, match="nokit"):
+        corners.header("nokit", corners.Corner("tt", "tt", 1.8, 27))
+
+
+# ----------------------------------------------------------------------------
+# Space and rendering
+# ----------------------------------------------------------------------------
+
+def middle(kit_name):
+    ranges, choices = space.parameters(kit_name)
+    sizes = {name: r.low + round((r.high - r.low) / 2 / r.step) * r.step for name, r in ranges.items()}
+    return space.normalise(kit_name, sizes | {name: options[-1] for name, options in choices.items()})
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_render_sets_every_group_and_the_capacitor(tmp_path, kit_name):
+    base = (ROOT / "schematics" / kit_name / "tab_neuron.spice").read_text()
+    sizes = middle(kit_name)
+    text = space.render(base, kit_name, sizes)
+    assert space.render(text, kit_name, sizes) == text
+    path = tmp_path / "tab_neuron.spice"
+    path.write_text(text)
+    kit = space.kit(kit_name)
+    devices, _ = netlist.read(path, "tab_neuron", kit.models.values(), kit.capacitors.values())
+    for group, names in space.GROUPS.items():
+        for name in names:
+            assert (devices[name].w, devices[name].l, devices[name].m) == \
+                (sizes[f"{group}_w"], sizes[f"{group}_l"], sizes[f"{group}_fingers"]), name
+    capacitor = devices[space.CAPACITOR]
+    assert (capacitor.top, capacitor.bottom, capacitor.w, capacitor.l) == ("avg", "vss", sizes["cap_w"], sizes["cap_l"])
+
+
+@pytest.mark.parametrize("edge", ["low", "high"])
+def test_size_just_past_the_range_is_refused(edge):
+    sizes = middle("sky130")
+    r = space.SPACES["sky130"]["pair_l"]
+    inside = r.low if edge == "low" else r.high
+    past = inside - r.step if edge == "low" else inside + r.step
+    assert space.normalise("sky130", sizes | {"pair_l": inside})["pair_l"] == pytest.approx(inside)
+    with pytest.raises(space.SpaceError, match="pair_l"):
+        space.normalise("sky130", sizes | {"pair_l": past})
+
+
+def test_finger_count_off_the_choices_is_refused():
+    with pytest.raises(space.SpaceError, match="tail_fingers = 3"):
+        space.normalise("sg13g2", middle("sg13g2") | {"tail_fingers": 3})
+
+
+def test_missing_and_unknown_sizes_are_refused():
+    sizes = middle("sky130")
+    del sizes["cap_w"]
+    with pytest.raises(space.SpaceError, match="cap_w"):
+        space.normalise("sky130", sizes | {"other": 1})
+
+
+def test_schematic_without_a_group_device_is_refused():
+    base = (ROOT / "schematics" / "sky130" / "tab_neuron.spice").read_text()
+    with pytest.raises(space.SpaceError, match="mts"):
+        space.render("\n".join(line for line in base.splitlines() if not line.startswith("xmts")), "sky130",
+                     middle("sky130"))
+
+
+def test_unknown_kit_has_no_space():
+    with pytest.raises(space.SpaceError, match="nokit"):
+        space.parameters("nokit")
+
+
+def test_apply_prints_the_change_and_writes_on_request(tmp_path):
+    schematic = tmp_path / "tab_neuron.spice"
+    original = (ROOT / "schematics" / "sky130" / "tab_neuron.spice").read_text()
+    schematic.write_text(original)
+    chosen = tmp_path / "chosen.json"
+    chosen.write_text(json.dumps({"kit": "sky130", "trial": 1, "sizes": middle("sky130")}))
+    command = [str(ROOT / ".venv" / "bin" / "python"), "-m", "goplin.sizing.apply", "--kit", "sky130",
+               "--sizes", str(chosen), "--schematic", str(schematic)]
+    shown = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert shown.returncode == 0, shown.stderr
+    assert "+xcavg" in shown.stdout and schematic.read_text() == original
+    written = subprocess.run([*command, "--write"], cwd=ROOT, capture_output=True, text=True)
+    assert written.returncode == 0 and schematic.read_text() != original
+
+
+@pytest.mark.parametrize("text, words", [
+    ("{", "not JSON"),
+    ('{"kit": "sg13g2", "sizes": {}}', "no sizes for kit sky130"),
+], ids=["garbled", "other_kit"])
+def test_bad_chosen_sizes_are_refused(tmp_path, text, words):
+    path = tmp_path / "chosen.json"
+    path.write_text(text)
+    with pytest.raises(space.SpaceError, match=words):
+        apply.chosen_sizes(path, "sky130")
+
+
+# ----------------------------------------------------------------------------
+# Rows and their worst corners
+# ----------------------------------------------------------------------------
+
+def table(kit_name="sky130"):
+    return {row.name: row for row in trial.rows(kit_name)}
+
+
+def test_rows_take_the_margins():
+    rows = table()
+    assert list(rows) == ["supply_current", "tail_current", "avg_noise", "avg_tau", "ihid_swing", "cell_area"]
+    assert (rows["supply_current"].low, rows["supply_current"].high) == (-math.inf, pytest.approx(27.0))
+    assert (rows["tail_current"].low, rows["tail_current"].high) == (pytest.approx(4.6), pytest.approx(5.4))
+    assert rows["avg_tau"].high == pytest.approx(8.0)
+    assert rows["ihid_swing"].low == pytest.approx(0.918)
+    assert rows["cell_area"].high == pytest.approx(600.0)
+
+
+@pytest.mark.parametrize("name, inside, past", [
+    ("supply_current", 26.99, 27.01),
+    ("avg_tau", 7.99, 8.01),
+    ("ihid_swing", 0.9181, 0.9179),
+    ("cell_area", 600.0, 600.01),
+])
+def test_value_just_past_a_margin_violates(name, inside, past):
+    row = table()[name]
+    assert trial.worst(row, [inside])[1] <= 0
+    assert trial.worst(row, [past])[1] > 0
+
+
+@pytest.mark.parametrize("values", [[4.59, 5.2], [5.2, 4.59]])
+def test_worst_corner_is_found_in_either_order(values):
+    picked, violation = trial.worst(table()["tail_current"], values)
+    assert picked == 4.59 and violation == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("values", [[5.41, 4.61], [4.61, 5.41]])
+def test_worst_side_of_a_band_is_found_in_either_order(values):
+    assert trial.worst(table()["tail_current"], values)[0] == 5.41
+
+
+def test_value_that_is_not_finite_is_refused():
+    with pytest.raises(trial.TrialError, match="not finite"):
+        trial.worst(table()["avg_noise"], [1.0, math.nan])
+
+
+def test_unmeasured_binding_row_is_refused(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    text = limits("sky130").read_text().replace('figure = "dc.tail_current_na"', 'figure = "dc.other_na"')
+    (tmp_path / "signoff" / "tab_neuron_sky130.limits.toml").write_text(text)
+    with pytest.raises(trial.TrialError, match="dc.other_na"):
+        trial.rows("sky130", tmp_path)
+
+
+def test_objective_is_the_worst_corner_noise():
+    figures = {"supply_current_na": 20, "tail_current_na": 5, "avg_tau_us": 1, "ihid_swing_ratio": 1}
+    result = trial.Result(0, {}, 400.0, {"tt": figures | {"avg_noise_mv": 0.5}, "ss": figures | {"avg_noise_mv": 0.7}})
+    objective, violations, worst = trial.judge(result, list(table().values()))
+    assert objective == 0.7 and worst["avg_noise"] == 0.7
+    assert all(value <= 0 for value in violations)
+
+
+# ----------------------------------------------------------------------------
+# Runs that fail
+# ----------------------------------------------------------------------------
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def tt(kit_name="sky130"):
+    return study.study_corners(kit_name, ["tt"])[0]
+
+
+@pytest.mark.parametrize("script, words", [
+    ("echo 'supply_current_na = 2.0e+01'\necho 'tail_current_na = 5.0e+00'\necho 'avg_noise_mv = junk'\n",
+     "'avg_noise_mv = junk' is not a number"),
+    ("echo 'supply_current_na = 2.0e+01'\n", "no tail_current_na, avg_noise_mv printed"),
+    ("echo 'Error: no such vector v(avg)'\n", "no such vector"),
+    ("exit 1\n", "exit 1"),
+], ids=["garbled_figure", "missing_figure", "error_line", "exit_code"])
+def test_garbled_run_fails(tmp_path, monkeypatch, script, words):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(trial.TrialError, match=words):
+        trial.simulate("sky130", tt(), ROOT / "schematics" / "sky130" / "tab_neuron.spice", tmp_path / "run")
+
+
+def test_run_without_its_sweep_file_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch,
+                 "echo 'supply_current_na = 2.0e+01'\necho 'tail_current_na = 5.0e+00'\necho 'avg_noise_mv = 0.5'\n")
+    with pytest.raises(trial.TrialError, match="sweep.dat"):
+        trial.simulate("sky130", tt(), ROOT / "schematics" / "sky130" / "tab_neuron.spice", tmp_path / "run")
+
+
+def test_run_past_its_limit_fails_with_the_deck(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "sleep 30\n")
+    with pytest.raises(trial.TrialError, match=r"run\.sp ran past its limit of 1 s"):
+        trial.simulate("sky130", tt(), ROOT / "schematics" / "sky130" / "tab_neuron.spice", tmp_path / "run", limit=1)
+
+
+def test_failed_trial_is_counted_and_not_scored():
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    sampler = study._sampler(1, 4)
+    run = optuna.create_study(sampler=sampler)
+    asked = run.ask()
+    sizes = space.suggest(asked, "sky130")
+    study._tell(run, asked, trial.Result(asked.number, sizes, error="ngspice exit 1"), trial.rows("sky130"))
+    records = [study.record(frozen, "sky130") for frozen in run.trials]
+    assert records[0].state == "failed" and records[0].error == "ngspice exit 1"
+    assert math.isnan(records[0].objective)
+    assert study.ranking(records)[0].state == "failed"
+
+
+def test_ranking_puts_feasible_first_then_least_violation():
+    records = [study.Record(0, "complete", {}, 500, 0.3, [0.2]), study.Record(1, "complete", {}, 500, 0.9, [-0.1]),
+               study.Record(2, "failed", {}), study.Record(3, "complete", {}, 500, 0.1, [0.1]),
+               study.Record(4, "complete", {}, 500, 0.5, [-0.2])]
+    assert [entry.number for entry in study.ranking(records)] == [4, 1, 3, 0, 2]
+    assert [entry.number for entry in study.ranking(records[::-1])] == [4, 1, 3, 0, 2]
+
+
+# ----------------------------------------------------------------------------
+# Study deck against the sign-off benches
+# ----------------------------------------------------------------------------
+
+def bench_figures(kit_name, folder):
+    """dc, noise and step benches run apart on the committed schematic at tt, as a sign-off run does."""
+    schematic = ROOT / "schematics" / kit_name / "tab_neuron.spice"
+    header = corners.header(kit_name, tt(kit_name))
+    found = {}
+    for name in ("dc", "noise", "step"):
+        lines = (ROOT / "benches" / "tab_neuron" / f"{name}.sp").read_text().splitlines()
+        run = folder / name
+        run.mkdir(parents=True)
+        (run / ".spiceinit").write_text(corners.spiceinit(kit_name))
+        (run / "run.sp").write_text("\n".join([lines[0], *header, f".include {schematic}", *lines[1:]]) + "\n")
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=300)
+        assert done.returncode == 0, done.stdout[-500:]
+        for line in done.stdout.splitlines():
+            match = trial.VALUE.fullmatch(line)
+            if match and match[1] in trial.PRINTED:
+                found[match[1]] = float(match[2])
+    return found | dc_figures(folder / "dc") | step_figures(folder / "step")
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_study_deck_gives_the_benches_figures(tmp_path, kit_name):
+    schematic = ROOT / "schematics" / kit_name / "tab_neuron.spice"
+    together = trial.simulate(kit_name, tt(kit_name), schematic, tmp_path / "study")
+    apart = bench_figures(kit_name, tmp_path / "benches")
+    assert sorted(apart) == sorted(together)
+    for name, value in apart.items():
+        if name == "sigmoid_midpoint_mv":
+            assert together[name] == pytest.approx(value, abs=0.01), name
+        else:
+            assert together[name] == pytest.approx(value, rel=2e-3), name
+
+
+# ----------------------------------------------------------------------------
+# Short study against the committed trial table
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_short_study_repeats_the_trial_table(tmp_path, kit_name):
+    records, _ = study.run(kit_name, 3, tmp_path, batch=3, workers=2, seed=study.SEED, corner_names=["tt"],
+                           log=lambda line: None)
+    study.trial_table(records, tmp_path / "trials.csv")
+    found = study.read_table(tmp_path / "trials.csv")
+    expected = study.read_table(TABLES / f"{kit_name}_trials.csv")
+    sized = [name for name in expected[0] if name not in ("rank", "area_um2", "noise_mv", "violation")]
+    assert [[row[name] for name in sized] for row in found] == [[row[name] for name in sized] for row in expected]
+    assert [row["rank"] for row in found] == [row["rank"] for row in expected]
+    for row, wanted in zip(found, expected):
+        assert float(row["noise_mv"]) == pytest.approx(float(wanted["noise_mv"]), rel=0.01)
+
+
+def test_missing_trial_table_is_refused(tmp_path):
+    with pytest.raises(study.StudyError, match="cannot be read"):
+        study.read_table(tmp_path / "absent.csv")
