@@ -15,7 +15,7 @@ import tempfile
 import numpy as np
 
 from .. import kits
-from ..netlist import read
+from ..netlist import Capacitor, Mos, read
 from .neuron import SWEEP_POINTS, settling, slope_factor, thermal_voltage
 from .post import dc_figures, step_figures
 from .waveform import AnalysisError, read_columns
@@ -192,8 +192,10 @@ def _operating_point(folder, devices, ports):
     # operating point
     printed = {f"id_{name}": f"{_instance(devices[name])}[id]" for name in ("mtx", "mty", *PROBED)}
     printed |= {f"gm_{name}": f"{_instance(devices[name])}[gm]" for name in (*PROBED, LOAD)}
+    printed |= {f"cap_{name}": f"@c.{DUT}.x{name}.c1[capacitance]" for name, device in devices.items()
+                if isinstance(device, Capacitor)}
     for name, device in devices.items():
-        if any(_terminals(device, node) for node in NODES):
+        if isinstance(device, Mos) and any(_terminals(device, node) for node in NODES):
             printed |= {f"{quantity}_{name}": f"{_instance(device)}[{quantity}]" for quantity in _capacitances()}
     lines += [".control", "set num_threads=1", "op"]
     for key, expression in printed.items():
@@ -224,6 +226,8 @@ def _tau(folder, extra=None):
 
 def node_capacitance(device, values, node):
     """Capacitance that one device adds at node, every other node held still."""
+    if isinstance(device, Capacitor):
+        return values[f"cap_{device.name}"] if (device.top == node) != (device.bottom == node) else 0.0
     at = _terminals(device, node)
     total = sum(values[f"c{row}{column}_{device.name}"] for row in at for column in at)
     for quantity, (first, second) in BRANCH_CAPACITANCES.items():
@@ -264,7 +268,8 @@ def follower_tau(avg_time, mirror_time):
 
 def compare(folder):
     folder = pathlib.Path(folder)
-    devices, ports = read(SCHEMATIC, CELL, kits.load("sky130").models.values())
+    kit = kits.load("sky130")
+    devices, ports = read(SCHEMATIC, CELL, kit.models.values(), kit.capacitors.values())
     unit = thermal_voltage(CELSIUS)
     found = []
 
