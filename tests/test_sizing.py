@@ -276,12 +276,12 @@ def test_failed_trial_is_counted_and_not_scored():
     assert study.ranking(records)[0].state == "failed"
 
 
-def test_ranking_puts_feasible_first_then_least_violation():
-    records = [study.Record(0, "complete", {}, 500, 0.3, [0.2]), study.Record(1, "complete", {}, 500, 0.9, [-0.1]),
-               study.Record(2, "failed", {}), study.Record(3, "complete", {}, 500, 0.1, [0.1]),
-               study.Record(4, "complete", {}, 500, 0.5, [-0.2])]
-    assert [entry.number for entry in study.ranking(records)] == [4, 1, 3, 0, 2]
-    assert [entry.number for entry in study.ranking(records[::-1])] == [4, 1, 3, 0, 2]
+def test_ranking_puts_feasible_first_then_fewest_missed_rows():
+    records = [study.Record(0, "complete", {}, 500, 0.3, [0.2, -0.1]), study.Record(1, "complete", {}, 500, 0.9, [-0.1, -0.1]),
+               study.Record(2, "failed", {}), study.Record(3, "complete", {}, 500, 0.1, [0.1, -0.1]),
+               study.Record(4, "complete", {}, 500, 0.5, [-0.2, -0.1]), study.Record(5, "complete", {}, 500, 0.1, [0.05, 0.05])]
+    assert [entry.number for entry in study.ranking(records)] == [4, 1, 3, 0, 5, 2]
+    assert [entry.number for entry in study.ranking(records[::-1])] == [4, 1, 3, 0, 5, 2]
 
 
 # ----------------------------------------------------------------------------

@@ -53,6 +53,10 @@ class Record:
     def violation(self):
         return sum(max(value, 0.0) for value in self.violations)
 
+    @property
+    def missed(self):
+        return sum(value > 0 for value in self.violations)
+
 
 # ----------------------------------------------------------------------------
 # Corners
@@ -140,13 +144,16 @@ def record(frozen, kit_name):
 
 
 def ranking(records):
-    """Trials best first: feasible by objective, then the rest by their summed violation, failed last."""
+    """Trials best first: feasible by objective, then the rest by rows missed and summed violation, failed last.
+
+    Counting the missed rows first keeps a point that misses one row out of reach ahead of one
+    that trades it against the area or another row."""
     def key(entry):
         if entry.state != "complete":
-            return (2, 0.0, entry.number)
+            return (2, 0, 0.0, entry.number)
         if entry.feasible:
-            return (0, entry.objective, entry.number)
-        return (1, entry.violation, entry.number)
+            return (0, 0, entry.objective, entry.number)
+        return (1, entry.missed, entry.violation, entry.number)
     return sorted(records, key=key)
 
 
@@ -278,8 +285,10 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
     if best is None:
         lines += ["No trial completed, so no point is chosen.", ""]
     else:
+        missed = [row.name for row, value in zip(table, best.violations) if value > 0]
         state = "meets every row with margin" if best.feasible else \
-            f"misses a row, with the least summed violation ({best.violation:.4g}) of all trials"
+            (f"misses {', '.join(missed)}, and no trial misses fewer rows with a smaller summed violation "
+             f"({best.violation:.4g}, in units of each row's limit)")
         lines += [
             "## 2 Chosen point",
             "",
