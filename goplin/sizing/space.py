@@ -32,7 +32,8 @@ CAPACITOR = "cavg"
 CAPACITOR_NETS = ("avg", "vss")
 
 # Widths are finger widths on a 10 nm step, which also keeps SG13G2 fingers under 0.3 um
-# contacted. SG13G2 lengths start at the kit's shortest row length.
+# contacted. SG13G2 lengths start at the kit's shortest row length, and its ranges stay near the
+# hand-sized point, because its cell is already within 7 percent of the area limit there.
 SPACES = {
     "sky130": {
         "pair_w":    Range(0.42, 3.0, 0.01), "pair_l":    Range(0.15, 3.0, 0.01),
@@ -42,10 +43,10 @@ SPACES = {
         "cap_w":     Range(4.0, 28.0, 0.1),  "cap_l":     Range(4.0, 28.0, 0.1),
     },
     "sg13g2": {
-        "pair_w":    Range(0.15, 2.0, 0.01), "pair_l":    Range(0.45, 3.0, 0.01),
-        "load_w":    Range(0.15, 3.0, 0.01), "load_l":    Range(0.45, 5.0, 0.01),
-        "tail_w":    Range(0.15, 1.0, 0.01), "tail_l":    Range(0.45, 8.0, 0.01),
-        "sigmoid_w": Range(0.15, 2.0, 0.01), "sigmoid_l": Range(0.45, 3.0, 0.01),
+        "pair_w":    Range(0.15, 0.8, 0.01), "pair_l":    Range(0.45, 1.2, 0.01),
+        "load_w":    Range(0.15, 1.5, 0.01), "load_l":    Range(0.45, 2.5, 0.01),
+        "tail_w":    Range(0.15, 0.4, 0.01), "tail_l":    Range(0.45, 3.5, 0.01),
+        "sigmoid_w": Range(0.15, 0.8, 0.01), "sigmoid_l": Range(0.45, 1.2, 0.01),
         "cap_w":     Range(4.0, 28.0, 0.1),  "cap_l":     Range(4.0, 28.0, 0.1),
     },
 }
