@@ -423,3 +423,97 @@ def test_sg13g2_pcells_load_beside_a_blocked_temporary_folder(root, tmp_path):
                             capture_output=True, text=True, timeout=120)
     assert loaded.returncode == 0, loaded.stdout + loaded.stderr
     assert sorted(path.name for path in tmp_path.iterdir()) == ["bondpad_code_pre.py"]
+
+
+# ----------------------------------------------------------------------------
+# MIM capacitors
+# ----------------------------------------------------------------------------
+
+# kit, the smallest side, the rule named when a side is under it, the dielectric layer
+MIM = [
+    ("sky130", 1.0, "capm.1", "capm"),
+    ("sg13g2", 2.4, "TM1.a", "MIM"),
+]
+
+
+@pytest.mark.parametrize("kit_name, side, rule, dielectric", MIM)
+@pytest.mark.parametrize("name", ["width", "length"])
+def test_mim_side_under_the_minimum_is_refused(layout, kit_name, side, rule, dielectric, name):
+    kit = kits.load(kit_name)
+    short = round(side - kit.rules["grid"], 6)
+    sizes = {"width": (short, side), "length": (side, short)}[name]
+    with pytest.raises(kits.KitError) as error:
+        kit.capacitor(layout, "mim", *sizes)
+    message = str(error.value)
+    assert kit.capacitors["mim"] in message
+    assert f"{name} {short:g} um" in message
+    assert rule in message
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("kit_name, side, rule, dielectric", MIM)
+def test_mim_of_the_minimum_side_is_drawn(layout, kit_name, side, rule, dielectric):
+    kit = kits.load(kit_name)
+    device = kit.capacitor(layout, "mim", side, side)
+    assert flat(layout, device.cell, kit, dielectric).bbox().to_dtype(layout.dbu) == db.DBox(0, 0, side, side)
+
+
+@pytest.mark.parametrize("kit_name, side, rule, dielectric", MIM)
+def test_mim_top_plate_is_w_by_l(layout, kit_name, side, rule, dielectric):
+    kit = kits.load(kit_name)
+    device = kit.capacitor(layout, "mim", 20.0, 17.5)
+    drawn = flat(layout, device.cell, kit, dielectric).merged()
+    assert drawn.count() == 1
+    assert drawn.bbox().to_dtype(layout.dbu) == db.DBox(0, 0, 20.0, 17.5)
+    assert drawn.area() * layout.dbu ** 2 == pytest.approx(20.0 * 17.5)
+    assert (device.w, device.l) == (20.0, 17.5)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_mim_plates_lie_on_drawn_metal(layout, kit_name):
+    kit = kits.load(kit_name)
+    device = kit.capacitor(layout, "mim", 10.0, 8.0)
+    assert sorted(device.ports) == ["bottom", "top"]
+    assert kit.metal_stack().index(device.port("top").layer) > kit.metal_stack().index(device.port("bottom").layer)
+    for name, port in device.ports.items():
+        drawn = flat(layout, device.cell, kit, port.layer)
+        assert (db.Region(port.box.to_itype(layout.dbu)) - drawn).is_empty(), name
+    assert device.cell.dbbox() == device.port("bottom").box
+
+
+def test_sky130_mim_cuts_fill_the_capm(sky130, layout):
+    device = sky130.capacitor(layout, "mim", 4.0, 2.0)
+    capm = flat(layout, device.cell, sky130, "capm")
+    cuts = flat(layout, device.cell, sky130, "via3")
+    assert cuts.count() == 9 * 4
+    assert (cuts - capm.sized(-140)).is_empty()
+    assert (cuts - flat(layout, device.cell, sky130, "met4")).is_empty()
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_mim_off_the_grid_is_refused(layout, kit_name):
+    kit = kits.load(kit_name)
+    with pytest.raises(kits.KitError, match=r"length 10.0025 um is off the 5 nm grid"):
+        kit.capacitor(layout, "mim", 10.0, 10.0025)
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_unknown_capacitor_kind_names_the_kinds(layout, kit_name):
+    kit = kits.load(kit_name)
+    with pytest.raises(kits.KitError, match=r"no capacitor kind 'mos'; it has mim"):
+        kit.capacitor(layout, "mos", 10.0, 10.0)
+
+
+def test_sg13g2_mim_over_the_largest_area_is_refused(sg13g2, layout):
+    with pytest.raises(kits.KitError, match=r"cap_cmim: area 5700 um2 .*MIM.g"):
+        sg13g2.capacitor(layout, "mim", 76.0, 75.0)
+    assert sg13g2.capacitor(layout, "mim", 75.0, 75.0).w == 75.0
+
+
+def test_same_mim_is_drawn_once(sky130, layout):
+    first = sky130.capacitor(layout, "mim", 5.0, 5.0)
+    second = sky130.capacitor(layout, "mim", 5.0, 5.0)
+    assert first.cell.cell_index() == second.cell.cell_index()
+    assert first.ports == second.ports
+    assert layout.cells() == 1

@@ -107,6 +107,23 @@ class Kit:
     def mosfet(self, layout, kind, w, l, fingers=1, gate="top"):
         raise NotImplementedError
 
+    def capacitor(self, layout, kind, w, l):
+        """A capacitor cell with its plate ports, top and bottom, on metal; w and l in um."""
+        raise NotImplementedError
+
+    def capacitor_model(self, kind):
+        if kind not in self.capacitors:
+            raise KitError(f"kit {self.name} has no capacitor kind '{kind}'; it has {', '.join(self.capacitors)}")
+        return self.capacitors[kind]
+
+    def check_grid(self, device, **sizes):
+        """Refuse a size that is not a whole number of grid steps, naming the device."""
+        grid = self.rules["grid"]
+        for name, value in sizes.items():
+            steps = value / grid
+            if abs(steps - round(steps)) > 1e-6:
+                raise KitError(f"{device}: {name} {value:g} um is off the {grid * 1000:g} nm grid")
+
     def local_cut(self, layout, cell, x, y, along="y"):
         """The cut from local to track centred on (x, y), with the landing that the rules need.
 

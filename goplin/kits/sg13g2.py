@@ -12,7 +12,7 @@ import klayout.db as db
 from .base import Device, Kit, KitError, Port
 
 LIBRARY = "SG13_dev"
-PCELLS  = {"nfet": "nmos", "pfet": "pmos"}
+PCELLS  = {"nfet": "nmos", "pfet": "pmos", "mim": "cmim"}
 
 
 def load_pcells():
@@ -67,6 +67,10 @@ class Sg13g2(Kit):
         "Metal4":    {"drawing": (50, 0), "pin": (50, 2), "label": (50, 25)},
         "Via4":      {"drawing": (66, 0)},
         "Metal5":    {"drawing": (67, 0), "pin": (67, 2), "label": (67, 25)},
+        "MIM":       {"drawing": (36, 0)},
+        "Vmim":      {"drawing": (129, 0)},
+        "TopVia1":   {"drawing": (125, 0)},
+        "TopMetal1": {"drawing": (126, 0), "pin": (126, 2), "label": (126, 25)},
     }
 
     roles = {
@@ -114,9 +118,15 @@ class Sg13g2(Kit):
         "track_end":       0.145,
         "track_width":     0.22,
         "track_pitch":     0.48,    # a Via2 landing beside the next track keeps M2.b
-        "metals":          ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"],
-        "metal_width":     {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20},
-        "metal_space":     {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21},
+        "mim_side":        2.40,    # two Vmim columns; the PCell's TopMetal1 over one is under TM1.a
+        "mim_area":        5625.0,  # MIM.g
+        "mim_via4":        0.81,    # MIM to Via4, Magic's MIM.i
+        "mim_top_space":   0.60,    # MIM to TopMetal1 of another net, MIM.e
+        "metals":          ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"],
+        "metal_width":     {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20,
+                            "TopMetal1": 1.64},
+        "metal_space":     {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21,
+                            "TopMetal1": 1.64},
         "metal_area":      {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144, "Metal5": 0.144},
         # cut: (name, size, spacing, enclosure below, enclosure above), the larger enclosure on every side;
         # the spacing is the one for arrays above 3 by 3, so any array drawn is legal
@@ -125,6 +135,7 @@ class Sg13g2(Kit):
             ("Metal2", "Metal3"): ("Via2", 0.19, 0.29, 0.05, 0.05),
             ("Metal3", "Metal4"): ("Via3", 0.19, 0.29, 0.05, 0.05),
             ("Metal4", "Metal5"): ("Via4", 0.19, 0.29, 0.05, 0.05),
+            ("Metal5", "TopMetal1"): ("TopVia1", 0.42, 0.42, 0.10, 0.42),
         },
     }
 
@@ -234,6 +245,41 @@ class Sg13g2(Kit):
         diffusion = db.Region(variant.begin_shapes_rec(self.layer(layout, "Activ"))).bbox().to_dtype(dbu)
         pitch = round(regions[1] - regions[0], 6)
         return Device(cell, ports, kind, w, l, fingers, regions, gates, pitch, diffusion)
+
+    # ------------------------------------------------------------------------
+    # Capacitors
+    # ------------------------------------------------------------------------
+
+    def capacitor(self, layout, kind, w, l):
+        """The cmim PCell of w by l um of MIM, its origin at the lower left corner of the MIM."""
+        device = self.capacitor_model(kind)
+        self.check_grid(device, width=w, length=l)
+        r = self.rules
+        for name, value in (("width", w), ("length", l)):
+            if value < r["mim_side"] - 1e-9:
+                raise KitError(f"{device}: {name} {value:g} um is under {r['mim_side']:g} um, where the PCell draws "
+                               f"one column of Vmim under TopMetal1 narrower than TM1.a")
+        if w * l > r["mim_area"] + 1e-6:
+            raise KitError(f"{device}: area {w * l:g} um2 is over the largest MIM of {r['mim_area']:g} um2 (MIM.g)")
+        w, l = self.snap(w), self.snap(l)
+        name = f"{kind}_w{w:g}_l{l:g}".replace(".", "p")
+        if layout.has_cell(name):
+            cell = layout.cell(name)
+        else:
+            variant = self.pcell(layout, PCELLS[kind], w=w, l=l)
+            cell = layout.create_cell(name)
+            cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans()))
+
+        def drawn(layer):
+            return self.flat(layout, cell, layer).bbox().to_dtype(layout.dbu)
+        dielectric = drawn("MIM")
+        if dielectric != db.DBox(0, 0, w, l):
+            raise KitError(f"{device}: the PCell drew {dielectric} of MIM for {w:g} by {l:g} um")
+        ports = {"top": Port("TopMetal1", drawn("TopMetal1")), "bottom": Port("Metal5", drawn("Metal5"))}
+        capacitor = Device(cell, ports, kind, w, l)
+        capacitor.keepout = {"Via4":      dielectric.enlarged(r["mim_via4"], r["mim_via4"]),
+                             "TopMetal1": dielectric.enlarged(r["mim_top_space"], r["mim_top_space"])}
+        return capacitor
 
     # ------------------------------------------------------------------------
     # Rows

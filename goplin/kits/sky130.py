@@ -6,7 +6,7 @@ import gdstk
 import klayout.db as db
 
 from ..bridge import copy_gdstk_cell
-from .base import Device, Kit, KitError, Port
+from .base import Device, Kit, KitError, Port, cut_array
 
 
 class Sky130(Kit):
@@ -32,6 +32,7 @@ class Sky130(Kit):
         "met3":     {"drawing": (70, 20), "label": (70, 5), "pin": (70, 16)},
         "via3":     {"drawing": (70, 44)},
         "met4":     {"drawing": (71, 20), "label": (71, 5), "pin": (71, 16)},
+        "capm":     {"drawing": (89, 44)},
         "boundary": {"drawing": (235, 4)},
     }
 
@@ -74,6 +75,11 @@ class Sky130(Kit):
         "track_end":       0.145,   # track beyond the outermost strip centre
         "track_width":     0.26,    # met1 that carries via1 and mcon
         "track_pitch":     0.46,
+        "mim_side":        1.00,    # capm.1
+        "mim_plate":       0.14,    # met3 around the capm, capm.3
+        "mim_cut":         0.14,    # capm around a via3, capm.4
+        "mim_space":       1.34,    # capm to met3 of another net, Magic's capm.11
+        "mim_via2":        0.10,    # capm to via2, capm.8
         "metals":          ["li1", "met1", "met2", "met3", "met4"],
         "metal_width":     {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30},
         "metal_space":     {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30},
@@ -184,6 +190,54 @@ class Sky130(Kit):
             ports[f"g{j}"] = Port("li1", db.DBox(xc - c / 2, cy - c / 2 - r["li_end"], xc + c / 2, cy + c / 2 + r["li_end"]))
         length = fingers * l + (fingers + 1) * sd
         return Device(cell, ports, kind, w, l, fingers, regions, gates, pitch, db.DBox(0, 0, length, w))
+
+    # ------------------------------------------------------------------------
+    # Capacitors
+    # ------------------------------------------------------------------------
+
+    def capacitor(self, layout, kind, w, l):
+        """A MIM of w by l um of capm on a met3 bottom plate, its via3 array under a met4 top plate.
+
+        The cell's origin is the lower left corner of the capm.
+        """
+        device = self.capacitor_model(kind)
+        self.check_grid(device, width=w, length=l)
+        r = self.rules
+        for name, value in (("width", w), ("length", l)):
+            if value < r["mim_side"] - 1e-9:
+                raise KitError(f"{device}: {name} {value:g} um is under the minimum capm width "
+                               f"{r['mim_side']:g} um (capm.1)")
+        w, l = self.snap(w), self.snap(l)
+        name = f"{kind}_w{w:g}_l{l:g}".replace(".", "p")
+        if not layout.has_cell(name):
+            cell = gdstk.Cell(name)
+            add = _adder(cell, self)
+            add("capm", 0, 0, w, l)
+            plate = r["mim_plate"]
+            add("met3", -plate, -plate, w + plate, l + plate)
+
+            # via3 array and the met4 top plate
+            cut, size, space, _, _ = r["cuts"][("met3", "met4")]
+            inner = db.DBox(0, 0, w, l).enlarged(-r["mim_cut"], -r["mim_cut"])
+            for box in cut_array(inner, size, space, r["grid"]):
+                add(cut, box.left, box.bottom, box.right, box.top)
+            top = self._mim_top(w, l)
+            add("met4", top.left, top.bottom, top.right, top.top)
+            copy_gdstk_cell(cell, layout, self)
+        cell = layout.cell(name)
+        plate = r["mim_plate"]
+        ports = {"top":    Port("met4", self._mim_top(w, l)),
+                 "bottom": Port("met3", db.DBox(-plate, -plate, w + plate, l + plate))}
+        capacitor = Device(cell, ports, kind, w, l)
+        capacitor.keepout = {"met3": db.DBox(0, 0, w, l).enlarged(r["mim_space"], r["mim_space"]),
+                             "via2": db.DBox(0, 0, w, l).enlarged(r["mim_via2"], r["mim_via2"])}
+        return capacitor
+
+    def _mim_top(self, w, l):
+        """met4 over the via3 array, at the via3 enclosure inside the outermost cuts' edges."""
+        r = self.rules
+        inset = r["mim_cut"] - r["cuts"][("met3", "met4")][4]
+        return db.DBox(inset, inset, w - inset, l - inset)
 
     # ------------------------------------------------------------------------
     # Rows
