@@ -36,6 +36,13 @@ class Capacitor:
     m: int
 
 
+@dataclasses.dataclass(frozen=True)
+class Call:
+    name: str
+    model: str      # the subcircuit called
+    nets: tuple
+
+
 class _Reader(db.NetlistSpiceReaderDelegate):
     """Takes X lines that call a kit transistor as devices, keeping their raw parameters."""
 
@@ -84,11 +91,11 @@ def _check_text(path):
         raise SchematicError(f"{path}: {opened} .subckt lines against {closed} .ends lines")
 
 
-def read(path, cell, models, capacitors=()):
+def read(path, cell, models, capacitors=(), others=False):
     """({instance: Mos or Capacitor}, [ports in order]) of cell in the SPICE file at path.
 
     X lines that call one of models are transistors, and those that call one of capacitors are
-    two-terminal capacitors."""
+    two-terminal capacitors. With others, every other X line of cell is a Call."""
     _check_text(path)
     capacitors = {model.upper() for model in capacitors}
     reader = _Reader([*models, *capacitors])
@@ -119,4 +126,13 @@ def read(path, cell, models, capacitors=()):
             raise SchematicError(f"{path}: {name} has {len(nets)} terminals, not 4")
         devices[key] = Mos(key, model.lower(), *(net.lower() for net in nets),
                            _microns(params.get("W"), f"{key} w"), _microns(params.get("L"), f"{key} l"), int(m))
+
+    # The reader makes a circuit of its own for each subcircuit that the file calls and does not
+    # define, named with the parameters of the call, such as CAP_CMIM(L=18U,W=20U).
+    if others:
+        for call in circuit.each_subcircuit():
+            nets = tuple(call.net_for_pin(pin.id()).name.lower() for pin in call.circuit_ref().each_pin()
+                         if call.net_for_pin(pin.id()) is not None)
+            key = call.name.lower()
+            devices[key] = Call(key, call.circuit_ref().name.split("(")[0].lower(), nets)
     return devices, ports

@@ -139,3 +139,13 @@ def test_garbled_capacitor_line_is_refused(tmp_path, old, new, words):
     kit = kits.load("sg13g2")
     with pytest.raises(netlist.SchematicError, match=words):
         netlist.read(write(tmp_path, CAPACITOR.replace(old, new)), "pair", kit.models.values(), kit.capacitors.values())
+
+
+def test_other_calls_are_read_only_when_asked(tmp_path):
+    kit = kits.load("sg13g2")
+    path = write(tmp_path, DECK.replace(".ends", "xc1  out  vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=15 m=1\n.ends"))
+    devices, _ = netlist.read(path, "pair", kit.models.values(), kit.capacitors.values())
+    assert sorted(devices) == ["m1", "m2"]
+    devices, _ = netlist.read(path, "pair", kit.models.values(), kit.capacitors.values(), others=True)
+    assert devices["c1"] == netlist.Call("c1", "sky130_fd_pr__cap_mim_m3_1", ("out", "vss"))
+    assert isinstance(devices["m1"], netlist.Mos)
