@@ -118,3 +118,206 @@ def test_ringed_device_schematic_must_hold_one_device(sky130, root, tmp_path):
     path.write_text(text.replace(".ends", "xm2 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2\n.ends"))
     with pytest.raises(KitError, match="one device"):
         primitive_cells.guard_ring_cell(sky130, path)
+
+
+# ----------------------------------------------------------------------------
+# MIM at avg
+# ----------------------------------------------------------------------------
+
+# kit: the dielectric, the cut from it to the top plate, and the metals of the plates
+DIELECTRIC = {"sky130": ("capm", "via3"), "sg13g2": ("MIM", "Vmim")}
+PLATE_METALS = {"sky130": ("met4", "met3"), "sg13g2": ("TopMetal1", "Metal5")}
+
+
+def mim_case(root, kit_name):
+    return root / "tests" / "cases" / f"tab_neuron_mim_{kit_name}.spice"
+
+
+def with_mim(root, tmp_path, kit_name, w=None, l=None, old=None, new=None):
+    """A copy of the MIM case, its size changed to w by l um or one piece of text replaced."""
+    text = mim_case(root, kit_name).read_text()
+    unit = "u" if kit_name == "sg13g2" else ""
+    if w is not None:
+        text = text.replace(f"w=12{unit} l=12{unit}", f"w={w:g}{unit} l={l:g}{unit}")
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / f"tab_neuron_{w}_{l}.spice"
+    path.write_text(text)
+    return path
+
+
+def without_mim(root, tmp_path, kit_name):
+    text = "\n".join(line for line in mim_case(root, kit_name).read_text().splitlines() if not line.startswith("xcavg"))
+    path = tmp_path / "tab_neuron_bare.spice"
+    path.write_text(text + "\n")
+    return path
+
+
+def box_of(kit, schematic):
+    layout, cell = tab_neuron.build(kit, schematic)
+    return cell.dbbox()
+
+
+def group_box(cell):
+    box = db.DBox()
+    for instance in cell.each_inst():
+        if not instance.cell.name.startswith("mim_"):
+            box += instance.dbbox()
+    return box
+
+
+def largest_fit(kit, box):
+    """The largest w and l of MIM whose plates fit in box, on the kit's grid."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    side = 10.0
+    extent = kit.capacitor(layout, "mim", side, side).cell.dbbox()
+    grid = kit.rules["grid"]
+    return (round(int((box.width() - extent.width() + side) / grid + 1e-6) * grid, 6),
+            round(int((box.height() - extent.height() + side) / grid + 1e-6) * grid, 6))
+
+
+def net_of_point(kit, layout, cell):
+    """A function that gives the net id under a point (um) on a layer of cell, from its metals and cuts."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    dielectric_name, top_cut = DIELECTRIC[kit.name]
+    dielectric = l2n.make_layer(kit.layer(layout, dielectric_name), dielectric_name)
+    top_metal, bottom_metal = PLATE_METALS[kit.name]
+
+    # The bottom plate's metal under the dielectric is the top plate.
+    conductors = {name: l2n.make_layer(kit.layer(layout, name), name) for name in kit.metal_stack()}
+    conductors[bottom_metal] = conductors[bottom_metal] - dielectric
+    l2n.register(conductors[bottom_metal], f"{bottom_metal}_out")
+    for region in conductors.values():
+        l2n.connect(region)
+    l2n.connect(dielectric)
+    for (lower, upper), (cut_name, *_) in kit.rules["cuts"].items():
+        cut = l2n.make_layer(kit.layer(layout, cut_name), cut_name)
+        outside = cut - dielectric
+        l2n.register(outside, f"{cut_name}_out")
+        l2n.connect(conductors[lower], outside)
+        l2n.connect(outside, conductors[upper])
+    cut = l2n.make_layer(kit.layer(layout, top_cut), f"{top_cut}_plate")
+    inside = cut & dielectric
+    l2n.register(inside, f"{top_cut}_in")
+    l2n.connect(dielectric, inside)
+    l2n.connect(inside, conductors[top_metal])
+    l2n.extract_netlist()
+
+    def probe(layer, point):
+        region = dielectric if layer == dielectric_name else conductors[layer]
+        net = l2n.probe_net(region, db.DPoint(point.x, point.y))
+        return None if net is None else net.cluster_id
+    return probe
+
+
+def label_points(kit, layout, cell):
+    points = {}
+    for metal in kit.metal_stack():
+        for shape in cell.shapes(kit.layer(layout, metal, "label")).each():
+            points[shape.text_string] = (metal, shape.dtext.trans.disp)
+    return points
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_mim_that_fits_over_the_groups_keeps_the_box(kit_name, root, tmp_path):
+    kit = kits.load(kit_name)
+    layout, cell = tab_neuron.build(kit, without_mim(root, tmp_path, kit_name))
+    bare = cell.dbbox()
+    w, l = largest_fit(kit, group_box(cell))
+    assert box_of(kit, with_mim(root, tmp_path, kit_name, w, l)) == bare
+
+    # one grid step more on either side shows in the box
+    step = kit.rules["grid"]
+    wider = box_of(kit, with_mim(root, tmp_path, kit_name, round(w + step, 6), l))
+    assert wider.width() == pytest.approx(bare.width() + step)
+    assert wider.height() == pytest.approx(bare.height())
+    longer = box_of(kit, with_mim(root, tmp_path, kit_name, w, round(l + step, 6)))
+    assert longer.height() == pytest.approx(bare.height() + step)
+    assert longer.width() == pytest.approx(bare.width())
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_larger_mim_grows_the_box_to_the_right(kit_name, root, tmp_path):
+    kit = kits.load(kit_name)
+    bare_layout, bare = tab_neuron.build(kit, without_mim(root, tmp_path, kit_name))
+    layout, cell = tab_neuron.build(kit, with_mim(root, tmp_path, kit_name, 26, 26))
+    mim = [instance for instance in cell.each_inst() if instance.cell.name.startswith("mim_")]
+    assert len(mim) == 1
+    plates = mim[0].dbbox()
+    assert plates.left == pytest.approx(group_box(cell).left)
+    assert cell.dbbox().left == bare.dbbox().left
+    assert cell.dbbox().right == pytest.approx(plates.right)
+    assert cell.dbbox().height() == pytest.approx(plates.height())
+    area = cell.dbbox().width() * cell.dbbox().height()
+    assert area > build.area(bare) + 26 * 26 - group_box(bare).width() * group_box(bare).height()
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("w, l", [(12, 12), (26, 26)])
+def test_mim_plates_reach_avg_and_vss(kit_name, root, tmp_path, w, l):
+    kit = kits.load(kit_name)
+    layout, cell = tab_neuron.build(kit, with_mim(root, tmp_path, kit_name, w, l))
+    mim = next(instance for instance in cell.each_inst() if instance.cell.name.startswith("mim_"))
+    dielectric = kit.flat(layout, mim.cell, DIELECTRIC[kit_name][0]).bbox().to_dtype(layout.dbu)
+    assert (dielectric.width(), dielectric.height()) == (pytest.approx(w), pytest.approx(l))
+    placed = mim.dcplx_trans * dielectric
+
+    cell.flatten(True)
+    probe = net_of_point(kit, layout, cell)
+    labels = label_points(kit, layout, cell)
+    assert sorted(labels) == sorted(tab_neuron.PORTS)
+    nets = {name: probe(*labels[name]) for name in tab_neuron.PORTS}
+    assert None not in nets.values()
+    assert len(set(nets.values())) == len(nets)
+    assert probe(DIELECTRIC[kit_name][0], placed.center()) == nets["avg"]
+    assert probe(PLATE_METALS[kit_name][1], db.DPoint(placed.left - 0.05, placed.center().y)) == nets["vss"]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("old, new", [
+    ("xcavg avg vss", "xcavg vss avg"),
+    ("xcavg avg vss", "xcavg n1  vss"),
+    ("xcavg avg vss", "xcavg avg vdd"),
+], ids=["swapped", "top_on_n1", "bottom_on_vdd"])
+def test_mim_on_other_nets_is_refused(kit_name, root, tmp_path, old, new):
+    kit = kits.load(kit_name)
+    with pytest.raises(KitError, match="top plate must be on avg and its bottom plate on vss"):
+        tab_neuron.build(kit, with_mim(root, tmp_path, kit_name, old=old, new=new))
+
+
+@pytest.mark.parametrize("kit_name, other", [("sky130", "cap_cmim"), ("sg13g2", "sky130_fd_pr__cap_mim_m3_1")])
+def test_mim_of_the_other_kit_is_refused(kit_name, other, root, tmp_path):
+    kit = kits.load(kit_name)
+    path = with_mim(root, tmp_path, kit_name, old=kit.capacitors["mim"], new=other)
+    words = f"cavg calls {other}, which is neither a transistor nor a capacitor of kit {kit_name}"
+    with pytest.raises(KitError, match=words):
+        tab_neuron.build(kit, path)
+
+
+def test_second_mim_is_refused(sky130, root, tmp_path):
+    line = "xcavg avg vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=1"
+    path = with_mim(root, tmp_path, "sky130", old=line, new=f"{line}\n{line.replace('xcavg', 'xcavg2')}")
+    with pytest.raises(KitError, match="cavg, cavg2 where the cell takes one"):
+        tab_neuron.build(sky130, path)
+
+
+def test_mim_with_a_multiplier_is_refused(sky130, root, tmp_path):
+    path = with_mim(root, tmp_path, "sky130", old="w=12 l=12 m=1", new="w=12 l=12 m=2")
+    with pytest.raises(KitError, match="m = 2"):
+        tab_neuron.build(sky130, path)
+
+
+def test_mim_under_the_kit_minimum_is_refused_by_the_generator(sg13g2, root, tmp_path):
+    with pytest.raises(KitError, match="cap_cmim: width 2.395 um"):
+        tab_neuron.build(sg13g2, with_mim(root, tmp_path, "sg13g2", 2.395, 12))
+
+
+def test_primitive_cell_takes_no_capacitor(sky130, root, tmp_path):
+    from goplin.cells import primitive_cells
+    text = (root / "schematics/sky130/diff_pair.spice").read_text()
+    path = tmp_path / "diff_pair.spice"
+    path.write_text(text.replace(".ends", "xc1 outa vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1\n.ends"))
+    with pytest.raises(KitError, match="where the cell takes none"):
+        primitive_cells.diff_pair_cell(sky130, path)

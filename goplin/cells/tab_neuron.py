@@ -6,6 +6,7 @@ from .groups import grouped_cell
 
 CELL = "tab_neuron"
 PORTS = ["vdd", "vss", "vx", "vy", "vsysoff", "ibias", "ihid", "ihidb", "avg"]
+PLATES = ("avg", "vss")     # nets of a capacitor's top and bottom plates
 
 # groups from the top of the cell down: (name, primitive, devices)
 GROUPS = [
@@ -19,4 +20,4 @@ GROUPS = [
 
 def build(kit, schematic, layout=None):
     """Draw the neuron from the sizes and nets of schematic; returns (layout, top cell)."""
-    return grouped_cell(kit, schematic, CELL, PORTS, GROUPS, layout)
+    return grouped_cell(kit, schematic, CELL, PORTS, GROUPS, layout, PLATES)
