@@ -20,6 +20,9 @@ HEADERS  = ROOT / "tests" / "fixtures" / "signoff_headers"
 TABLES   = ROOT / "tests" / "cases" / "sizing"
 KITS     = ("sky130", "sg13g2")
 
+# The short study's seed gives a ranking unlike the trial order on both kits.
+SHORT_SEED = 4
+
 
 def limits(kit_name):
     return ROOT / "signoff" / f"tab_neuron_{kit_name}.limits.toml"
@@ -327,7 +330,7 @@ def test_study_deck_gives_the_benches_figures(tmp_path, kit_name):
 
 @pytest.mark.parametrize("kit_name", KITS)
 def test_short_study_repeats_the_trial_table(tmp_path, kit_name):
-    records, _ = study.run(kit_name, 3, tmp_path, batch=3, workers=2, seed=study.SEED, corner_names=["tt"],
+    records, _ = study.run(kit_name, 3, tmp_path, batch=3, workers=2, seed=SHORT_SEED, corner_names=["tt"],
                            log=lambda line: None)
     study.trial_table(records, tmp_path / "trials.csv")
     found = study.read_table(tmp_path / "trials.csv")

@@ -34,6 +34,7 @@ class Device:
     gates: tuple = ()       # x centres of the gates
     pitch: float = 0.0      # gate to gate
     diffusion: db.DBox = None
+    keepout: dict = None    # layer: box that wiring of other nets must stay out of
 
     def port(self, name):
         if name not in self.ports:
