@@ -17,10 +17,6 @@ NAMES = [
     "sigmoid width, 2 ln 9 n U_T",
 ]
 
-SINGLE_POLE = pytest.mark.xfail(strict=True, reason=(
-    "without a capacitor at avg the mirror pole C_n1/g_mp1 (about 0.24 us) is slower than C_avg/(g_m1 + g_m2) "
-    "(about 0.10 us), so the 63 percent time reads about 1.38 times the one-pole value on the schematic"))
-
 
 @pytest.fixture(scope="module")
 def comparisons(tmp_path_factory):
@@ -40,8 +36,7 @@ def test_every_comparison_is_made(comparisons):
     assert list(comparisons) == NAMES
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=SINGLE_POLE) if name == "tau, C_avg/(g_m1 + g_m2)" else name
-                                  for name in NAMES])
+@pytest.mark.parametrize("name", NAMES)
 def test_comparison_holds(comparisons, name):
     comparison = comparisons[name]
     assert comparison.holds, comparison.line()

@@ -29,8 +29,13 @@ def committed(kit_name):
     return ROOT / "schematics" / kit_name / "tab_neuron.spice"
 
 
+def hand_sized(kit_name):
+    """The schematic before the sizing study, which carries no capacitor at avg."""
+    return ROOT / "sizing" / kit_name / "hand_sized.spice"
+
+
 def with_capacitor(kit_name, folder):
-    text = committed(kit_name).read_text()
+    text = hand_sized(kit_name).read_text()
     line = (CASES / f"avg_mim_{kit_name}.spice").read_text()
     assert text.count("\n.ends") == 1
     path = folder / "tab_neuron.spice"
@@ -40,11 +45,13 @@ def with_capacitor(kit_name, folder):
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """One check of each kit's committed schematic and of the same with a MIM at avg."""
+    """One check of each kit's committed schematic, of the hand-sized one and of that with a MIM at avg."""
     found = {}
     for kit_name in KITS:
         folder = tmp_path_factory.mktemp(f"committed_{kit_name}")
         found[kit_name, "committed"] = gm_check.check(kit_name, committed(kit_name), folder)
+        folder = tmp_path_factory.mktemp(f"hand_sized_{kit_name}")
+        found[kit_name, "hand_sized"] = gm_check.check(kit_name, hand_sized(kit_name), folder)
         folder = tmp_path_factory.mktemp(f"capacitor_{kit_name}")
         found[kit_name, "capacitor"] = gm_check.check(kit_name, with_capacitor(kit_name, folder), folder)
     for (kit_name, case), result in found.items():
@@ -130,6 +137,15 @@ def test_gm_of_the_committed_schematic_holds(runs, kit_name):
         assert comparison.name in ("gm_m1x", "gm_m1y")
         assert comparison.holds, comparison.line()
     tau = result.comparisons[2]
+    assert tau.name == "tau_avg" and tau.gated and list(result.capacitors) == ["cavg"]
+    assert result.holds, tau.line()
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_time_constant_without_a_capacitor_is_not_gated(runs, kit_name):
+    result = runs[kit_name, "hand_sized"]
+    assert all(comparison.holds for comparison in result.comparisons[:2])
+    tau = result.comparisons[2]
     assert tau.name == "tau_avg" and not tau.gated and not result.capacitors
     assert result.holds
 
@@ -150,7 +166,7 @@ def test_capacitor_against_the_model_coefficients(runs, kit_name):
 
 @pytest.mark.parametrize("kit_name", KITS)
 def test_tau_increase_against_the_hand_calculation(runs, kit_name):
-    bare, loaded = runs[kit_name, "committed"], runs[kit_name, "capacitor"]
+    bare, loaded = runs[kit_name, "hand_sized"], runs[kit_name, "capacitor"]
     hand = MIM[kit_name] / bare.transconductance
     assert loaded.tau - bare.tau == pytest.approx(hand, rel=0.10, abs=0)
 
@@ -226,7 +242,7 @@ def test_command_prints_and_reports(tmp_path, capsys):
     assert gm_check.main(["--kit", "sg13g2", "--folder", str(tmp_path / "run"), "--report", str(report)]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in printed[:3]] == ["gm_m1x", "gm_m1y", "tau_avg"]
-    assert [line.split()[-1] for line in printed[:3]] == ["ok", "ok", "ungated"]
+    assert [line.split()[-1] for line in printed[:3]] == ["ok", "ok", "ok"]
     text = report.read_text()
     assert "schematics/sg13g2/tab_neuron.spice" in text and str(tmp_path / "run") in text
     assert "| gm_m1x |" in text and "| tau_avg |" in text

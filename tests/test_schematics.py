@@ -20,10 +20,17 @@ def schematic(root, kit_name):
 def read(root, kit_name):
     """Devices as (polarity, drain, gate, source, bulk) by name, and the ports in order."""
     kit = kits.load(kit_name)
-    polarity = {model: kind for kind, model in kit.models.items()}
-    devices, ports = netlist.read(schematic(root, kit_name), CELL, kit.models.values())
-    wiring = {name: (polarity[device.model], device.drain, device.gate, device.source, device.bulk)
-              for name, device in devices.items()}
+    polarity = {model: kind for kind, model in (kit.models | kit.capacitors).items()}
+    devices, ports = netlist.read(schematic(root, kit_name), CELL, kit.models.values(), kit.capacitors.values(),
+                                  others=True)
+    wiring = {}
+    for name, device in devices.items():
+        if isinstance(device, netlist.Mos):
+            wiring[name] = (polarity[device.model], device.drain, device.gate, device.source, device.bulk)
+        elif isinstance(device, netlist.Capacitor):
+            wiring[name] = (polarity[device.model], device.top, device.bottom)
+        else:
+            wiring[name] = ("call", device.model, *device.nets)
     return wiring, ports
 
 
@@ -40,14 +47,18 @@ def test_neuron_ports_are_the_same_in_both_kits(root):
 def test_neuron_devices_are_wired_alike_in_both_kits(root):
     wiring = [read(root, kit_name)[0] for kit_name in KITS]
     assert sorted(wiring[0]) == sorted(wiring[1])
-    assert len(wiring[0]) == 12
+    assert len(wiring[0]) == 13
     for name in wiring[0]:
         assert wiring[0][name] == wiring[1][name], name
 
 
 def test_neuron_bulks_follow_polarity(root):
     for kit_name in KITS:
-        for name, (kind, _, _, _, bulk) in read(root, kit_name)[0].items():
+        for name, (kind, *terminals) in read(root, kit_name)[0].items():
+            if kind == "mim":
+                assert terminals == ["avg", "vss"], (kit_name, name)
+                continue
+            bulk = terminals[-1]
             assert bulk == ("vss" if kind == "nfet" else "vdd"), (kit_name, name)
 
 

@@ -273,10 +273,60 @@ def test_failed_trial_is_counted_and_not_scored():
     asked = run.ask()
     sizes = space.suggest(asked, "sky130")
     study._tell(run, asked, trial.Result(asked.number, sizes, error="ngspice exit 1"), trial.rows("sky130"))
-    records = [study.record(frozen, "sky130") for frozen in run.trials]
+    records = study.records(run, "sky130")
     assert records[0].state == "failed" and records[0].error == "ngspice exit 1"
     assert math.isnan(records[0].objective)
     assert study.ranking(records)[0].state == "failed"
+
+
+def test_ranking_puts_the_sign_off_corners_before_the_crossings():
+    crossing_only = study.Record(0, "complete", {}, 500, 0.3, [0.5, -0.1], signoff=[-0.1, -0.1])
+    signoff_miss = study.Record(1, "complete", {}, 500, 0.3, [0.1, -0.1], signoff=[0.1, -0.1])
+    smaller_at_signoff = study.Record(2, "complete", {}, 500, 0.3, [0.9, -0.1], signoff=[0.05, -0.1])
+    for records in ([crossing_only, signoff_miss, smaller_at_signoff], [smaller_at_signoff, signoff_miss, crossing_only]):
+        assert [entry.number for entry in study.ranking(records)] == [0, 2, 1]
+
+
+def stored_trial(kit_name, figures, area=500.0):
+    """A study of one told trial, with the figures given at every corner of the study."""
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    run = optuna.create_study(sampler=study._sampler(1, 4))
+    asked = run.ask()
+    sizes = space.suggest(asked, kit_name)
+    names = [corner.name for corner in study.study_corners(kit_name)]
+    result = trial.Result(asked.number, sizes, area, {name: dict(figures) for name in names})
+    study._tell(run, asked, result, trial.rows(kit_name))
+    return run
+
+
+FIGURES = {"supply_current_na": 20.0, "tail_current_na": 5.0, "avg_noise_mv": 0.5, "avg_tau_us": 1.0,
+           "ihid_swing_ratio": 1.0}
+
+
+def test_violations_follow_the_rows_whatever_the_storage_order():
+    run = stored_trial("sky130", FIGURES | {"tail_current_na": 5.6})
+    entry = study.records(run, "sky130")[0]
+    names = [row.name for row in trial.rows("sky130")]
+    assert [name for name, value in zip(names, entry.violations) if value > 0] == ["tail_current"]
+    assert entry.signoff == entry.violations and entry.missed == 1
+
+
+def test_crossing_alone_is_kept_apart_from_the_sign_off_corners():
+    figures = FIGURES | {"supply_current_na": 20.0}
+    run = stored_trial("sky130", figures)
+    frozen = run.trials[0]
+    stored = dict(frozen.user_attrs["figures"])
+    stored["ff_hot"] = dict(stored["ff_hot"], supply_current_na=31.0)
+    names = [corner.name for corner in corners.read_corners(limits("sky130"), "sky130")]
+    entry = study.judged(trial.Result(0, {}, 500.0, stored), trial.rows("sky130"), names)
+    assert entry.missed == 1 and entry.signoff_missed == 0
+
+
+def test_start_is_the_first_trial(tmp_path):
+    start = middle("sky130")
+    records, _ = study.run("sky130", 1, tmp_path, batch=1, workers=1, corner_names=["tt"], log=lambda line: None,
+                           start=start)
+    assert records[0].sizes == start
 
 
 def test_ranking_puts_feasible_first_then_fewest_missed_rows():

@@ -2,7 +2,10 @@
 # test_tab_neuron.py  Neuron layout from its schematic
 # ----------------------------------------------------------------------------
 
+import re
+
 import klayout.db as db
+
 import pytest
 
 from goplin import build, kits, netlist
@@ -85,8 +88,9 @@ def test_missing_device_is_refused(sky130, root, tmp_path):
 
 
 def test_unequal_pair_is_refused(sky130, root, tmp_path):
-    text = (root / SCHEMATIC).read_text().replace("xm1x  n1    vx      sx  vss sky130_fd_pr__nfet_01v8 w=1 ",
-                                                  "xm1x  n1    vx      sx  vss sky130_fd_pr__nfet_01v8 w=2 ")
+    original = (root / SCHEMATIC).read_text()
+    text = re.sub(r"^(xm1x\s.*\bw=)([0-9.]+)", lambda match: f"{match[1]}{float(match[2]) * 2:g}", original, flags=re.M)
+    assert text != original
     path = tmp_path / "tab_neuron.spice"
     path.write_text(text)
     with pytest.raises(KitError, match="differ in size"):

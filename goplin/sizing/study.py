@@ -18,7 +18,7 @@ import warnings
 
 import optuna
 
-from . import corners, space, trial
+from . import apply, corners, space, trial
 
 SEED      = 1
 BATCH     = 8
@@ -40,10 +40,15 @@ class Record:
     sizes: dict
     area: float = math.nan
     objective: float = math.nan
-    violations: list = dataclasses.field(default_factory=list)
+    violations: list = dataclasses.field(default_factory=list)    # each row's excess at its worst corner
     worst: dict = dataclasses.field(default_factory=dict)
     figures: dict = dataclasses.field(default_factory=dict)
     error: str = ""
+    signoff: list = None        # each row's excess over the sign-off corners alone
+
+    def __post_init__(self):
+        if self.signoff is None:
+            self.signoff = list(self.violations)
 
     @property
     def feasible(self):
@@ -56,6 +61,14 @@ class Record:
     @property
     def missed(self):
         return sum(value > 0 for value in self.violations)
+
+    @property
+    def signoff_missed(self):
+        return sum(value > 0 for value in self.signoff)
+
+    @property
+    def signoff_violation(self):
+        return sum(max(value, 0.0) for value in self.signoff)
 
 
 # ----------------------------------------------------------------------------
@@ -85,11 +98,16 @@ def _sampler(seed, startup):
         return optuna.samplers.TPESampler(seed=seed, n_startup_trials=startup, multivariate=True)
 
 
+def _log(line):
+    print(line, flush=True)
+
+
 def run(kit_name, trials, folder, batch=BATCH, workers=None, seed=SEED, corner_names=None, storage=None,
-        startup=STARTUP, log=print):
+        startup=STARTUP, log=_log, start=None):
     """Ask fixed batches from one seeded sampler, simulate each batch in parallel and tell in trial order.
 
-    Returns the records of every trial and the wall time in seconds."""
+    start, a dict of sizes, is the first trial when the study is new. Returns the records of every
+    trial and the wall time in seconds."""
     if trials < 1 or batch < 1:
         raise StudyError(f"{trials} trials in batches of {batch}: both must be at least 1")
     workers = workers or os.cpu_count() or 1
@@ -99,20 +117,37 @@ def run(kit_name, trials, folder, batch=BATCH, workers=None, seed=SEED, corner_n
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(study_name=STUDY.format(kit=kit_name), storage=storage, sampler=_sampler(seed, startup),
                                 direction="minimize", load_if_exists=storage is not None)
+    if start is not None and not study.trials:
+        study.enqueue_trial(space.normalise(kit_name, start))
 
     started = time.monotonic()
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-        while len(study.trials) < trials:
-            asked = [study.ask() for _ in range(min(batch, trials - len(study.trials)))]
+        while _finished(study) < trials:
+            asked = [study.ask() for _ in range(min(batch, trials - _finished(study)))]
             jobs = [(kit_name, t.number, space.suggest(t, kit_name), str(folder / f"trial_{t.number:04d}"), chosen)
                     for t in asked]
             for t, result in zip(asked, pool.map(trial.evaluate, jobs)):
                 _tell(study, t, result, table)
             done = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE]
-            log(f"{kit_name}: {len(study.trials)} of {trials} trials, {len(study.trials) - len(done)} failed, "
+            log(f"{kit_name}: {_finished(study)} of {trials} trials, {_finished(study) - len(done)} failed, "
                 f"{time.monotonic() - started:.0f} s")
-    return [record(t, kit_name) for t in study.trials], time.monotonic() - started
+    wall = time.monotonic() - started
+    study.set_user_attr("wall_s", wall)
+    study.set_user_attr("workers", workers)
+    return records(study, kit_name), wall
+
+
+def records(study, kit_name):
+    """Records of every trial of a study, judged again from the figures that it stored."""
+    table = trial.rows(kit_name)
+    names = [corner.name for corner in corners.read_corners(ROOT / trial.LIMITS.format(kit=kit_name), kit_name)]
+    return [record(frozen, kit_name, table, names) for frozen in study.trials]
+
+
+def _finished(study):
+    """Trials told so far; a trial enqueued and not yet asked does not count."""
+    return sum(frozen.state.is_finished() for frozen in study.trials)
 
 
 def _tell(study, asked, result, table):
@@ -134,26 +169,43 @@ def _tell(study, asked, result, table):
     study.tell(asked, objective)
 
 
-def record(frozen, kit_name):
+def record(frozen, kit_name, table, signoff_names):
+    """A Record of a stored trial, its violations in the order of table."""
     sizes = space.normalise(kit_name, frozen.params)
     attrs = frozen.user_attrs
-    if frozen.state == optuna.trial.TrialState.COMPLETE:
-        return Record(frozen.number, "complete", sizes, attrs.get("area", math.nan), frozen.value,
-                      list(frozen.constraints.values()), attrs.get("worst", {}), attrs.get("figures", {}))
-    return Record(frozen.number, "failed", sizes, attrs.get("area", math.nan), error=attrs.get("error", frozen.state.name))
+    if frozen.state != optuna.trial.TrialState.COMPLETE:
+        return Record(frozen.number, "failed", sizes, attrs.get("area", math.nan),
+                      error=attrs.get("error", frozen.state.name))
+    return judged(trial.Result(frozen.number, sizes, attrs.get("area", math.nan), attrs.get("figures", {})),
+                  table, signoff_names)
+
+
+def judged(result, table, signoff_names):
+    """A Record of a finished Result, judged over every corner and over the sign-off corners alone."""
+    objective, violations, worst = trial.judge(result, table)
+    signoff = {name: figures for name, figures in result.figures.items() if name in signoff_names}
+    if signoff:
+        _, at_signoff, _ = trial.judge(dataclasses.replace(result, figures=signoff), table)
+    else:
+        at_signoff = violations
+    return Record(result.number, "complete", result.sizes or {}, result.area, objective, violations, worst,
+                  result.figures, signoff=at_signoff)
 
 
 def ranking(records):
-    """Trials best first: feasible by objective, then the rest by rows missed and summed violation, failed last.
+    """Trials best first: feasible by objective, then the rest by what they miss, failed last.
 
-    Counting the missed rows first keeps a point that misses one row out of reach ahead of one
-    that trades it against the area or another row."""
+    A trial that misses a row is ranked first by the rows it misses at the sign-off corners, then
+    by the rows it misses at any corner, then by the summed violation at the sign-off corners and
+    at every corner. Counting rows first keeps a point that misses only a row out of reach ahead
+    of one that trades that row against the area or another row, and a row out of reach at a
+    crossing alone cannot pull the choice away from the corners that CI signs off."""
     def key(entry):
         if entry.state != "complete":
-            return (2, 0, 0.0, entry.number)
+            return (2, 0, 0, 0.0, 0.0, entry.number)
         if entry.feasible:
-            return (0, 0, entry.objective, entry.number)
-        return (1, entry.missed, entry.violation, entry.number)
+            return (0, 0, 0, entry.objective, 0.0, entry.number)
+        return (1, entry.signoff_missed, entry.missed, entry.signoff_violation, entry.violation, entry.number)
     return sorted(records, key=key)
 
 
@@ -213,6 +265,11 @@ def _plot(records, best, reference, limit, path):
     pyplot.close(figure)
 
 
+def _shown(path):
+    path = pathlib.Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def _corner_table(entry, table, names):
     limits = {row.name: row for row in table}
     lines = ["| row | " + " | ".join(names) + " | worst | least margin |", "|---" * (len(names) + 3) + "|"]
@@ -249,14 +306,14 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
     feasible = sum(entry.feasible for entry in records)
     area_row = [row for row in table if row.figure == "area_um2"][0]
 
-    trial_table(records, out / "trials.csv")
-    _plot(records, best, reference, area_row.high, out / "noise_area.png")
-    if best is not None:
-        (out / "chosen.json").write_text(json.dumps({"kit": kit_name, "trial": best.number, "sizes": best.sizes},
-                                                    indent=2, sort_keys=True) + "\n")
-
     command = (f"python -m goplin.sizing.study --kit {kit_name} --trials {settings['trials']} --batch {settings['batch']} "
                f"--seed {settings['seed']}")
+    trial_table(records, out / "trials.csv", command)
+    _plot(records, best, reference, area_row.high, out / "noise_area.png")
+    if best is not None:
+        (out / "chosen.json").write_text(json.dumps({"generated_by": command, "kit": kit_name, "trial": best.number, "sizes": best.sizes},
+                                                    indent=2, sort_keys=True) + "\n")
+
     lines = [
         f"# Sizing study of the TAB hidden neuron, {kit_name}",
         "",
@@ -285,15 +342,18 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
     if best is None:
         lines += ["No trial completed, so no point is chosen.", ""]
     else:
-        missed = [row.name for row, value in zip(table, best.violations) if value > 0]
+        at_signoff = [row.name for row, value in zip(table, best.signoff) if value > 0]
+        anywhere = [row.name for row, value in zip(table, best.violations) if value > 0]
         state = "meets every row with margin" if best.feasible else \
-            (f"misses {', '.join(missed)}, and no trial misses fewer rows with a smaller summed violation "
-             f"({best.violation:.4g}, in units of each row's limit)")
+            (f"misses {', '.join(at_signoff) or 'no row'} with margin at the sign-off corners and "
+             f"{', '.join(anywhere)} at some corner. No trial misses fewer rows, first at the sign-off corners and then "
+             f"at any, with a smaller summed violation ({best.signoff_violation:.4g} at the sign-off corners, "
+             f"{best.violation:.4g} in all, in units of each row's limit)")
         lines += [
             "## 2 Chosen point",
             "",
-            f"Trial {best.number} is chosen. It {state}. Its sizes are given below, in um, with the hand-sized "
-            "schematic's for comparison.",
+            f"Trial {best.number} is chosen. It {state}. Its sizes are given below, in um, with those of the "
+            f"hand-sized schematic (`{_shown(settings['hand'])}`) for comparison.",
             "",
             "| parameter | chosen | hand-sized |",
             "|---|---|---|",
@@ -318,12 +378,11 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
     return best
 
 
-def hand_sizes(kit_name, root=ROOT):
-    """The study's parameters as the committed schematic holds them, where it does."""
+def hand_sizes(kit_name, schematic):
+    """The study's parameters as a schematic holds them, where it does."""
     from ..netlist import read
     kit = space.kit(kit_name)
-    devices, _ = read(pathlib.Path(root) / "schematics" / kit_name / f"{trial.CELL}.spice", trial.CELL,
-                      kit.models.values(), kit.capacitors.values())
+    devices, _ = read(schematic, trial.CELL, kit.models.values(), kit.capacitors.values())
     found = {}
     for group, names in space.GROUPS.items():
         device = devices[names[0]]
@@ -344,32 +403,50 @@ def main(argv=None):
     parser.add_argument("--storage", default="", help="Optuna storage URL (default: SQLite under the run folder)")
     parser.add_argument("--folder", default="", help="run folder (default: build/sizing/KIT)")
     parser.add_argument("--report", default="", help="report folder (default: sizing/KIT)")
+    parser.add_argument("--hand", default="", help="hand-sized schematic to compare with "
+                                                   "(default: sizing/KIT/hand_sized.spice, else the committed one)")
+    parser.add_argument("--start", default="", help="sizes of the first trial, as chosen.json holds them "
+                                                    "(default: sizing/KIT/start.json where it exists)")
     parser.add_argument("--table", default="", help="write only the trial table to this file")
+    parser.add_argument("--report-only", action="store_true", help="report on the stored study without running it")
     args = parser.parse_args(argv)
 
     kit_name = args.kit
     folder = pathlib.Path(args.folder or f"build/sizing/{kit_name}")
+    out = pathlib.Path(args.report or f"sizing/{kit_name}")
     names = [name for name in args.corners.split(",") if name] or None
     try:
         space.parameters(kit_name)
-        if not args.storage:
-            if folder.exists():
-                shutil.rmtree(folder)
-            folder.mkdir(parents=True)
         storage = args.storage or f"sqlite:///{(folder / 'study.db').resolve()}"
-        records, wall = run(kit_name, args.trials, folder, args.batch, args.workers, args.seed, names, storage)
+        if args.report_only:
+            stored = optuna.load_study(study_name=STUDY.format(kit=kit_name), storage=storage)
+            found, wall = records(stored, kit_name), stored.user_attrs.get("wall_s", math.nan)
+            workers = stored.user_attrs.get("workers", 0)
+        else:
+            if not args.storage:
+                if folder.exists():
+                    shutil.rmtree(folder)
+                folder.mkdir(parents=True)
+            start = pathlib.Path(args.start) if args.start else out / "start.json"
+            sizes = apply.chosen_sizes(start, kit_name) if args.start or start.is_file() else None
+            found, wall = run(kit_name, args.trials, folder, args.batch, args.workers, args.seed, names, storage,
+                              start=sizes)
+            workers = args.workers or os.cpu_count()
         if args.table:
             corner_words = f" --corners {args.corners}" if args.corners else ""
-            trial_table(records, args.table, f"python -m goplin.sizing.study --kit {kit_name} --trials {args.trials} "
-                                             f"--batch {args.batch} --seed {args.seed}{corner_words} --table {args.table}")
+            trial_table(found, args.table, f"python -m goplin.sizing.study --kit {kit_name} --trials {args.trials} "
+                                           f"--batch {args.batch} --seed {args.seed}{corner_words} --table {args.table}")
             return 0
+
+        hand = pathlib.Path(args.hand) if args.hand else out / "hand_sized.spice"
+        if not hand.is_file():
+            hand = ROOT / "schematics" / kit_name / f"{trial.CELL}.spice"
         reference = record_of(trial.evaluate((kit_name, -1, None, str(folder / "hand_sized"),
-                                              study_corners(kit_name, names))), kit_name)
+                                              study_corners(kit_name, names), str(hand))), kit_name)
         settings = {"trials": args.trials, "batch": args.batch, "seed": args.seed, "corners": names,
-                    "hand_sizes": hand_sizes(kit_name)}
-        best = write_report(kit_name, records, reference, wall, args.workers or os.cpu_count(), settings,
-                            args.report or f"sizing/{kit_name}")
-    except (StudyError, trial.TrialError, space.SpaceError, corners.CornerError, OSError) as error:
+                    "hand_sizes": hand_sizes(kit_name, hand), "hand": hand}
+        best = write_report(kit_name, found, reference, wall, workers, settings, out)
+    except (StudyError, trial.TrialError, space.SpaceError, corners.CornerError, OSError, KeyError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     if best is None:
@@ -384,8 +461,8 @@ def record_of(result, kit_name):
     """A Record of a Result simulated outside the study."""
     if result.error:
         return Record(result.number, "failed", result.sizes or {}, result.area, error=result.error)
-    objective, violations, worst = trial.judge(result, trial.rows(kit_name))
-    return Record(result.number, "complete", result.sizes or {}, result.area, objective, violations, worst, result.figures)
+    names = [corner.name for corner in corners.read_corners(ROOT / trial.LIMITS.format(kit=kit_name), kit_name)]
+    return judged(result, trial.rows(kit_name), names)
 
 
 if __name__ == "__main__":

@@ -186,14 +186,15 @@ def area(kit_name, schematic):
 def evaluate(job):
     """A worker's part: (kit, number, sizes, folder, corners) to a Result; a failure is kept in it.
 
-    With sizes None the committed schematic is simulated as it stands."""
-    kit_name, number, sizes, folder, chosen = job
+    With sizes None the schematic is simulated as it stands: the committed one, or the file named
+    as a sixth item of the job."""
+    kit_name, number, sizes, folder, chosen, *source = job
     folder = pathlib.Path(folder)
     result = Result(number, sizes)
     try:
         folder.mkdir(parents=True, exist_ok=True)
         schematic = folder / f"{CELL}.spice"
-        base = (ROOT / "schematics" / kit_name / f"{CELL}.spice").read_text()
+        base = pathlib.Path(source[0] if source else ROOT / "schematics" / kit_name / f"{CELL}.spice").read_text()
         schematic.write_text(base if sizes is None else space.render(base, kit_name, sizes))
         result.area = area(kit_name, schematic)
         for corner in chosen:

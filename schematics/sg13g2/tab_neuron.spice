@@ -24,4 +24,7 @@ xmp2  avg   n1      vdd vdd sg13_lv_pmos w=1u    l=2u    m=2
 xm3a  ihid  avg     ss  vss sg13_lv_nmos w=0.3u  l=0.45u m=2
 xm3b  ihidb vsysoff ss  vss sg13_lv_nmos w=0.3u  l=0.45u m=2
 
+* averaging capacitor
+xcavg avg   vss     cap_cmim w=20.4u l=20.7u
+
 .ends

@@ -34,11 +34,26 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | goplin/primitives | diff pair, current mirror, guard ring, rows of fingers, routing |
 | goplin/cells | cell generators |
 | goplin/analysis | figures from simulation output, cross-checks |
+| goplin/sizing | the sizing study, its batch ngspice runs and the g_m check |
 | schematics/KIT | SPICE schematics, the master of every size |
 | benches/BLOCK | ngspice decks |
 | rules | the project's own rule checks |
 | signoff | configurations, locked limits, open items |
 | tests | unit tests, their inputs and planted faults |
+| sizing/KIT | study reports and g_m checks, generated |
 | docs | the design-review table |
 
 The locked specification under `signoff/*.limits.toml` is a copy of the shared lock and is never edited here.
+
+## 4 Sizing study
+
+The neuron's sizes are chosen by a study under Optuna, run outside CI, one kit at a time.
+
+```
+make study STUDY_KIT=sky130                                  # full study, report under sizing/sky130
+.venv/bin/python -m goplin.sizing.apply --kit sky130         # the chosen sizes as a diff of the schematic
+.venv/bin/python -m goplin.sizing.apply --kit sky130 --write # and written into it
+.venv/bin/python -m goplin.sizing.gm_check --kit sky130 --report sizing/sky130/gm_check.md
+```
+
+The study keeps its trials in SQLite under `build/sizing/KIT` by default. `--storage` takes any URL that Optuna accepts, such as a PostgreSQL database shared by drivers on several machines, which then needs the database driver package in `.venv`. Each driver asks its own batches, so a seeded study repeats its trial table only when one driver runs it.

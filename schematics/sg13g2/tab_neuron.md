@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The neuron is a weighted average circuit followed by a sigmoid pair. Two NMOS follower pairs (m1x/m2x on tail `sx`, m1y/m2y on tail `sy`) share the PMOS mirror mp1/mp2 and drive `avg`, which settles at the transconductance-weighted average of `vx` and `vy`. The sigmoid pair m3a/m3b on tail `ss` compares `avg` with `vsysoff` and sinks its two branch currents at `ihid` and `ihidb`. The diode mb takes the fixed 5 nA reference at `ibias`, and mtx, mty and mts copy it 1:1 into the three tails. No capacitor is placed at `avg` in this schematic.
+The neuron is a weighted average circuit followed by a sigmoid pair. Two NMOS follower pairs (m1x/m2x on tail `sx`, m1y/m2y on tail `sy`) share the PMOS mirror mp1/mp2 and drive `avg`, which settles at the transconductance-weighted average of `vx` and `vy`. The sigmoid pair m3a/m3b on tail `ss` compares `avg` with `vsysoff` and sinks its two branch currents at `ihid` and `ihidb`. The diode mb takes the fixed 5 nA reference at `ibias`, and mtx, mty and mts copy it 1:1 into the three tails. Sections 1 to 9 describe the hand-sized schematic, which carries no capacitor at `avg`. The sizing study of section 10 kept its transistor sizes and added a MIM at `avg`, and the hand-sized schematic is kept as `sizing/sg13g2/hand_sized.spice`.
 
 The circuit, devices and nets are those of the SKY130 schematic, and only the sizes differ. On SG13G2 a low-threshold diode at 5 nA sits so low that its copies carry well above the reference, up to 68 percent with the SKY130 sizes (section 9). The tail mirror is drawn with 2.8 um long fingers of the narrowest width, 0.15 um, the longest mirror that keeps the cell inside the area row with margin. The three pairs are drawn at 0.45 um, the shortest length that the kit can draw in a row. With these sizes the tail_current row is missed at ff_high and fs and is left as an open item (section 9.5). Every other binding row is met.
 
@@ -420,3 +420,23 @@ The kit's low-voltage MOS models state a fitted range of L = 0.13 to 10 um and W
 The probes of sections 3 to 7 were run at tt unless a corner is named, and the mirror probes of section 9.1 at 27 °C and the process corners alone. The noise and step benches were run for the chosen point only, and the other attempts of this note were run with the dc bench alone. The copy of the step bench with 1 pF at `avg` was run at tt only.
 
 The figures of this note are those of the schematic and the cell builds. The drawn cell of the chosen point is judged by `signoff run signoff/tab_neuron_sg13g2.toml`, which passes DRC and LVS and runs the same benches on the extracted netlist. There the tail current reads 5.453, 5.168, 6.293, 5.350 and 5.615 nA at tt, ss_low, ff_high, sf and fs, as on the schematic, and the time constant rises to 0.257 us at ss_low with the wiring capacitance. The temperature crossings, the population bench (row square_fit_error), the crosscheck module and the sizing study were not run for this sizing.
+
+## 10 Sizing study
+
+The study (`python -m goplin.sizing.study --kit sg13g2`, report `sizing/sg13g2/report.md`) ran 160 trials in batches of 8 on 4 workers in 16.9 min, 9.5 trials per minute, with no failed trial. Its first trial was the hand-sized point of section 9.3 with the largest MIM that fits over its groups (20.4 × 20.7 um). The ranges stay near that point, because its cell is already within 6 percent of the area row: finger widths 0.15 to 0.8 um for the pairs, 0.15 to 1.5 um for the load and 0.15 to 0.4 um for the tail mirror, lengths from 0.45 um up to 1.2, 2.5 and 3.5 um, and 2 or 4 fingers a device.
+
+No trial meets every row with margin. Every trial misses the tail row at ff_high, as section 9 predicts, and the supply and tail rows at ff, 85 °C and 1.08 V, where the 5 nA diode sits near 20 mV and the tails carry 11.9 nA on the hand-sized point. A trial that misses a row is ranked by the rows it misses at the sign-off corners, then at any corner, then by its summed violation at the sign-off corners. By that order no trial comes closer than the first one, so the study chose trial 0. Its transistor sizes are the hand-sized ones, and its MIM of 20.4 × 20.7 um (636.7 fF at tt, 1.5 fF/um² and 40 aF/um of edge) is written into `tab_neuron.spice`. The MIM fits over the groups, so the cell stays at 563.62 um² (25.625 × 21.995 um).
+
+The MIM lowers the worst-corner noise on the schematic from 0.603 to 0.181 mV, and raises the time constant to 4.11 us at ss_low. `python -m goplin.sizing.gm_check --kit sg13g2` (report `sizing/sg13g2/gm_check.md`) reads g_m = 87.52 nS for both input devices against I_b/(2nU_T) = 87.74 nS, a ratio of 0.997, with n = 1.200 and I_b = 5.448 nA, and a time constant of 3.580 us against C_avg/(g_m1 + g_m2) = 641.1 fF/175.0 nS = 3.663 us, a ratio of 0.977.
+
+The extracted netlist, signed off by `signoff run signoff/tab_neuron_sg13g2.toml` with SIGNOFF OPEN on the tail row alone, gives the following figures.
+
+| figure | tt | ss_low | ff_high | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| dc.supply_current_na | 21.36 | 20.50 | 23.88 | 21.05 | 21.84 | at most 30 |
+| dc.tail_current_na | 5.453 | 5.168 | 6.293 | 5.350 | 5.615 | 4.5 to 5.5 |
+| dc.ihid_swing_ratio | 1.049 | 1.059 | 1.042 | 1.052 | 1.046 | at least 0.9 |
+| noise.avg_noise_mv | 0.161 | 0.156 | 0.166 | 0.160 | 0.161 | at most 5 |
+| step.avg_tau_us | 3.74 | 4.28 | 2.93 | 3.79 | 3.64 | at most 10 |
+
+The midpoint spread on the extracted netlist is 12.71 mV (sigma of 30 samples at tt). The tail row stays open at ff_high and fs with the figures of section 9.3, and the study adds 160 trials to the attempts of section 9.4 without a closer one.

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The neuron is a weighted average circuit followed by a sigmoid pair. Two NMOS follower pairs (m1x/m2x on tail `sx`, m1y/m2y on tail `sy`) share the PMOS mirror mp1/mp2 and drive `avg`, which settles at the transconductance-weighted average of `vx` and `vy`. The sigmoid pair m3a/m3b on tail `ss` compares `avg` with `vsysoff` and sinks its two branch currents at `ihid` and `ihidb`. The diode mb takes the 5 nA reference at `ibias`, and mtx, mty and mts copy it 1:1 into the three tails. No capacitor is placed at `avg` in this schematic, so the averaging node carries device capacitance only.
+The neuron is a weighted average circuit followed by a sigmoid pair. Two NMOS follower pairs (m1x/m2x on tail `sx`, m1y/m2y on tail `sy`) share the PMOS mirror mp1/mp2 and drive `avg`, which settles at the transconductance-weighted average of `vx` and `vy`. The sigmoid pair m3a/m3b on tail `ss` compares `avg` with `vsysoff` and sinks its two branch currents at `ihid` and `ihidb`. The diode mb takes the 5 nA reference at `ibias`, and mtx, mty and mts copy it 1:1 into the three tails. Sections 1 to 8 describe the hand-sized schematic, which carries no capacitor at `avg`, so its averaging node holds device capacitance only. The sizing study of section 9 replaced its sizes and added a MIM at `avg`, and the hand-sized schematic is kept as `sizing/sky130/hand_sized.spice`.
 
 All numbers below are for the schematic at tt, 27 °C and 1.8 V, with `vx`, `vy` and `vsysoff` at V_cm = 0.9 V and `ihid`, `ihidb` held at 1.8 V, unless a corner is named.
 
@@ -106,4 +106,35 @@ The comparisons of sections 4 to 6 are made by `python -m goplin.analysis.crossc
 | τ increase for 1 pF at `avg` | 6.78 us | 6.85 us | 0.989 | within 15 % |
 | sigmoid width, 2 ln 9 · nU_T | 162.6 mV | 151.1 mV | 1.076 | within 15 % |
 
-The one-pole comparison misses because of the mirror pole of section 5, and it is kept as an expected failure in the tests. The other bounds allow for what each hand calculation leaves out, and each is well inside a factor of two. The tails may differ from the reference by the mirror's 10 percent. A device deep in weak inversion follows I_b/(2nU_T) to about a percent. The two-pole model holds `sx`, `ss` and the far side of each coupling capacitance still, which costs it under 10 percent here. The width carries the 5 percent rise of the sigmoid tail over the sweep and the 1 percent loss of the followers.
+The one-pole comparison misses on the hand-sized schematic because of the mirror pole of section 5. On the sized schematic of section 9 the MIM makes the averaging pole dominant, and the same comparison holds. The other bounds allow for what each hand calculation leaves out, and each is well inside a factor of two. The tails may differ from the reference by the mirror's 10 percent. A device deep in weak inversion follows I_b/(2nU_T) to about a percent. The two-pole model holds `sx`, `ss` and the far side of each coupling capacitance still, which costs it under 10 percent here. The width carries the 5 percent rise of the sigmoid tail over the sweep and the 1 percent loss of the followers.
+
+## 9 Sizing study
+
+The sizes in `tab_neuron.spice` come from the sizing study (`python -m goplin.sizing.study --kit sky130`), whose report is `sizing/sky130/report.md`. It ran 160 trials in batches of 8 on 4 workers in 10.6 min, 15.1 trials per minute, with no failed trial and 96 trials meeting every row with margin at all seven corners. The first trial was the hand-sized point with the largest MIM that fits over its groups (15.9 × 22.5 um). Trial 140 was chosen, and `python -m goplin.sizing.apply --kit sky130 --write` wrote it into the schematic.
+
+The chosen sizes are listed below, against the hand-sized ones. Widths are per finger, and every device keeps 2 fingers.
+
+| group | devices | hand-sized W/L (um) | chosen W/L (um) |
+|---|---|---|---|
+| input pairs | m1x, m2x, m1y, m2y | 1 / 1 | 1.87 / 1.97 |
+| load | mp1, mp2 | 1 / 2 | 0.42 / 1.53 |
+| tail mirror | mb, mtx, mty, mts | 1 / 2 | 0.94 / 0.68 |
+| sigmoid pair | m3a, m3b | 1 / 1 | 2.35 / 0.49 |
+| MIM at `avg` | xcavg | none | 18.4 × 24.8 |
+
+The MIM sets the noise. At 925.6 fF (2 fF/um² × 18.55 × 24.95 um) it lowers the worst-corner noise on the schematic from 0.907 to 0.151 mV, and the time constant row bounds it, 7.92 us at ss_low on the schematic against the study's 8 us. The MIM is wider than the groups, so the cell grows from 463.68 to 579.84 um² (22.69 × 25.555 um). The short tail mirror raises the tails' mismatch, a sigma of 1.32 nA over 30 samples at tt on the schematic against 0.62 nA before, which widens the spread of the weights. The midpoint spread is 7.61 mV on the schematic.
+
+`python -m goplin.sizing.gm_check --kit sky130` checks the chosen point at tt (report `sizing/sky130/gm_check.md`). Both input devices read g_m = 69.73 nS against I_b/(2nU_T) = 69.88 nS, a ratio of 0.998, with n = 1.398 and I_b = 5.055 nA. The step bench reads 6.793 us against C_avg/(g_m1 + g_m2) = 967.7 fF/139.5 nS = 6.939 us, a ratio of 0.979.
+
+The extracted netlist, signed off by `signoff run signoff/tab_neuron_sky130.toml` with SIGNOFF PASS, gives the following figures.
+
+| figure | tt | ss_low | ff_high | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| dc.supply_current_na | 20.22 | 19.80 | 20.63 | 20.46 | 19.99 | at most 30 |
+| dc.tail_current_na | 5.074 | 4.934 | 5.210 | 5.154 | 4.996 | 4.5 to 5.5 |
+| dc.ihid_swing_ratio | 1.047 | 1.050 | 1.044 | 1.046 | 1.047 | at least 0.9 |
+| dc.sigmoid_width_mv | 171.4 | 173.8 | 169.4 | 170.8 | 172.1 | at most 250 |
+| noise.avg_noise_mv | 0.127 | 0.122 | 0.133 | 0.127 | 0.127 | at most 5 |
+| step.avg_tau_us | 7.34 | 8.49 | 6.33 | 7.22 | 7.47 | at most 10 |
+
+The cell area is 579.84 um² against 600, and the midpoint spread on the extracted netlist is 6.43 mV (sigma of 30 samples at tt). Extraction adds 7 percent to the time constant at ss_low (8.49 against 7.92 us), inside the study's 20 percent margin.
