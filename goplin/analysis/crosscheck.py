@@ -178,16 +178,7 @@ def _operating_point(folder, devices, ports):
     # probes, biased by copies of the neuron's node voltages
     lines = _header("TAB hidden neuron, operating point and device probes") + netlist
     for name in PROBED:
-        device = devices[name]
-        lines += [
-            f"e_{name}_d p_{name}_e 0 vol='{voltage(device.drain)}'",
-            f"v_{name}_d p_{name}_e p_{name}_d 0",
-            f"e_{name}_s p_{name}_s 0 vol='{voltage(device.source)}'",
-            f"e_{name}_b p_{name}_b 0 vol='{voltage(device.bulk)}'",
-            f"e_{name}_r p_{name}_r 0 vol='{voltage(device.gate)}'",
-            f"v_{name}_g p_{name}_g p_{name}_r 0",
-            f"x_{name} p_{name}_d p_{name}_g p_{name}_s p_{name}_b {device.model} w={device.w} l={device.l} m={device.m}",
-        ]
+        lines += probe(name, devices[name], voltage)
 
     # operating point
     printed = {f"id_{name}": f"{_instance(devices[name])}[id]" for name in ("mtx", "mty", *PROBED)}
@@ -210,6 +201,21 @@ def _operating_point(folder, devices, ports):
                   f"wrdata probe_{name}.dat v_gate i_drain"]
     lines += [".endc"]
     return _wanted(_simulate(folder, "operating_point", lines), printed, "the operating-point run")
+
+
+def probe(name, device, voltage, unit=""):
+    """A copy of device whose terminals follow the neuron's nodes, its gate swept by v_NAME_g and its
+    drain current read in v_NAME_d; voltage(net) names a node's voltage."""
+    return [
+        f"e_{name}_d p_{name}_e 0 vol='{voltage(device.drain)}'",
+        f"v_{name}_d p_{name}_e p_{name}_d 0",
+        f"e_{name}_s p_{name}_s 0 vol='{voltage(device.source)}'",
+        f"e_{name}_b p_{name}_b 0 vol='{voltage(device.bulk)}'",
+        f"e_{name}_r p_{name}_r 0 vol='{voltage(device.gate)}'",
+        f"v_{name}_g p_{name}_g p_{name}_r 0",
+        f"x_{name} p_{name}_d p_{name}_g p_{name}_s p_{name}_b {device.model} "
+        f"w={device.w:g}{unit} l={device.l:g}{unit} m={device.m}",
+    ]
 
 
 def _tau(folder, extra=None):

@@ -14,7 +14,7 @@ import time
 
 from .. import kits
 from ..analysis.crosscheck import FAILURE, TERMINALS, CrosscheckError, _bench, _control, _port_nets
-from ..analysis.crosscheck import BRANCH_CAPACITANCES, node_capacitance
+from ..analysis.crosscheck import BRANCH_CAPACITANCES, node_capacitance, probe
 from ..analysis.neuron import SWEEP_POINTS, slope_factor, thermal_voltage
 from ..analysis.post import STEP, step_figures
 from ..analysis.waveform import AnalysisError, read_columns
@@ -207,17 +207,7 @@ def operating_point_deck(kit_name, schematic, devices, ports, model_lines):
     # probes, biased by copies of the neuron's node voltages
     lines = [_title(kit_name, "g_m operating point"), *model_lines, f".include {schematic}", *netlist]
     for name in INPUTS:
-        device = devices[name]
-        lines += [
-            f"e_{name}_d p_{name}_e 0 vol='{voltage(device.drain)}'",
-            f"v_{name}_d p_{name}_e p_{name}_d 0",
-            f"e_{name}_s p_{name}_s 0 vol='{voltage(device.source)}'",
-            f"e_{name}_b p_{name}_b 0 vol='{voltage(device.bulk)}'",
-            f"e_{name}_r p_{name}_r 0 vol='{voltage(device.gate)}'",
-            f"v_{name}_g p_{name}_g p_{name}_r 0",
-            f"x_{name} p_{name}_d p_{name}_g p_{name}_s p_{name}_b {device.model} "
-            f"w={device.w:g}{unit} l={device.l:g}{unit} m={device.m}",
-        ]
+        lines += probe(name, devices[name], voltage, unit)
 
     # operating point
     lines += [".control", "set num_threads=1", "op"]
