@@ -395,3 +395,13 @@ def test_short_study_repeats_the_trial_table(tmp_path, kit_name):
 def test_missing_trial_table_is_refused(tmp_path):
     with pytest.raises(study.StudyError, match="cannot be read"):
         study.read_table(tmp_path / "absent.csv")
+
+
+def test_stored_study_goes_on_to_its_trial_count(tmp_path):
+    storage = f"sqlite:///{tmp_path / 'study.db'}"
+    first, _ = study.run("sky130", 2, tmp_path / "a", batch=2, workers=2, seed=SHORT_SEED, corner_names=["tt"],
+                         storage=storage, log=lambda line: None)
+    both, _ = study.run("sky130", 3, tmp_path / "b", batch=2, workers=2, seed=SHORT_SEED, corner_names=["tt"],
+                        storage=storage, log=lambda line: None)
+    assert [entry.number for entry in both] == [0, 1, 2]
+    assert [entry.sizes for entry in both[:2]] == [entry.sizes for entry in first]
