@@ -25,9 +25,9 @@ No test case is listed as a miss. The one-pole time-constant comparison of `test
 
 ## 3 Runs
 
-The CI times below were taken on this project's machine with `.ci/run` on a clean clone of main and an empty HOME, including the creation of the Python environment from the pip cache that `.ci/run` keeps under TMPDIR. Each run signed off four configurations. primitives_sky130, tab_neuron_sky130 and primitives_sg13g2 ended with SIGNOFF PASS, and tab_neuron_sg13g2 ended with SIGNOFF OPEN on its one open row, tail_current. The 8-core run shared the machine with schematic simulations of the SG13G2 sizing note.
+The CI times below were taken on this project's machine with `.ci/run` on a clean clone of commit b7cabf6 and an empty HOME, including the creation of the Python environment from the pip cache that `.ci/run` keeps under TMPDIR. Each run signed off four configurations at the sizes of the sizing study. primitives_sky130, tab_neuron_sky130 and primitives_sg13g2 ended with SIGNOFF PASS, and tab_neuron_sg13g2 ended with SIGNOFF OPEN on its one open row, tail_current. The unit tests took 91 s of the 8-core run and 100 s of the 2-core run, of which the sizing tests and the g_m checks took 54 s in a separate run of the unit tests on two cores.
 
 | run | cores | wall time |
 |---|---|---|
-| `.ci/run` | 8 | 1 min 24 s |
-| `taskset -c 0,1 .ci/run` | 2 | 2 min 42 s |
+| `.ci/run` | 8 | 2 min 56 s |
+| `taskset -c 0,1 .ci/run` | 2 | 4 min 42 s |
