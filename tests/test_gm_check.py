@@ -232,7 +232,7 @@ def test_timed_out_run_fails_with_its_deck(tmp_path, monkeypatch):
 # Command
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("argv", [[], ["--kit", "gf180"], ["--kit", "sky130", "--corner", "ss"]])
+@pytest.mark.parametrize("argv", [[], ["--kit", "nokit"], ["--kit", "sky130", "--corner", "ss"]])
 def test_usage_exits_2(argv):
     assert gm_check.main(argv) == 2
 
