@@ -36,13 +36,6 @@ class Capacitor:
     m: int
 
 
-@dataclasses.dataclass(frozen=True)
-class Call:
-    name: str
-    model: str      # the subcircuit called
-    nets: tuple
-
-
 class _Reader(db.NetlistSpiceReaderDelegate):
     """Takes X lines that call a kit transistor as devices, keeping their raw parameters."""
 
@@ -91,11 +84,11 @@ def _check_text(path):
         raise SchematicError(f"{path}: {opened} .subckt lines against {closed} .ends lines")
 
 
-def read(path, cell, models, capacitors=(), others=False):
+def read(path, cell, models, capacitors=()):
     """({instance: Mos or Capacitor}, [ports in order]) of cell in the SPICE file at path.
 
     X lines that call one of models are transistors, and those that call one of capacitors are
-    two-terminal capacitors. With others, every other X line of cell is a Call."""
+    two-terminal capacitors. Any other X line of cell is refused."""
     _check_text(path)
     capacitors = {model.upper() for model in capacitors}
     reader = _Reader([*models, *capacitors])
@@ -129,10 +122,8 @@ def read(path, cell, models, capacitors=(), others=False):
 
     # The reader makes a circuit of its own for each subcircuit that the file calls and does not
     # define, named with the parameters of the call, such as CAP_CMIM(L=18U,W=20U).
-    if others:
-        for call in circuit.each_subcircuit():
-            nets = tuple(call.net_for_pin(pin.id()).name.lower() for pin in call.circuit_ref().each_pin()
-                         if call.net_for_pin(pin.id()) is not None)
-            key = call.name.lower()
-            devices[key] = Call(key, call.circuit_ref().name.split("(")[0].lower(), nets)
+    for call in circuit.each_subcircuit():
+        model = call.circuit_ref().name.split("(")[0].lower()
+        raise SchematicError(f"{path}: {call.name.lower()} calls {model}, which is neither a transistor nor a "
+                             f"capacitor of the kit")
     return devices, ports

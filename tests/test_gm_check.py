@@ -70,7 +70,7 @@ def copied_run(runs, tmp_path, kit_name="sg13g2"):
 
 
 def gm(name, ratio):
-    return Comparison(f"gm_{name}", ratio, 1.0, "nS", 1e9, GM_TOLERANCE)
+    return Comparison(f"gm_{name}", ratio, 1.0, GM_TOLERANCE, "nS", 1e9)
 
 
 # ----------------------------------------------------------------------------
@@ -79,19 +79,19 @@ def gm(name, ratio):
 
 @pytest.mark.parametrize("ratio, within", [(1.151, False), (0.849, False), (1.149, True), (0.851, True)])
 def test_gm_ratio_just_past_the_limit(ratio, within):
-    assert gm_check.holds(ratio * 70e-9, 70e-9, GM_TOLERANCE) is within
+    assert Comparison("gm_m1x", ratio * 70e-9, 70e-9, GM_TOLERANCE, "nS", 1e9).holds is within
     assert gm("m1x", ratio).holds is within
     assert gm("m1x", ratio).status == ("ok" if within else "MISS")
 
 
 @pytest.mark.parametrize("ratio, within", [(1.301, False), (0.699, False), (1.299, True), (0.701, True)])
 def test_tau_ratio_just_past_the_limit(ratio, within):
-    assert gm_check.holds(ratio * 5e-6, 5e-6, TAU_TOLERANCE) is within
+    assert Comparison("tau_avg", ratio * 5e-6, 5e-6, TAU_TOLERANCE, "us", 1e6).holds is within
 
 
 @pytest.mark.parametrize("measured, expected", [(1.0, 0.0), (float("nan"), 1.0), (1.0, float("inf"))])
 def test_comparison_without_a_finite_ratio_fails(measured, expected):
-    assert not gm_check.holds(measured, expected, GM_TOLERANCE)
+    assert not Comparison("gm_m1x", measured, expected, GM_TOLERANCE, "nS", 1e9).holds
 
 
 @pytest.mark.parametrize("first, second, named", [(1.08, 0.90, "m1y"), (0.90, 1.08, "m1x")])
@@ -100,7 +100,7 @@ def test_worst_device_of_unequal_ratios(first, second, named):
     assert gm_check.worst(pair).name == f"gm_{named}"
     assert gm_check.worst(pair[::-1]).name == f"gm_{named}"
 
-    tau = Comparison("tau_avg", 2.0, 1.0, "us", 1e6, TAU_TOLERANCE, gated=False)
+    tau = Comparison("tau_avg", 2.0, 1.0, TAU_TOLERANCE, "us", 1e6, gated=False)
     result = gm_check.Result(kit="sky130", schematic=committed("sky130"), folder=ROOT, comparisons=[*pair, tau],
                              slope={"m1x": 1.3, "m1y": 1.3}, tail={"m1x": 5e-9, "m1y": 5e-9}, transconductance=1.4e-7,
                              device_capacitance=1.4e-14, capacitors={}, tau=2e-7)
@@ -109,9 +109,9 @@ def test_worst_device_of_unequal_ratios(first, second, named):
 
 
 def test_ungated_time_constant_does_not_fail_a_run():
-    tau = Comparison("tau_avg", 1.38, 1.0, "us", 1e6, TAU_TOLERANCE, gated=False)
+    tau = Comparison("tau_avg", 1.38, 1.0, TAU_TOLERANCE, "us", 1e6, gated=False)
     assert tau.status == "ungated"
-    gated = Comparison("tau_avg", 1.38, 1.0, "us", 1e6, TAU_TOLERANCE)
+    gated = Comparison("tau_avg", 1.38, 1.0, TAU_TOLERANCE, "us", 1e6)
     assert gated.status == "MISS"
 
 
@@ -177,7 +177,8 @@ def test_psp_capacitance_against_an_ac_simulation(runs, tmp_path):
     The off-diagonal entries are small in weak inversion, so taking them with the wrong sign moves the sum by only
     0.6 percent, and the two are held within 0.1 percent."""
     folder = copied_run(runs, tmp_path)
-    device = read(committed("sg13g2"), "tab_neuron", kits.load("sg13g2").models.values())[0]["m2x"]
+    kit = kits.load("sg13g2")
+    device = read(committed("sg13g2"), "tab_neuron", kit.models.values(), kit.capacitors.values())[0]["m2x"]
     assert (device.drain, device.gate, device.source) == ("avg", "avg", "sx")
     names = [f"{name}_m2x" for name in (*gm_check.intrinsic_capacitances(), *gm_check.SIMULATORS["sg13g2"].branches)]
     values = gm_check.read_figures(folder / "operating_point.log", names)
@@ -272,4 +273,4 @@ def test_command_exits_1_on_a_failed_run(tmp_path, monkeypatch, capsys):
 
 def test_command_exits_1_on_a_schematic_of_another_kit(tmp_path, capsys):
     assert gm_check.main(["--kit", "sky130", "--schematic", str(committed("sg13g2")), "--folder", str(tmp_path)]) == 1
-    assert "no transistor m1x" in capsys.readouterr().err
+    assert "mb calls sg13_lv_nmos" in capsys.readouterr().err

@@ -403,8 +403,8 @@ def test_neuron_counts_every_finger_and_dummy(each_kit, tmp_path):
     path = tmp_path / "tab_neuron.gds"
     build.write_gds(layout, cell, path)
     result = rule.check(str(path), each_kit)
-    devices, _ = netlist.read(schematic, "tab_neuron", each_kit.models.values())
-    assert sum(device.m for device in devices.values()) == 24
+    devices, _ = netlist.read(schematic, "tab_neuron", each_kit.models.values(), each_kit.capacitors.values())
+    assert sum(device.m for device in devices.values() if isinstance(device, netlist.Mos)) == 24
     assert result.devices == 24 + 2 * 6
     assert result.passed, [miss.line() for miss in result.unringed]
 

@@ -21,16 +21,13 @@ def read(root, kit_name):
     """Devices as (polarity, drain, gate, source, bulk) by name, and the ports in order."""
     kit = kits.load(kit_name)
     polarity = {model: kind for kind, model in (kit.models | kit.capacitors).items()}
-    devices, ports = netlist.read(schematic(root, kit_name), CELL, kit.models.values(), kit.capacitors.values(),
-                                  others=True)
+    devices, ports = netlist.read(schematic(root, kit_name), CELL, kit.models.values(), kit.capacitors.values())
     wiring = {}
     for name, device in devices.items():
         if isinstance(device, netlist.Mos):
             wiring[name] = (polarity[device.model], device.drain, device.gate, device.source, device.bulk)
-        elif isinstance(device, netlist.Capacitor):
-            wiring[name] = (polarity[device.model], device.top, device.bottom)
         else:
-            wiring[name] = ("call", device.model, *device.nets)
+            wiring[name] = (polarity[device.model], device.top, device.bottom)
     return wiring, ports
 
 
@@ -152,11 +149,9 @@ def test_garbled_capacitor_line_is_refused(tmp_path, old, new, words):
         netlist.read(write(tmp_path, CAPACITOR.replace(old, new)), "pair", kit.models.values(), kit.capacitors.values())
 
 
-def test_other_calls_are_read_only_when_asked(tmp_path):
+def test_call_of_another_model_is_refused(tmp_path):
     kit = kits.load("sg13g2")
     path = write(tmp_path, DECK.replace(".ends", "xc1  out  vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=15 m=1\n.ends"))
-    devices, _ = netlist.read(path, "pair", kit.models.values(), kit.capacitors.values())
-    assert sorted(devices) == ["m1", "m2"]
-    devices, _ = netlist.read(path, "pair", kit.models.values(), kit.capacitors.values(), others=True)
-    assert devices["c1"] == netlist.Call("c1", "sky130_fd_pr__cap_mim_m3_1", ("out", "vss"))
-    assert isinstance(devices["m1"], netlist.Mos)
+    with pytest.raises(netlist.SchematicError, match="c1 calls sky130_fd_pr__cap_mim_m3_1"):
+        netlist.read(path, "pair", kit.models.values(), kit.capacitors.values())
+

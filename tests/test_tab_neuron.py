@@ -2,7 +2,9 @@
 # test_tab_neuron.py  Neuron layout from its schematic
 # ----------------------------------------------------------------------------
 
+import os
 import re
+import subprocess
 
 import klayout.db as db
 
@@ -50,9 +52,9 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(kit_name, root):
 
 def test_sizes_follow_the_schematic(sky130, root, tmp_path):
     text = (root / SCHEMATIC).read_text()
-    devices, _ = netlist.read(root / SCHEMATIC, "tab_neuron", sky130.models.values())
+    devices, _ = netlist.read(root / SCHEMATIC, "tab_neuron", sky130.models.values(), sky130.capacitors.values())
     layout, cell = tab_neuron.build(sky130, root / SCHEMATIC)
-    active = sum(d.w * d.l * d.m for d in devices.values())
+    active = sum(d.w * d.l * d.m for d in devices.values() if isinstance(d, netlist.Mos))
     drawn = sum(gate_areas(layout, cell, sky130))
     assert drawn > active  # the dummies come on top
 
@@ -295,8 +297,8 @@ def test_mim_on_other_nets_is_refused(kit_name, root, tmp_path, old, new):
 def test_mim_of_the_other_kit_is_refused(kit_name, other, root, tmp_path):
     kit = kits.load(kit_name)
     path = with_mim(root, tmp_path, kit_name, old=kit.capacitors["mim"], new=other)
-    words = f"cavg calls {other}, which is neither a transistor nor a capacitor of kit {kit_name}"
-    with pytest.raises(KitError, match=words):
+    words = f"cavg calls {other}, which is neither a transistor nor a capacitor of the kit"
+    with pytest.raises(netlist.SchematicError, match=words):
         tab_neuron.build(kit, path)
 
 
@@ -325,3 +327,16 @@ def test_primitive_cell_takes_no_capacitor(sky130, root, tmp_path):
     path.write_text(text.replace(".ends", "xc1 outa vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1\n.ends"))
     with pytest.raises(KitError, match="where the cell takes none"):
         primitive_cells.diff_pair_cell(sky130, path)
+
+
+def test_rebuild_gives_the_same_bytes(root, tmp_path):
+    """Two builds under different string hash seeds write the neuron with its MIM byte for byte alike."""
+    written = []
+    for seed in ("1", "2"):
+        out = tmp_path / seed
+        done = subprocess.run([str(root / ".venv" / "bin" / "python"), "-m", "goplin.build", "--kit", "sg13g2",
+                               "--out", str(out)], cwd=root, capture_output=True, text=True,
+                              env=os.environ | {"PYTHONHASHSEED": seed})
+        assert done.returncode == 0, done.stderr
+        written.append((out / "sg13g2" / "gds" / "tab_neuron.gds").read_bytes())
+    assert written[0] == written[1]

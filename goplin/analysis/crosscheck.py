@@ -44,7 +44,8 @@ PROBED  = (*INPUTS, SIGMOID)
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 FAILURE   = re.compile(r"^\s*(error|fatal)\b|timestep too small|no such (command|vector)|undefined parameter|"
-                       r"unable to open|is not a valid|aborted", re.I)
+                       r"unable to open|is not a valid|could not find a valid|aborted", re.I)
+VALUE     = re.compile(r"\s*(\w+) = (\S+)\s*")
 
 TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "bulk"}
 # BSIM4 reports its intrinsic matrix without the overlap and junction capacitances.
@@ -63,6 +64,7 @@ class Comparison:
     tolerance: float    # largest accepted |measured / expected - 1|
     unit: str
     scale: float        # printed unit per SI unit
+    gated: bool = True  # a comparison that is only reported never fails
 
     @property
     def ratio(self):
@@ -72,9 +74,15 @@ class Comparison:
     def holds(self):
         return math.isfinite(self.ratio) and abs(self.ratio - 1) <= self.tolerance
 
+    @property
+    def status(self):
+        if not self.gated:
+            return "ungated"
+        return "ok" if self.holds else "MISS"
+
     def line(self):
         return (f"{self.name:<36} {self.measured * self.scale:>9.4g} {self.expected * self.scale:>9.4g} {self.unit:<3}"
-                f"  ratio {self.ratio:.3f}  within {self.tolerance:.0%}  {'ok' if self.holds else 'MISS'}")
+                f"  ratio {self.ratio:.3f}  within {self.tolerance:.0%}  {self.status}")
 
 
 # ----------------------------------------------------------------------------
@@ -118,12 +126,17 @@ def _instance(device):
     return f"@m.{DUT}.x{device.name}.m{device.model}"
 
 
-def _terminals(device, node):
+def terminals(device, node):
+    """Letters of the terminals of device on node."""
     return {letter for letter, field in TERMINALS.items() if getattr(device, field) == node}
 
 
+def intrinsic_capacitances():
+    return [f"c{row}{column}" for row in TERMINALS for column in TERMINALS]
+
+
 def _capacitances():
-    return [f"c{row}{column}" for row in TERMINALS for column in TERMINALS] + list(BRANCH_CAPACITANCES)
+    return intrinsic_capacitances() + list(BRANCH_CAPACITANCES)
 
 
 # ----------------------------------------------------------------------------
@@ -147,7 +160,7 @@ def _simulate(folder, name, lines):
 
     values = {}
     for line in output.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        match = VALUE.fullmatch(line)
         if match:
             try:
                 values[match[1]] = float(match[2])
@@ -186,7 +199,7 @@ def _operating_point(folder, devices, ports):
     printed |= {f"cap_{name}": f"@c.{DUT}.x{name}.c1[capacitance]" for name, device in devices.items()
                 if isinstance(device, Capacitor)}
     for name, device in devices.items():
-        if isinstance(device, Mos) and any(_terminals(device, node) for node in NODES):
+        if isinstance(device, Mos) and any(terminals(device, node) for node in NODES):
             printed |= {f"{quantity}_{name}": f"{_instance(device)}[{quantity}]" for quantity in _capacitances()}
     lines += [".control", "set num_threads=1", "op"]
     for key, expression in printed.items():
@@ -195,10 +208,7 @@ def _operating_point(folder, devices, ports):
     # gate sweeps
     lines += ["set wr_singlescale", "set wr_vecnames"]
     for name in PROBED:
-        lines += [f"dc v_{name}_g {-GATE_RANGE} {GATE_RANGE} {GATE_STEP}",
-                  f"let v_gate = v(p_{name}_g) - v(p_{name}_s)",
-                  f"let i_drain = i(v_{name}_d)",
-                  f"wrdata probe_{name}.dat v_gate i_drain"]
+        lines += gate_sweep(name)
     lines += [".endc"]
     return _wanted(_simulate(folder, "operating_point", lines), printed, "the operating-point run")
 
@@ -218,6 +228,18 @@ def probe(name, device, voltage, unit=""):
     ]
 
 
+def sweep_file(name):
+    return f"probe_{name}.dat"
+
+
+def gate_sweep(name):
+    """Control lines that sweep the gate of probe name about its bias and write its drain current."""
+    return [f"dc v_{name}_g {-GATE_RANGE} {GATE_RANGE} {GATE_STEP}",
+            f"let v_gate = v(p_{name}_g) - v(p_{name}_s)",
+            f"let i_drain = i(v_{name}_d)",
+            f"wrdata {sweep_file(name)} v_gate i_drain"]
+
+
 def _tau(folder, extra=None):
     lines = _header("TAB hidden neuron, step") + _bench("step.sp")
     if extra is not None:
@@ -234,7 +256,7 @@ def node_capacitance(device, values, node):
     """Capacitance that one device adds at node, every other node held still."""
     if isinstance(device, Capacitor):
         return values[f"cap_{device.name}"] if (device.top == node) != (device.bottom == node) else 0.0
-    at = _terminals(device, node)
+    at = terminals(device, node)
     total = sum(values[f"c{row}{column}_{device.name}"] for row in at for column in at)
     for quantity, (first, second) in BRANCH_CAPACITANCES.items():
         if (first in at) != (second in at):
@@ -288,7 +310,7 @@ def compare(folder):
     point = _operating_point(folder / "operating_point", devices, ports)
     slope = {}
     for name in PROBED:
-        probe = read_columns(folder / "operating_point" / f"probe_{name}.dat", ["v_gate", "i_drain"], SWEEP_POINTS)
+        probe = read_columns(folder / "operating_point" / sweep_file(name), ["v_gate", "i_drain"], SWEEP_POINTS)
         slope[name] = slope_factor(probe["v_gate"], probe["i_drain"], point[f"id_{name}"], CELSIUS)
     for name, tail in zip(INPUTS, ("mtx", "mty")):
         found.append(Comparison(f"g_m {name}, I_b/(2 n U_T)", point[f"gm_{name}"],

@@ -165,7 +165,8 @@ def plate_riser(kit, layout, top, line, plate, keepout, high, floor):
         raise KitError(f"{top.name}: a {plate.layer} plate of {plate.box.height():g} um is too short to strap")
 
     # shapes of other nets on each layer of the riser
-    layers = {layer for layer, _ in sample}
+    # Layers are taken in riser order, which keeps the written GDS the same from run to run.
+    layers = list(dict.fromkeys(layer for layer, _ in sample))
     foreign = {}
     for layer in layers:
         region = kit.flat(layout, top, layer)
@@ -219,11 +220,6 @@ def plate_riser(kit, layout, top, line, plate, keepout, high, floor):
 
 def capacitor_of(kit, schematic, devices, nets):
     """The one capacitor among devices, checked against the kit and the plate nets, or None."""
-    calls = [device for device in devices.values() if isinstance(device, netlist.Call)]
-    if calls:
-        found = calls[0]
-        raise KitError(f"{schematic}: {found.name} calls {found.model}, which is neither a transistor nor a "
-                       f"capacitor of kit {kit.name}")
     capacitors = [device for device in devices.values() if isinstance(device, netlist.Capacitor)]
     if not capacitors:
         return None
@@ -245,7 +241,7 @@ def grouped_cell(kit, schematic, cell, ports, groups, layout=None, plates=None):
 
     plates names the nets of the top and bottom plates of a capacitor that the cell may hold.
     """
-    devices, found = netlist.read(schematic, cell, kit.models.values(), kit.capacitors.values(), others=True)
+    devices, found = netlist.read(schematic, cell, kit.models.values(), kit.capacitors.values())
     if found != ports:
         raise KitError(f"{schematic}: ports {found} are not {ports}")
     capacitor = capacitor_of(kit, schematic, devices, plates)

@@ -26,7 +26,7 @@ def current_mirror_cell(kit, schematic, layout=None):
 
 def guard_ring_cell(kit, schematic, layout=None):
     """One two-finger device in a ring of the tap that ties its body."""
-    devices, ports = netlist.read(schematic, "guard_ring", kit.models.values(), kit.capacitors.values(), others=True)
+    devices, ports = netlist.read(schematic, "guard_ring", kit.models.values(), kit.capacitors.values())
     if ports != RING_PORTS or sorted(devices) != ["m"]:
         raise KitError(f"{schematic}: guard_ring must have the ports {RING_PORTS} and the one device m")
     device = devices["m"]

@@ -8,8 +8,7 @@ import pathlib
 import sys
 
 from . import space
-
-ROOT = pathlib.Path(__file__).resolve().parents[2]
+from .paths import ROOT
 
 
 def chosen_sizes(path, kit_name):

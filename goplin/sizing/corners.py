@@ -44,14 +44,19 @@ def _pdk_root():
     return pathlib.Path(root)
 
 
-def read_corners(limits, kit_name):
-    """The [[corner]] tables of a limits file, in file order."""
+def read_limits(limits):
+    """The tables of a limits file."""
     try:
-        table = tomllib.loads(pathlib.Path(limits).read_text())
+        return tomllib.loads(pathlib.Path(limits).read_text())
     except OSError as error:
         raise CornerError(f"{limits}: cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{limits}: {error}") from None
+
+
+def read_corners(limits, kit_name):
+    """The [[corner]] tables of a limits file, in file order."""
+    table = read_limits(limits)
     found = []
     for entry in table.get("corner", []):
         try:

@@ -13,15 +13,16 @@ import sys
 import time
 
 from .. import kits
-from ..analysis.crosscheck import FAILURE, TERMINALS, CrosscheckError, _bench, _control, _port_nets
-from ..analysis.crosscheck import BRANCH_CAPACITANCES, node_capacitance, probe
+from ..analysis.crosscheck import FAILURE, Comparison, CrosscheckError, _bench, _control, _port_nets
+from ..analysis.crosscheck import BRANCH_CAPACITANCES, gate_sweep, intrinsic_capacitances, node_capacitance, probe
+from ..analysis.crosscheck import sweep_file, terminals
 from ..analysis.neuron import SWEEP_POINTS, slope_factor, thermal_voltage
 from ..analysis.post import STEP, step_figures
 from ..analysis.waveform import AnalysisError, read_columns
 from ..netlist import Capacitor, Mos, SchematicError, read
 from .corners import Corner, CornerError, header, spiceinit
+from .paths import ROOT, shown
 
-ROOT    = pathlib.Path(__file__).resolve().parents[2]
 CELL    = "tab_neuron"
 DUT     = "xdut"
 NODE    = "avg"
@@ -29,8 +30,6 @@ CELSIUS = 27
 
 GM_TOLERANCE  = 0.15
 TAU_TOLERANCE = 0.30
-GATE_RANGE    = 0.15    # V, each side of the operating point
-GATE_STEP     = 1e-3
 TIMEOUT       = 120     # s, for each ngspice run
 
 INPUTS = {"m1x": "mtx", "m1y": "mty"}     # input device and the tail that feeds its buffer
@@ -79,53 +78,9 @@ def capacitor_element(kit_name, device):
     return f"@c.{DUT}.x{device.name}.{simulator(kit_name).capacitor}"
 
 
-def _terminals(device, node):
-    return {letter for letter, field in TERMINALS.items() if getattr(device, field) == node}
-
-
-def intrinsic_capacitances():
-    return [f"c{row}{column}" for row in TERMINALS for column in TERMINALS]
-
-
 # ----------------------------------------------------------------------------
 # Comparisons
 # ----------------------------------------------------------------------------
-
-def holds(measured, expected, tolerance):
-    """Whether measured lies within tolerance of expected, as a ratio."""
-    if not (math.isfinite(measured) and math.isfinite(expected)) or expected == 0:
-        return False
-    return abs(measured / expected - 1) <= tolerance
-
-
-@dataclasses.dataclass(frozen=True)
-class Comparison:
-    name: str
-    measured: float
-    expected: float
-    unit: str
-    scale: float        # printed unit per SI unit
-    tolerance: float    # largest accepted |ratio - 1|
-    gated: bool = True
-
-    @property
-    def ratio(self):
-        return self.measured / self.expected if self.expected else math.inf
-
-    @property
-    def holds(self):
-        return holds(self.measured, self.expected, self.tolerance)
-
-    @property
-    def status(self):
-        if not self.gated:
-            return "ungated"
-        return "ok" if self.holds else "MISS"
-
-    def line(self):
-        return (f"{self.name:<10} {self.measured * self.scale:>10.4g} {self.expected * self.scale:>10.4g} "
-                f"{self.unit:<3} {self.ratio:>7.3f}  {self.status}")
-
 
 def worst(comparisons):
     """The comparison furthest from its expected value."""
@@ -139,7 +94,7 @@ def device_capacitance(kit_name, device, values, node):
     if kit_name == "sky130":
         return node_capacitance(device, values, node)
     names = simulator(kit_name)
-    at = _terminals(device, node)
+    at = terminals(device, node)
     total = 0.0
     for row in at:
         for column in at:
@@ -168,7 +123,7 @@ def _schematic(kit_name, schematic):
 
 
 def _transistors_at_node(devices):
-    return [device for device in devices.values() if isinstance(device, Mos) and _terminals(device, NODE)]
+    return [device for device in devices.values() if isinstance(device, Mos) and terminals(device, NODE)]
 
 
 def _capacitors_at_node(devices):
@@ -217,19 +172,12 @@ def operating_point_deck(kit_name, schematic, devices, ports, model_lines):
     # gate sweeps
     lines += ["set wr_singlescale", "set wr_vecnames"]
     for name in INPUTS:
-        lines += [f"dc v_{name}_g {-GATE_RANGE} {GATE_RANGE} {GATE_STEP}",
-                  f"let v_gate = v(p_{name}_g) - v(p_{name}_s)",
-                  f"let i_drain = i(v_{name}_d)",
-                  f"wrdata {sweep_file(name)} v_gate i_drain"]
+        lines += gate_sweep(name)
     return lines + [".endc"]
 
 
 def step_deck(kit_name, schematic, model_lines):
     return [_title(kit_name, "averaging-node step"), *model_lines, f".include {schematic}", *_bench("step.sp")]
-
-
-def sweep_file(name):
-    return f"probe_{name}.dat"
 
 
 # ----------------------------------------------------------------------------
@@ -380,7 +328,7 @@ def evaluate(kit_name, schematic, folder):
             raise _naming(path, error) from None
         tail[name] = values[f"id_{source}"]
         found.append(Comparison(f"gm_{name}", values[f"gm_{name}"], tail[name] / (2 * slope[name] * unit),
-                                "nS", 1e9, GM_TOLERANCE))
+                                GM_TOLERANCE, "nS", 1e9))
 
     # time constant
     transconductance = sum(values[f"gm_{name}"] for name in INPUTS)
@@ -391,7 +339,7 @@ def evaluate(kit_name, schematic, folder):
     except AnalysisError as error:
         raise _naming(folder / STEP, error) from None
     capacitance = devices_at + sum(capacitors.values())
-    found.append(Comparison("tau_avg", tau, capacitance / transconductance, "us", 1e6, TAU_TOLERANCE,
+    found.append(Comparison("tau_avg", tau, capacitance / transconductance, TAU_TOLERANCE, "us", 1e6,
                             gated=bool(capacitors)))
     return Result(kit_name, schematic, folder, found, slope, tail, transconductance, devices_at, capacitors, tau)
 
@@ -404,11 +352,6 @@ def check(kit_name, schematic, folder):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-
-def _shown(path):
-    path = pathlib.Path(path).resolve()
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
 
 def report(result):
     kit = kits.load(result.kit)
@@ -424,8 +367,8 @@ def report(result):
         "",
         "## 1 Comparisons",
         "",
-        f"The schematic `{_shown(result.schematic)}` was simulated at tt, {CELSIUS} °C and {kit.vdd:g} V in the run "
-        f"folder `{_shown(result.folder)}`. Each input device's g_m is compared with I_b/(2 n U_T) within "
+        f"The schematic `{shown(result.schematic)}` was simulated at tt, {CELSIUS} °C and {kit.vdd:g} V in the run "
+        f"folder `{shown(result.folder)}`. Each input device's g_m is compared with I_b/(2 n U_T) within "
         f"{GM_TOLERANCE * 100:.0f} percent, {gate}.",
         "",
         "| comparison | measured | expected | unit | ratio | result |",

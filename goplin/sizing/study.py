@@ -18,14 +18,15 @@ import warnings
 
 import optuna
 
+from ..netlist import read
 from . import apply, corners, space, trial
+from .paths import ROOT, shown
 
 SEED      = 1
 BATCH     = 8
 STARTUP   = 16      # random trials before TPE models the results
 TRIALS    = 160
 STUDY     = "tab_neuron_{kit}"
-ROOT      = trial.ROOT
 
 
 class StudyError(RuntimeError):
@@ -141,8 +142,12 @@ def run(kit_name, trials, folder, batch=BATCH, workers=None, seed=SEED, corner_n
 def records(study, kit_name):
     """Records of every trial of a study, judged again from the figures that it stored."""
     table = trial.rows(kit_name)
-    names = [corner.name for corner in corners.read_corners(ROOT / trial.LIMITS.format(kit=kit_name), kit_name)]
+    names = signoff_names(kit_name)
     return [record(frozen, kit_name, table, names) for frozen in study.trials]
+
+
+def signoff_names(kit_name):
+    return [corner.name for corner in corners.read_corners(ROOT / trial.LIMITS.format(kit=kit_name), kit_name)]
 
 
 def _finished(study):
@@ -265,11 +270,6 @@ def _plot(records, best, reference, limit, path):
     pyplot.close(figure)
 
 
-def _shown(path):
-    path = pathlib.Path(path).resolve()
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
 def _corner_table(entry, table, names):
     limits = {row.name: row for row in table}
     lines = ["| row | " + " | ".join(names) + " | worst | least margin |", "|---" * (len(names) + 3) + "|"]
@@ -288,9 +288,7 @@ def _corner_table(entry, table, names):
 
 def _margin(row, value):
     """Distance of value inside the row's locked limit, as a share of the row's scale."""
-    low = row.low - trial.MARGINS[row.figure] * row.scale
-    high = row.high + trial.MARGINS[row.figure] * row.scale
-    inside = min(value - low, high - value) / row.scale
+    inside = min(value - row.minimum, row.maximum - value) / row.scale
     return f"{inside:+.1%}"
 
 
@@ -353,7 +351,7 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
             "## 2 Chosen point",
             "",
             f"Trial {best.number} is chosen. It {state}. Its sizes are given below, in um, with those of the "
-            f"hand-sized schematic (`{_shown(settings['hand'])}`) for comparison.",
+            f"hand-sized schematic (`{shown(settings['hand'])}`) for comparison.",
             "",
             "| parameter | chosen | hand-sized |",
             "|---|---|---|",
@@ -380,7 +378,6 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
 
 def hand_sizes(kit_name, schematic):
     """The study's parameters as a schematic holds them, where it does."""
-    from ..netlist import read
     kit = space.kit(kit_name)
     devices, _ = read(schematic, trial.CELL, kit.models.values(), kit.capacitors.values())
     found = {}
@@ -461,8 +458,7 @@ def record_of(result, kit_name):
     """A Record of a Result simulated outside the study."""
     if result.error:
         return Record(result.number, "failed", result.sizes or {}, result.area, error=result.error)
-    names = [corner.name for corner in corners.read_corners(ROOT / trial.LIMITS.format(kit=kit_name), kit_name)]
-    return judged(result, trial.rows(kit_name), names)
+    return judged(result, trial.rows(kit_name), signoff_names(kit_name))
 
 
 if __name__ == "__main__":

@@ -5,19 +5,18 @@
 import dataclasses
 import math
 import pathlib
-import re
 import shutil
 import subprocess
-import tomllib
 
+from ..analysis.crosscheck import FAILURE, VALUE
 from ..analysis.post import dc_figures, step_figures
 from ..analysis.waveform import AnalysisError
 from ..cells import tab_neuron
 from ..kits import KitError
 from ..netlist import SchematicError
 from . import corners, space
+from .paths import ROOT
 
-ROOT   = pathlib.Path(__file__).resolve().parents[2]
 DECK   = ROOT / "benches" / "tab_neuron" / "study.sp"
 CELL   = "tab_neuron"
 LIMITS = "signoff/tab_neuron_{kit}.limits.toml"
@@ -26,9 +25,6 @@ LIMITS = "signoff/tab_neuron_{kit}.limits.toml"
 RUN_LIMIT = 300
 
 PRINTED = ("supply_current_na", "tail_current_na", "avg_noise_mv")
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|no such (command|vector)|undefined parameter|"
-                     r"unable to open|is not a valid|could not find a valid|aborted", re.I)
-VALUE = re.compile(r"\s*(\w+) = (\S+)\s*")
 
 # Each binding row's margin inside its limit, as a share of the limit (of the band for a range).
 # The area is the drawn bounding box, which extraction leaves as it is, so it takes none.
@@ -54,6 +50,8 @@ class Row:
     low: float      # bounds with the margin taken off; -inf or inf where the row has none
     high: float
     scale: float    # a violation is divided by this, so rows are comparable
+    minimum: float  # the locked limits
+    maximum: float
 
 
 @dataclasses.dataclass
@@ -72,12 +70,7 @@ class Result:
 def rows(kit_name, root=ROOT):
     """The binding rows of the kit's limits file, with the study's margins."""
     path = pathlib.Path(root) / LIMITS.format(kit=kit_name)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise TrialError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TrialError(f"{path}: {error}") from None
+    table = corners.read_limits(path)
     found = []
     for spec in table.get("spec", []):
         if spec.get("stretch"):
@@ -92,7 +85,7 @@ def rows(kit_name, root=ROOT):
             raise TrialError(f"{path}: binding row {spec['name']} has neither min nor max")
         band = high - low if math.isfinite(low) and math.isfinite(high) else abs(low if math.isfinite(low) else high)
         margin = MARGINS[figure] * band
-        found.append(Row(spec["name"], figure, low + margin, high - margin, band))
+        found.append(Row(spec["name"], figure, low + margin, high - margin, band, low, high))
     if not found:
         raise TrialError(f"{path} holds no binding row")
     return found
