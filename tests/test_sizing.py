@@ -312,10 +312,8 @@ def test_violations_follow_the_rows_whatever_the_storage_order():
 
 
 def test_crossing_alone_is_kept_apart_from_the_sign_off_corners():
-    figures = FIGURES | {"supply_current_na": 20.0}
-    run = stored_trial("sky130", figures)
-    frozen = run.trials[0]
-    stored = dict(frozen.user_attrs["figures"])
+    run = stored_trial("sky130", FIGURES)
+    stored = dict(run.trials[0].user_attrs["figures"])
     stored["ff_hot"] = dict(stored["ff_hot"], supply_current_na=31.0)
     names = [corner.name for corner in corners.read_corners(limits("sky130"), "sky130")]
     entry = study.judged(trial.Result(0, {}, 500.0, stored), trial.rows("sky130"), names)
