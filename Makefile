@@ -44,10 +44,15 @@ venv: $(VENV)/done
 layouts: venv
 	$(PY) -m goplin.build
 
-# The guard-ring rule on every built layout of the kits named
+# Cells drawn under the logic rules tie their wells and substrate at the rails that they share with
+# the next row, not in rings, so the guard-ring rule is not theirs.
+UNRINGED := tiled_array
+
+# The guard-ring rule on every other built layout of the kits named
 check-rings: layouts
 	@set -e; for kit in $(KITS); do \
 	  for gds in build/$$kit/gds/*.gds; do \
+	    case " $(UNRINGED) " in *" $$(basename $$gds .gds) "*) echo "$$gds: tied at its rails, no guard-ring rule"; continue;; esac; \
 	    echo "$$gds"; $(PY) rules/guard_ring.py $$gds --kit $$kit; \
 	  done; \
 	done

@@ -18,6 +18,7 @@ CELLS = {
         ("diff_pair",      primitive_cells.diff_pair_cell,      "schematics/sky130/diff_pair.spice"),
         ("current_mirror", primitive_cells.current_mirror_cell, "schematics/sky130/current_mirror.spice"),
         ("guard_ring",     primitive_cells.guard_ring_cell,     "schematics/sky130/guard_ring.spice"),
+        ("tiled_array",    primitive_cells.tiled_array_cell,    "schematics/sky130/tiled_array.spice"),
     ],
     "sg13g2": [
         ("tab_neuron",     tab_neuron.build,                    "schematics/sg13g2/tab_neuron.spice"),

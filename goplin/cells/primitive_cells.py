@@ -2,17 +2,25 @@
 # cells/primitive_cells.py  Each primitive alone, for its own sign-off
 # ----------------------------------------------------------------------------
 
+import gdstk
 import klayout.db as db
 
 from .. import netlist
-from ..kits import KitError
+from ..bridge import copy_gdstk_cell
+from ..kits import Device, KitError, Port
 from ..primitives.guard_ring import enclose
+from ..primitives.routing import label
 from ..primitives.rows import alternating, finger_row
-from .groups import column, grouped_cell, kind_of
+from ..primitives.tiled_array import tiled_array
+from .groups import column, grouped_cell, kind_of, same_size
+from .pen import Pen, contact_column
 
 PAIR_PORTS = ["inp", "inn", "outa", "outb", "tail", "vss"]
 MIRROR_PORTS = ["bias", "out0", "out1", "out2", "vss"]
 RING_PORTS = ["d", "g", "s", "vss"]
+TILE_ROWS = 3
+TILE_COLUMNS = 2
+TILE_PORTS = [f"c{j}" for j in range(TILE_COLUMNS)] + [f"r{i}" for i in range(TILE_ROWS)] + ["vss"]
 
 
 def diff_pair_cell(kit, schematic, layout=None):
@@ -39,3 +47,115 @@ def guard_ring_cell(kit, schematic, layout=None):
                      {"m": (device.source, device.gate, device.drain)}, {device.gate: "top"}, name="ring_row")
     group = enclose(kit, layout, row, "ptap" if kind == "nfet" else "ntap", device.bulk, "ring")
     return layout, column(kit, layout, top, [("ring", group)], RING_PORTS)
+
+
+# ----------------------------------------------------------------------------
+# Tiled array
+# ----------------------------------------------------------------------------
+
+def tapped_unit(kit, layout, w, l, name="tapped_unit"):
+    """One nfet between a p-tap on its bottom edge and its gate line, its drain on a column line.
+
+    The source is tied to the tap. Ports: r (the gate line on met1), c (the drain line on met2 down
+    the tile) and vss (the tap's rail on met1). The top edge holds no tap, and every shape keeps
+    half its spacing from it, so a row mirrored onto it is clean.
+    """
+    kit.check_size(kit.models["nfet"], w, l, 1)
+    r = kit.rules
+    c = r["contact"]
+    half = c / 2
+    near, far = r["pad_enclosure"]
+    tie = half
+    rail = half + r["mcon_enclosure"][0]
+    small, large = r["via_enclosure"]
+    via = r["cuts"][("met1", "met2")][1] / 2
+
+    # across: source contact, gate, drain contact
+    edge = kit.snap_up(r["diff_space"] / 2)
+    source = edge + r["contact_diff"] + half
+    gate_left = max(source + half + r["contact_gate"], edge + r["overhang"])
+    gate = gate_left + l / 2
+    drain = gate_left + l + r["contact_gate"] + half
+    right = max(drain + half + r["contact_diff"], gate_left + l + r["overhang"])
+    width = kit.snap_up(right + edge)
+
+    # up: tap, diffusion, gate contact and its line
+    nmos = kit.snap_up(tie + r["diff_space"])
+    cuts = contact_column(kit, nmos, w)
+    landing = cuts[0] + half
+    pad_y = kit.snap_up(max(nmos + w + r["pad_diff"] + half,
+                            cuts[-1] + c + r["li_end"] + r["li_space"] + half,
+                            landing + via + large + r["metal_space"]["met1"] + rail))
+    height = kit.snap_up(max(pad_y + half + near + r["poly_space"] / 2,
+                             pad_y + rail + r["metal_space"]["met1"] / 2,
+                             pad_y + half + r["li_space"] / 2))
+
+    cell = gdstk.Cell(name)
+    pen = Pen(kit, cell, width)
+    imp = r["implant"]
+    pen.add("tap", edge, -tie, width - edge, tie)
+    pen.add("psdm", 0, -tie - imp, width, tie + imp)
+    pen.cuts("licon", db.DBox(edge + r["tap_contact"], -half, width - edge - r["tap_contact"], half), c)
+    pen.add("li1", 0, -half, width, half)
+    pen.add("met1", 0, -rail, width, rail)
+    pen.cuts("mcon", db.DBox(r["tap_contact"], -half, width - r["tap_contact"], half), r["cuts"][("li1", "met1")][2])
+
+    pen.add("diff", edge, nmos, right, nmos + w)
+    pen.add("nsdm", 0, nmos - imp, width, nmos + w + imp)
+    for y in cuts:
+        pen.add("licon", source - half, y, source + half, y + c)
+        pen.add("licon", drain - half, y, drain + half, y + c)
+    pen.add("li1", source - half, 0, source + half, cuts[-1] + c + r["li_end"])
+    pen.add("li1", drain - half, cuts[0] - r["li_end"], drain + half, cuts[-1] + c + r["li_end"])
+
+    # gate, its pad and the row line
+    pen.add("poly", gate - l / 2, nmos - r["endcap"], gate + l / 2, pad_y)
+    pen.add("poly", gate - half - far, pad_y - half - near, gate + half + far, pad_y + half + near)
+    pen.add("licon", gate - half, pad_y - half, gate + half, pad_y + half)
+    npc = half + r["npc_enclosure"]
+    pen.add("npc", gate - npc, pad_y - npc, gate + npc, height)
+    pen.add("li1", gate - half - r["li_end"], pad_y - half, gate + half + r["li_end"], pad_y + half)
+    pen.add("mcon", gate - half, pad_y - half, gate + half, pad_y + half)
+    pen.add("met1", 0, pad_y - rail, width, pad_y + rail)
+
+    # drain up to the column line
+    line = via + small
+    pen.add("mcon", drain - half, landing - half, drain + half, landing + half)
+    pen.add("met1", drain - line, landing - via - large, drain + line, landing + via + large)
+    pen.add("via", drain - via, landing - via, drain + via, landing + via)
+    pen.add("met2", drain - line, 0, drain + line, height)
+
+    pen.add("boundary", 0, 0, width, height)
+    copy_gdstk_cell(cell, layout, kit)
+    ports = {
+        "r":   Port("met1", db.DBox(0, pad_y - rail, width, pad_y + rail)),
+        "c":   Port("met2", db.DBox(drain - line, 0, drain + line, height)),
+        "vss": Port("met1", db.DBox(0, -rail, width, rail)),
+    }
+    return Device(layout.cell(name), ports, "nfet", w, l, 1)
+
+
+def tiled_array_cell(kit, schematic, layout=None):
+    """The tapped unit in rows mirrored onto each other, a gate line a row and a drain line a column."""
+    devices, ports = netlist.read(schematic, "tiled_array", kit.models.values(), kit.capacitors.values())
+    if ports != TILE_PORTS:
+        raise KitError(f"{schematic}: tiled_array must have the ports {TILE_PORTS}")
+    wanted = sorted((f"c{j}", f"r{i}", "vss", "vss") for i in range(TILE_ROWS) for j in range(TILE_COLUMNS))
+    found = sorted((d.drain, d.gate, d.source, d.bulk) for d in devices.values() if isinstance(d, netlist.Mos))
+    if len(devices) != len(wanted) or found != wanted:
+        raise KitError(f"{schematic}: tiled_array must hold one nfet for each row and column, drain on c<column>, "
+                       f"gate on r<row>, source and bulk on vss")
+    if any(kind_of(kit, device) != "nfet" for device in devices.values()):
+        raise KitError(f"{schematic}: tiled_array holds a device that is not an nfet")
+    w, l, m = same_size(list(devices.values()), "tiled_array")
+    if m != 1:
+        raise KitError(f"{schematic}: tiled_array devices have m = {m}; one finger a tile is drawn")
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = 0.001
+    unit = tapped_unit(kit, layout, w, l)
+    array = tiled_array(kit, layout, unit, TILE_ROWS, TILE_COLUMNS, name="tiled_array",
+                        row_ports=("r",), column_ports=("c",), straps={"vss": "left"})
+    for name in TILE_PORTS:
+        label(kit, layout, array.cell, array.port(name), name)
+    return layout, array.cell

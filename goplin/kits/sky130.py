@@ -80,6 +80,17 @@ class Sky130(Kit):
         "mim_cut":         0.14,    # capm around a via3, capm.4
         "mim_space":       1.34,    # capm to met3 of another net, Magic's capm.11
         "mim_via2":        0.10,    # capm to via2, capm.8
+        # least values for cells drawn tight under the logic rules
+        "contact_gate":    0.055,   # licon.11
+        "contact_diff":    0.04,    # licon.5a, with diff_contact in one direction
+        "overhang":        0.25,    # diffusion beyond a gate, poly.7
+        "poly_diff":       0.075,   # field poly to diffusion, poly.4
+        "poly_tap":        0.055,   # field poly to tap, poly.5
+        "pad_enclosure":   (0.05, 0.08),    # poly around a poly contact, licon.8 and licon.8a
+        "pad_diff":        0.19,    # poly contact to diffusion, licon.14
+        "pad_pdiff":       0.235,   # poly contact to p-diffusion, licon.9 and psdm.5a
+        "mcon_enclosure":  (0.03, 0.06),    # met1 around an mcon, met1.4 and met1.5
+        "via_enclosure":   (0.055, 0.085),  # met1 and met2 around a via, via.4a, via.5a, m2.4, m2.5
         "metals":          ["li1", "met1", "met2", "met3", "met4"],
         "metal_width":     {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30},
         "metal_space":     {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30},

@@ -31,7 +31,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | folder | contains |
 |---|---|
 | goplin/kits | kit objects and device drawers, one for each process |
-| goplin/primitives | diff pair, current mirror, guard ring, rows of fingers, routing |
+| goplin/primitives | diff pair, current mirror, guard ring, rows of fingers, tiled array, routing |
 | goplin/cells | cell generators |
 | goplin/analysis | figures from simulation output, cross-checks |
 | goplin/sizing | the sizing study, its batch ngspice runs and the g_m check |
