@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 
 from . import kits
-from .cells import primitive_cells, tab_neuron
+from .cells import primitive_cells, sram_array, sram_bitcell, tab_neuron
 
 # cell generators of each kit: (cell, generator, schematic)
 CELLS = {
@@ -19,6 +19,8 @@ CELLS = {
         ("current_mirror", primitive_cells.current_mirror_cell, "schematics/sky130/current_mirror.spice"),
         ("guard_ring",     primitive_cells.guard_ring_cell,     "schematics/sky130/guard_ring.spice"),
         ("tiled_array",    primitive_cells.tiled_array_cell,    "schematics/sky130/tiled_array.spice"),
+        ("sram_bitcell",   sram_bitcell.build,                  "schematics/sky130/sram_bitcell.spice"),
+        ("sram_array_8x8", sram_array.build,                    "schematics/sky130/sram_array_8x8.spice"),
     ],
     "sg13g2": [
         ("tab_neuron",     tab_neuron.build,                    "schematics/sg13g2/tab_neuron.spice"),

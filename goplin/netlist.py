@@ -127,3 +127,45 @@ def read(path, cell, models, capacitors=()):
         raise SchematicError(f"{path}: {call.name.lower()} calls {model}, which is neither a transistor nor a "
                              f"capacitor of the kit")
     return devices, ports
+
+
+@dataclasses.dataclass(frozen=True)
+class Call:
+    name: str       # instance path, such as xr3/xc5
+    model: str      # the subcircuit called
+    nets: tuple     # nets of its pins in the cell, inner nets named by path
+
+
+def flat_calls(path, cell):
+    """([ports in order], [Call]) of cell, its subcircuits defined in the file expanded down to the
+    cells that call nothing further, such as the bitcells of an array."""
+    _check_text(path)
+    netlist = db.Netlist()
+    try:
+        netlist.read(str(path), db.NetlistSpiceReader())
+    except RuntimeError as error:
+        raise SchematicError(f"{path}: {error}") from None
+    circuit = netlist.circuit_by_name(cell.upper())
+    if circuit is None:
+        raise SchematicError(f"{path} has no subcircuit {cell}")
+    ports = [pin.name().lower() for pin in circuit.each_pin()]
+    calls = []
+
+    def expand(owner, names, prefix):
+        for call in owner.each_subcircuit():
+            inner = call.circuit_ref()
+            key = f"{prefix}{call.name.lower()}"
+            nets = []
+            for pin in inner.each_pin():
+                net = call.net_for_pin(pin.id())
+                if net is None:
+                    raise SchematicError(f"{path}: pin {pin.id() + 1} of {key} is not connected")
+                nets.append(names.get(net.name, f"{prefix}{net.name.lower()}"))
+            if any(True for _ in inner.each_subcircuit()):
+                below = {inner.net_for_pin(pin.id()).name: net for pin, net in zip(inner.each_pin(), nets)}
+                expand(inner, below, f"{key}/")
+            else:
+                calls.append(Call(key, inner.name.lower(), tuple(nets)))
+
+    expand(circuit, {net.name: net.name.lower() for net in circuit.each_net()}, "")
+    return ports, calls

@@ -1,0 +1,249 @@
+# ----------------------------------------------------------------------------
+# test_sram_layout.py  Bitcell and array layouts from their schematics
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from goplin import netlist
+from goplin.cells import sram_array, sram_bitcell
+from goplin.kits import KitError
+
+BITCELL = "schematics/sky130/sram_bitcell.spice"
+ARRAY   = "schematics/sky130/sram_array_8x8.spice"
+
+
+def region(layout, cell, kit, layer):
+    return db.Region(cell.begin_shapes_rec(kit.layer(layout, layer))).merged()
+
+
+def gates(layout, cell, kit):
+    """(W, L) of every drawn gate, W along y and L along x, in um."""
+    found = region(layout, cell, kit, "poly") & region(layout, cell, kit, "diff")
+    return sorted((round(polygon.bbox().height() * layout.dbu, 3), round(polygon.bbox().width() * layout.dbu, 3))
+                  for polygon in found.each())
+
+
+def resized(root, tmp_path, names, w=None, l=None):
+    """A copy of the bitcell schematic with the devices named given w or l."""
+    text = (root / BITCELL).read_text()
+    for name in names:
+        if w is not None:
+            text, count = re.subn(rf"^(x{name}\s.*?\bw=)[0-9.]+", rf"\g<1>{w:g}", text, flags=re.M)
+            assert count == 1
+        if l is not None:
+            text, count = re.subn(rf"^(x{name}\s.*?\bl=)[0-9.]+", rf"\g<1>{l:g}", text, flags=re.M)
+            assert count == 1
+    path = tmp_path / "sram_bitcell.spice"
+    path.write_text(text)
+    return path
+
+
+def labels(kit, layout, cell):
+    """{text: layer} of the labels in cell, each checked to lie on a shape of its layer."""
+    layers = ["li1"] + kit.metal_stack()[1:]
+
+    # Every region is merged before the labels are read. KLayout 0.30.12 stopped on an internal error
+    # when a region of the freshly built cell was first evaluated inside the loop over its labels.
+    drawn = {layer: region(layout, cell, kit, layer) for layer in layers}
+    found = {}
+    for layer in layers:
+        for shape in cell.shapes(kit.layer(layout, layer, "label")).each():
+            point = shape.text_trans.disp
+            assert drawn[layer].interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() > 0, \
+                shape.text_string
+            found[shape.text_string] = layer
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Bitcell
+# ----------------------------------------------------------------------------
+
+def test_sizes_come_from_the_schematic(sky130, root, tmp_path):
+    layout, cell = sram_bitcell.build(sky130, root / BITCELL)
+    assert gates(layout, cell, sky130) == [(0.42, 0.15)] * 4 + [(0.84, 0.15)] * 2
+
+    changed = resized(root, tmp_path, ["pdl", "pdr"], w=1.26, l=0.2)
+    layout, cell = sram_bitcell.build(sky130, changed)
+    assert gates(layout, cell, sky130) == [(0.42, 0.15)] * 4 + [(1.26, 0.2)] * 2
+
+
+def test_access_devices_four_times_the_pull_downs_build(sky130, root, tmp_path):
+    layout, cell = sram_bitcell.build(sky130, resized(root, tmp_path, ["pgl", "pgr"], w=3.36))
+    assert gates(layout, cell, sky130) == [(0.42, 0.15)] * 2 + [(0.84, 0.15)] * 2 + [(3.36, 0.15)] * 2
+
+    # one piece of nfet diffusion, narrower at the pull-downs
+    diffusion = region(layout, cell, sky130, "diff") - region(layout, cell, sky130, "nwell")
+    assert diffusion.count() == 1
+    assert round(diffusion.bbox().height() * layout.dbu, 3) == 3.36
+
+
+def test_both_storage_nodes_and_every_port_are_labelled(sky130, root):
+    layout, cell = sram_bitcell.build(sky130, root / BITCELL)
+    found = labels(sky130, layout, cell)
+    assert found == {"bl": "met2", "blb": "met2", "wl": "met1", "vdd": "met1", "vss": "met1", "q": "li1", "qb": "li1"}
+
+    # the core cell carries none, so the array's tiles name no nets
+    core = layout.cell(sram_bitcell.CORE)
+    assert not any(True for index in layout.layer_indexes() for _ in core.shapes(index).each(db.Shapes.STexts))
+
+
+@pytest.mark.parametrize("kind, implant, edge", [("ptap", "psdm", "bottom"), ("ntap", "nsdm", "top")])
+def test_ties_lie_on_the_edges_that_mirrored_rows_share(sky130, root, kind, implant, edge):
+    layout, cell = sram_bitcell.build(sky130, root / BITCELL)
+    frame = region(layout, cell, sky130, "boundary").bbox()
+    y = frame.bottom if edge == "bottom" else frame.top
+    strip = db.Region(db.Box(frame.left, y - 1, frame.right, y + 1))
+    taps = region(layout, cell, sky130, "tap") & region(layout, cell, sky130, implant)
+    if kind == "ntap":
+        taps &= region(layout, cell, sky130, "nwell")
+    tie = taps.interacting(strip)
+    assert tie.count() == 1
+    assert tie.bbox().center().y == y
+    assert tie.bbox().width() > frame.width() / 2
+    assert not region(layout, cell, sky130, "licon").interacting(tie).is_empty()
+
+
+# layer: half height of the strip that the tie and its rail take on it, um
+STRIPS = {"tap": 0.085, "licon": 0.085, "li1": 0.085, "mcon": 0.085, "met1": 0.115, "psdm": 0.21, "nsdm": 0.21}
+
+
+@pytest.mark.parametrize("layer", sorted(STRIPS))
+def test_shapes_on_the_tie_strips_coincide_with_a_mirrored_neighbour(sky130, root, layer):
+    layout, cell = sram_bitcell.build(sky130, root / BITCELL)
+    frame = region(layout, cell, sky130, "boundary").bbox()
+    shapes = region(layout, cell, sky130, layer)
+    reach = round(STRIPS[layer] / layout.dbu)
+    for y in (frame.bottom, frame.top):
+        band = db.Region(db.Box(frame.left, y - reach, frame.right, y + reach))
+        own = shapes & band
+        mirrored = own.transformed(db.Trans(db.Trans.M0, db.Vector(0, 2 * y)))
+        assert (own ^ mirrored).is_empty(), (layer, y)
+
+
+def test_area_is_the_boundary(sky130, root):
+    layout, cell = sram_bitcell.build(sky130, root / BITCELL)
+    frame = region(layout, cell, sky130, "boundary").bbox().to_dtype(layout.dbu)
+    plan = sram_bitcell.floorplan(sky130, sram_bitcell.read_sizes(sky130, root / BITCELL))
+    assert (frame.width(), frame.height()) == pytest.approx((plan.width, plan.height))
+    assert frame.width() * frame.height() < 9.0
+
+
+def test_unequal_pair_is_refused(sky130, root, tmp_path):
+    with pytest.raises(KitError, match="differ in size"):
+        sram_bitcell.build(sky130, resized(root, tmp_path, ["pdl"], w=0.42))
+
+
+def test_miswired_device_is_refused(sky130, root, tmp_path):
+    text = (root / BITCELL).read_text().replace("xpdl  q    qb   vss", "xpdl  q    q    vss")
+    path = tmp_path / "sram_bitcell.spice"
+    path.write_text(text)
+    with pytest.raises(KitError, match="pdl joins"):
+        sram_bitcell.build(sky130, path)
+
+
+def test_port_order_is_checked(sky130, root, tmp_path):
+    text = (root / BITCELL).read_text().replace(".subckt sram_bitcell bl blb", ".subckt sram_bitcell blb bl")
+    path = tmp_path / "sram_bitcell.spice"
+    path.write_text(text)
+    with pytest.raises(KitError, match="ports"):
+        sram_bitcell.build(sky130, path)
+
+
+def test_size_under_the_minimum_is_refused(sky130, root, tmp_path):
+    with pytest.raises(KitError, match="0.42"):
+        sram_bitcell.build(sky130, resized(root, tmp_path, ["pul", "pur"], w=0.415))
+
+
+def test_missing_schematic_fails(sky130, tmp_path):
+    with pytest.raises(netlist.SchematicError):
+        sram_bitcell.build(sky130, tmp_path / "none.spice")
+
+
+# ----------------------------------------------------------------------------
+# Array
+# ----------------------------------------------------------------------------
+
+def test_array_holds_64_bitcells_with_odd_rows_mirrored(sky130, root):
+    layout, cell = sram_array.build(sky130, root / ARRAY)
+    core = layout.cell(sram_bitcell.CORE)
+    frame = region(layout, core, sky130, "boundary").bbox()
+    instances = list(cell.each_inst())
+    assert len(instances) == 64
+    rows = {}
+    for instance in instances:
+        assert instance.cell_index == core.cell_index()
+        placed = instance.trans * frame
+        row = round(placed.bottom / frame.height())
+        rows.setdefault(row, set()).add(instance.trans.is_mirror())
+    assert sorted(rows) == list(range(8))
+    for row, mirrored in rows.items():
+        assert mirrored == {row % 2 == 1}, row
+
+
+def test_every_array_port_is_labelled_in_the_top_cell(sky130, root):
+    layout, cell = sram_array.build(sky130, root / ARRAY)
+    found = labels(sky130, layout, cell)
+    assert sorted(found) == sorted(sram_array.PORTS)
+    assert len(found) == 26
+    assert {found[f"bl{j}"] for j in range(8)} == {"met2"}
+    assert {found[f"wl{i}"] for i in range(8)} == {"met1"}
+
+
+def test_array_supplies_are_strapped_at_both_edges(sky130, root):
+    layout, cell = sram_array.build(sky130, root / ARRAY)
+    core = layout.cell(sram_bitcell.CORE)
+    frame = region(layout, core, sky130, "boundary").bbox()
+    vias = [polygon.bbox() for polygon in db.Region(cell.shapes(sky130.layer(layout, "via"))).each()]
+
+    # five vss rails on the left edge (rows 0, 2, 4, 6 and the top) and four vdd rails on the right
+    assert sum(box.right < 0 for box in vias) == 5
+    assert sum(box.left > 8 * frame.width() for box in vias) == 4
+    assert len(vias) == 9
+
+
+def test_array_schematic_off_the_drawing_is_refused(sky130, root, tmp_path):
+    text = (root / ARRAY).read_text().replace("xc7  bl7  blb7  wl  vdd  vss", "xc7  bl6  blb7  wl  vdd  vss")
+    (tmp_path / "sram_array_8x8.spice").write_text(text)
+    (tmp_path / "sram_bitcell.spice").write_text((root / BITCELL).read_text())
+    with pytest.raises(KitError, match="not wired"):
+        sram_array.build(sky130, tmp_path / "sram_array_8x8.spice")
+
+
+def test_array_takes_the_bitcell_sizes_beside_it(sky130, root, tmp_path):
+    (tmp_path / "sram_array_8x8.spice").write_text((root / ARRAY).read_text())
+    resized(root, tmp_path, ["pgl", "pgr"], w=3.36)
+    layout, cell = sram_array.build(sky130, tmp_path / "sram_array_8x8.spice")
+    core = layout.cell(sram_bitcell.CORE)
+    assert (3.36, 0.15) in gates(layout, core, sky130)
+
+
+def test_flat_calls_of_the_array(root):
+    ports, calls = netlist.flat_calls(root / ARRAY, "sram_array_8x8")
+    assert ports == sram_array.PORTS
+    assert len(calls) == 64
+    assert {call.model for call in calls} == {"sram_bitcell"}
+    assert netlist.Call("r3/c5", "sram_bitcell", ("bl5", "blb5", "wl3", "vdd", "vss")) in calls
+
+
+def test_flat_calls_of_a_missing_cell_fail(root):
+    with pytest.raises(netlist.SchematicError, match="no subcircuit"):
+        netlist.flat_calls(root / ARRAY, "sram_array_16x16")
+
+
+def test_array_builds_the_same_bytes_under_two_hash_seeds(root, tmp_path):
+    written = []
+    for seed in ("1", "2"):
+        out = tmp_path / seed
+        done = subprocess.run([str(root / ".venv" / "bin" / "python"), "-m", "goplin.build", "--kit", "sky130",
+                               "--out", str(out)], cwd=root, capture_output=True, text=True, timeout=120,
+                              env=os.environ | {"PYTHONHASHSEED": seed})
+        assert done.returncode == 0, done.stderr
+        written.append([(out / "sky130" / "gds" / f"{name}.gds").read_bytes()
+                        for name in ("sram_bitcell", "sram_array_8x8", "tiled_array")])
+    assert written[0] == written[1]
