@@ -18,7 +18,7 @@ else
   JOBS     := $(CORES)
 endif
 
-.PHONY: all venv layouts unit check-rings signoff test study clean
+.PHONY: all venv layouts benches unit check-rings signoff test study clean
 
 all: layouts
 
@@ -56,6 +56,14 @@ check-rings: layouts
 	    echo "$$gds"; $(PY) rules/guard_ring.py $$gds --kit $$kit; \
 	  done; \
 	done
+
+# ----------------------------------------------------------------------------
+# Generated benches
+# ----------------------------------------------------------------------------
+
+# The array pattern deck and its read schedule are committed; a test compares them with this output.
+benches: venv
+	$(PY) benches/weight_sram/make_pattern.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,6 +1,6 @@
 # goplin-cells
 
-goplin-cells is a Python layout-primitive library, built on klayout.db and gdstk, and the analog blocks drawn with it on SKY130 and IHP SG13G2. The first block is the hidden neuron of a trainable analogue block (TAB), whose device mismatch gives each neuron its own tuning curve. A 6T SRAM that stores the output weights follows.
+goplin-cells is a Python layout-primitive library, built on klayout.db and gdstk, and the analog blocks drawn with it on SKY130 and IHP SG13G2. The first block is the hidden neuron of a trainable analogue block (TAB), whose device mismatch gives each neuron its own tuning curve. The second block is the weight store, a 6T SRAM bitcell and an 8x8 array that hold the output weights, drawn and run through sign-off on SKY130 so far.
 
 ## 1 Set-up
 
@@ -11,7 +11,7 @@ make         # creates .venv, builds every layout and prints each cell's area
 make test    # unit tests, the guard-ring rule, and a sign-off run of every configuration
 ```
 
-`make test` ends by printing the open items of `signoff/pending`, and it fails when any sign-off run fails. `.ci/run` installs what the project uses and calls `make test`.
+`make benches` regenerates the weight store's pattern deck and read schedule, which are committed. `make test` ends by printing the open items of `signoff/pending`, and it fails when any sign-off run fails. `.ci/run` installs what the project uses and calls `make test`.
 
 ## 2 Tools
 
@@ -36,11 +36,12 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | goplin/analysis | figures from simulation output, cross-checks |
 | goplin/sizing | the sizing study, its batch ngspice runs and the g_m check |
 | schematics/KIT | SPICE schematics, the master of every size |
-| benches/BLOCK | ngspice decks |
+| benches/BLOCK | ngspice decks, and the generator of the array pattern deck |
 | rules | the project's own rule checks |
 | signoff | configurations, locked limits, open items |
 | tests | unit tests, their inputs and planted faults |
 | sizing/KIT | study reports and g_m checks, generated |
+| datasheets | datasheets of the signed-off blocks |
 | docs | the design-review table |
 
 The locked specification under `signoff/*.limits.toml` is a copy of the shared lock and is never edited here.

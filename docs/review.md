@@ -2,26 +2,39 @@
 
 ## 1 Coverage
 
-Each finding of the design review of the architecture (R1 to R12) is listed below beside the test or run in the project that covers it. A finding whose part of the design is not built yet says so, and names the part that will cover it.
+Each finding of the design review of the architecture (R1 to R12) and of its second review, of the weight store and the TAB study (R13 to R17), is listed below beside the test or run in the project that covers it. A finding whose part of the design is not built yet says so, and names the part that will cover it.
 
 | id | finding | covered by | state |
 |---|---|---|---|
 | R1 | The tails do not run at 5 nA on SG13G2 | `benches/tab_neuron/dc.sp` feeds a fixed 5 nA reference that is never trimmed, and the binding row tail_current is held at all five corners on the extracted netlist by `signoff run signoff/tab_neuron_sky130.toml` and `signoff run signoff/tab_neuron_sg13g2.toml`. The SG13G2 tail mirror is drawn with the narrowest finger (0.15 um) at the longest length that keeps the cell inside its area (2.8 um). It holds 5.17 to 5.45 nA at ss_low, tt and sf and misses at ff_high (6.29 nA) and fs (5.61 nA), where the diode sits below four thermal voltages. Every attempt, with long mirrors, trimmed references, pair sizes and a thick-oxide mirror, is recorded in the SG13G2 sizing note (TAB hidden neuron, SG13G2: hand calculation, section 9), and the miss stands in `signoff/pending` as tab_neuron_sg13g2:spec:tail_current. | SKY130 covered, SG13G2 measured and missed at two corners |
 | R2 | The I_hid swing ratio cannot fail | `ihidb` is a port of the schematic, and the dc post script (`goplin/analysis/post.py`, with the figures in `goplin/analysis/neuron.py`) divides the swing by `ihid + ihidb` at V_cm. `tests/test_analysis.py` holds a sigmoid that reaches 62 percent of its own tail and must read 0.62. | covered |
-| R3 | A tapless bitcell can never pass on its own | The weight store is not built yet. Its bitcell generator and the weight_sram sign-off configurations will cover it. | not yet covered |
+| R3 | A tapless bitcell can never pass on its own | The bitcell generator (`goplin/cells/sram_bitcell.py`) draws an n-well tie under the `vdd` rail and a substrate tie under the `vss` rail on the two edges that a mirrored row abuts, and the array (`goplin/cells/sram_array.py`, drawn with `goplin/primitives/tiled_array.py`) lays the tie strips of abutting rows onto each other. `signoff run signoff/weight_sram_sky130.toml` passes drc (KLayout and Magic's full rules), lvs and pex on the bitcell alone and on the 8x8 array. The fault bitcell_tie_deleted removes the n-well tie from the generator and is caught by Magic's nwell.4, and `tests/test_sram_layout.py` checks that both ties sit on the edges. | covered on SKY130 |
 | R4 | The CI budget assumed 8 cores | The Makefile takes `-j` from `nproc` and runs the configurations one at a time below four cores. The 2-core time is measured with `taskset -c 0,1 .ci/run` on every configuration of both kits and given in section 3. | covered |
 | R5 | A seeded study with parallel workers is not reproducible | `goplin/sizing/study.py` asks fixed batches of trials from one seeded TPE sampler, simulates each batch in a process pool and tells the results back in trial order, so the order in which the workers finish does not reach the sampler. `tests/test_sizing.py` runs a short study of three trials at tt in one batch on two workers for each kit, and compares the sizes and the ranking with the committed trial tables `tests/cases/sizing/KIT_trials.csv`. Its seed gives a ranking that differs from the trial order on both kits. | covered |
-| R6 | Deleting a guard ring can go uncaught | The faults guard_ring_deleted (must fail drc) and p_ring_deleted (must fail the project's guard-ring rule) in `signoff/tab_neuron_sky130.toml` and `signoff/tab_neuron_sg13g2.toml`. The first is caught by Magic's nwell.4 on SKY130 and by LU.a on SG13G2, and the second by `make check-rings KITS=KIT`, which runs the rule `rules/guard_ring.py` on the built layouts of one kit. CI runs the rule on every built layout of both kits, and its tests in `tests/test_guard_ring_rule.py` hold cases of both kits. | covered |
+| R6 | Deleting a guard ring can go uncaught | The faults guard_ring_deleted (must fail drc) and p_ring_deleted (must fail the project's guard-ring rule) in `signoff/tab_neuron_sky130.toml` and `signoff/tab_neuron_sg13g2.toml`. The first is caught by Magic's nwell.4 on SKY130 and by LU.a on SG13G2, and the second by `make check-rings KITS=KIT`, which runs the rule `rules/guard_ring.py` on the built layouts of one kit. CI runs the rule on every built layout of both kits except sram_bitcell, sram_array_8x8 and the tiled_array tile, which are tied at their rails and not ringed by design. For those three the kit's well-tie and latch-up rules in drc stand in, and `make check-rings` prints a line naming each one it leaves out. Its tests in `tests/test_guard_ring_rule.py` hold cases of both kits. | covered |
 | R7 | SG13G2 fingers can lose their contacts | The SG13G2 kit (`goplin/kits/sg13g2.py`) takes a finger width and a finger count, passes the total width to the PCell, and refuses a finger under 0.3 um off the 10 nm step, naming the device. `tests/test_kits.py` counts the diffusion contacts that the PCell draws for every source and drain region over eleven accepted sizes, and shows on the PCell alone that 0.49 um in 2 fingers and 0.98 um in 4 get no contacts and that 1.0 um in 3 fingers is drawn as 0.99 um. | covered |
 | R8 | A MOS capacitor on SG13G2 leaks into the supply row | The averaging capacitor of both kits is a MIM (sky130_fd_pr__cap_mim_m3_1 and cap_cmim), drawn by `capacitor(layout, "mim", w, l)` over the device groups. The kits draw no MOS capacitor, so no gate leakage reaches `avg`. Any leakage would count in the supply row, which the study holds at ff_high and at ff, 85 °C and low supply. | covered, with no MOS capacitor drawn |
 | R9 | The study's corners miss the crossings | The study holds every binding row at the five sign-off corners and at ss_cold (ss, -40 °C, low supply, the passives of ss_low) and ff_hot (ff, 85 °C, low supply, the passives of ff_high), which `tests/test_sizing.py` checks. The reports under `sizing/KIT/` give every row at all seven corners. The SKY130 point meets every row with margin at all seven. On SG13G2 no trial meets the supply and tail rows at ff_hot, where the 5 nA diode sits near 20 mV, and the report names that miss. | covered, SG13G2 misses at ff_hot |
 | R10 | The capacitor that the noise objective wants has no drawer and no room | Both kits have `capacitor(layout, "mim", w, l)`, with its size limits tested in `tests/test_kits.py`. The neuron generator centres the MIM over its groups and wires its plates to `avg` and `vss`, and the cell grows only where the MIM is larger than the groups, which `tests/test_tab_neuron.py` checks. A trial's area is the bounding box that the generator draws for it, MIM included. | covered |
 | R11 | Model loading dominates a trial | Each trial runs one ngspice process per corner, which runs the operating point, the sigmoid sweep, the noise and the step together (`benches/tab_neuron/study.sp`). `tests/test_sizing.py` compares its figures at tt with the three sign-off benches run apart, within 0.2 percent, on both kits. | covered |
-| R12 | The SRAM pattern test breaks the run budget | The weight store is not built yet. | not yet covered |
+| R12 | The SRAM pattern test breaks the run budget | The pattern deck (`benches/weight_sram/pattern.sp`, generated by `benches/weight_sram/make_pattern.py`) runs 2 ns cycles, and its `tran 100p` lets ngspice step freely between the source edges up to 100 ps. On the extracted array at tt it took 30 s on one core, against 58 s with the step capped at 20 ps, and the sampled bit-line differences of both runs agree within 0.35 mV. `tests/test_pattern_bench.py` checks that the committed deck is the generator's output. | covered on SKY130 |
+| R13 | The fit error scores a fit that learns only the mean | The TAB population study is not built yet. | not yet covered |
+| R14 | A noise-margin bench with two instances mixes two cells | `benches/weight_sram/snm.sp` holds one bitcell instance, whose `q` and `qb` are forced through 1 Ω and 10^12 Ω resistors that are altered between the sweeps. `tests/test_sram_analysis.py` reads the deck for the one instance and the alterations, and runs it on a bitcell whose xpdl is made weaker: the upper-left read lobe, the state that xpdl holds, shrinks from 416.6 to 275.0 mV, and the curve qb = f(q), which holds no xpdl, stays within 1 mV of the symmetric cell's. The 30 mismatch samples of the sign-off give unequal lobes in one run. | covered, one case listed as a miss in section 2 |
+| R15 | The noise-margin extraction passes a butterfly with one lobe gone | `goplin/analysis/snm.py` counts the crossings of the two curves, and a butterfly with fewer than three reads at most zero. `tests/test_sram_analysis.py` holds a single-crossing butterfly in both orientations, which must read zero or less, beside a narrow third crossing that must read its 4.654 mV, and a hand-built butterfly whose lobes (553.787 and 901.509 mV) are matched within 1 uV, so a factor of √2 or a swapped lobe fails. | covered |
+| R16 | A read that flips a cell can go unseen | The pattern bench writes each pattern row by row and reads every row twice before the next pattern, and both reads count in bits_checked (512 bits), which `tests/test_pattern_bench.py` checks. A probe with a read-marginal cell showed that the test cannot see a symmetric cell at the edge of read stability (section 2). | covered, with the probe's finding in section 2 |
+| R17 | The pattern runs of both weight stores do not fit the 2-core budget | `taskset -c 0,1 signoff run signoff/weight_sram_sky130.toml -j 2` ran whole, faults included, in 4 min 11 s on this machine, against the 12 minutes allowed. The SG13G2 weight store is not built yet. | covered on SKY130 |
 
 ## 2 Listed misses
 
-No test case is listed as a miss. The one-pole time-constant comparison of `tests/test_crosscheck.py` was an expected failure while no capacitor sat at `avg`, because the mirror pole at `n1` was slower than the averaging pole. With the MIM of the sizing study the averaging pole dominates, the comparison reads 0.986 at tt on SKY130, and the case now passes as an ordinary test.
+The cases below fail and stay in the project as listed misses.
+
+| case | what fails | why |
+|---|---|---|
+| `tests/test_sram_analysis.py::test_weak_pull_down_leaves_the_other_read_lobe` (strict xfail) | With xpdl made weaker, the lower-right read lobe grows from 416.6 to 443.3 mV instead of staying within 5 mV of the symmetric cell's | xpdl is also the pull-down of the inverter drawn as q = g(qb), and that curve bounds the lower-right lobe as well, so a weaker xpdl moves its switching point up. The expectation of the case does not hold for this change, and the case stays as written. |
+| the fault access_stronger of `signoff/weight_sram_sky130.toml` | The fault is not caught by spec:pattern_errors | The faulted cell keeps a read noise margin of 69 to 155 mV at the five corners (bitcell sizing note, section 6), so its reads are correct. It stands in `signoff/pending`. |
+| a probe of the pattern test with access devices at 3.36 um and pull-ups at 0.25 um, run by hand on the schematic array | No bit error at any corner, with 20 fF or 300 fF of bit-line load, although the read SNM reads 0 mV at tt, ff_hot and sf_cold | A symmetric cell falls back to its data when the bit line on its 0 side discharges first, so the pattern test sees a read flip only when the flip outruns the discharge. Read stability is covered by the noise-margin rows under mismatch. No CI case holds this probe. |
+
+Before the weight store, no case was listed as a miss. The one-pole time-constant comparison of `tests/test_crosscheck.py` was an expected failure while no capacitor sat at `avg`, because the mirror pole at `n1` was slower than the averaging pole. With the MIM of the sizing study the averaging pole dominates, the comparison reads 0.986 at tt on SKY130, and the case now passes as an ordinary test.
 
 ## 3 Runs
 

@@ -1,0 +1,101 @@
+# Weight store, SKY130: 6T bitcell and 8x8 array
+
+## 1 Design
+
+The weight store holds the output weights of the TAB in 6T SRAM bitcells. The bitcell is two cross-coupled inverters and two access devices, all 1.8 V core devices at 0.15 um, drawn by the library under the kit's logic rules with shared diffusion. It carries its own n-well tie under the `vdd` rail and its own substrate tie under the `vss` rail, on the two edges that a mirrored row abuts, so the cell is tied when it stands alone and an abutting row shares its ties. The 8x8 array is drawn with the `tiled_array` primitive, every odd row flipped about the x axis, with `vss` strapped on the left and `vdd` on the right in met2. The hand sizing and its estimates are in the bitcell sizing note (Weight-store bitcell, SKY130: hand sizing).
+
+All figures below are from the extracted netlists (Magic extraction with wiring capacitance) of the sign-off run `signoff run signoff/weight_sram_sky130.toml -j 4` on commit 947317c, unless another run is named.
+
+## 2 Ports
+
+The bitcell's ports are listed below. The storage nodes `q` and `qb` are labelled in the bitcell's top cell, so benches reach them in the extracted netlist as `xdut.q` and `xdut.qb`.
+
+| port | direction | function |
+|---|---|---|
+| bl | inout | bit line, `q` side (met2) |
+| blb | inout | complementary bit line, `qb` side (met2) |
+| wl | input | word line (met1) |
+| vdd | supply | 1.8 V, rail on the n-well tie (met1) |
+| vss | supply | ground, rail on the substrate tie (met1) |
+
+The array's ports are `bl0` to `bl7`, `blb0` to `blb7`, `wl0` to `wl7`, `vdd` and `vss`, in that order. Column j holds the cells on `blj` and `blbj`, and row i the cells on `wli`.
+
+## 3 Devices
+
+The bitcell's devices are listed below. The model names carry the prefix sky130_fd_pr__.
+
+| device | model | W (um) | L (um) | function |
+|---|---|---|---|---|
+| xpgl, xpgr | nfet_01v8 | 0.42 | 0.15 | access devices |
+| xpdl, xpdr | nfet_01v8 | 0.84 | 0.15 | pull-down devices |
+| xpul, xpur | pfet_01v8 | 0.42 | 0.15 | pull-up devices |
+
+The cell ratio is 2 and the pull-up ratio is 1. The array holds 384 devices, which LVS matches with 26 ports.
+
+## 4 Specification
+
+The rows of the specification at the five corners are given below. Every corner is an ngspice run on the extracted netlists. The noise-margin rows come from one bitcell instance whose `q` and `qb` are forced in turn through series resistors altered between the sweeps, and the pattern rows from the extracted 8x8 array.
+
+| row | limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | kind |
+|---|---|---|---|---|---|---|---|
+| pattern_errors | at most 0 | 0 | 0 | 0 | 0 | 0 | binding |
+| pattern_coverage | at least 256 | 512 | 512 | 512 | 512 | 512 | binding |
+| hold_snm (mV) | at least 300 | 704.9 | 674.9 | 692.6 | 650.6 | 582.1 | stretch |
+| read_snm (mV) | at least 150 | 416.6 | 419.0 | 384.7 | 426.0 | 336.1 | stretch |
+| write_margin (mV) | measured | 625.9 | 480.2 | 757.3 | 377.3 | 685.1 | stretch |
+
+The corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ff_hot (1.98 V, 85 °C), fs_hot (1.62 V, 85 °C) and sf_cold (1.62 V, -40 °C). The write margin is the voltage of the falling bit line at which the held cell flips with `wl` high, the smaller of the two sides, so a larger figure means an easier write.
+
+The mismatch rows take 30 samples at tt with fixed seeds, as the table below gives. Every sample holds both limits.
+
+| row | limit | least | mean | σ |
+|---|---|---|---|---|
+| hold_snm_mismatch (mV) | at least 300 | 674.3 (sample 17) | 696.1 | 11.6 |
+| read_snm_mismatch (mV) | at least 150 | 355.5 (sample 18) | 399.3 | 18.2 |
+
+## 5 Butterfly curves
+
+The hold and read butterflies at tt and at sf_cold, the corner of the smallest margins, are drawn below with the largest square of each lobe. They are plotted by `python -m goplin.analysis.snm FOLDER --plot PNG` from the run folders of the sign-off run. At sf_cold the two read curves run together near the metastable point and cross five times, and the margin is taken between the outermost crossings.
+
+![Hold and read butterflies at tt](weight_sram_sky130_butterfly_tt.png)
+
+![Hold and read butterflies at sf_cold](weight_sram_sky130_butterfly_sf_cold.png)
+
+## 6 Pattern test
+
+The pattern bench writes all zeros, all ones, a checkerboard and its inverse into the extracted array, row by row, and reads every row twice before the next pattern is written, so a read that flips a cell after the first sample instant is seen by the second. Bench sources drive the bit lines through switches (50 Ω on) that precharge them to the supply and carry the write data, and open for a read. Each bit line carries a bench load of 20 fF for the sense amplifier and write driver. A cycle lasts 2 ns, and the word line is high for 1 ns of it. A read samples `blj − blbj` 0.9 ns after the word line rises, and a bit reads as 1 at +0.1 V or more and as 0 at −0.1 V or less. A bit in between counts as an error. The deck and its read schedule are generated by `benches/weight_sram/make_pattern.py` (`make benches`).
+
+The smallest bit-line difference of any read is given below for each corner.
+
+| corner | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| smallest difference (mV) | 1582.0 | 1420.7 | 1739.4 | 1400.5 | 1422.5 |
+
+## 7 Corner crossings
+
+The snm and write benches were run once outside CI on the extracted bitcell at the two crossings that the specification's ranges allow, with `signoff sim signoff/weight_sram_sky130.toml snm --corner ff_hot --at vdd=1.62` and the same for ss_cold at 1.98 V. Both margins hold with room at the crossings, as the table below gives.
+
+| crossing | hold SNM (mV) | read SNM (mV) | write margin (mV) |
+|---|---|---|---|
+| ff, 85 °C, 1.62 V | 621.9 | 348.5 | 567.6 |
+| ss, -40 °C, 1.98 V | 786.4 | 499.2 | 677.9 |
+
+## 8 Area
+
+The areas below are the drawn bounding boxes that the sign-off reads. The bitcell's bounding box is taller than its row pitch, because its tie strips, their implants and the n-well reach past the boundary that the array abuts on.
+
+| cell | bounding box (um) | area (um²) | pitch (um) |
+|---|---|---|---|
+| sram_bitcell | 2.43 × 3.845 | 9.34 | 2.43 × 3.37 (8.19 um²) |
+| sram_array_8x8 | 20.36 × 27.38 | 557.46 | |
+
+## 9 Planted faults
+
+The configuration plants two faults, as the table below gives.
+
+| fault | change | must fail | result |
+|---|---|---|---|
+| bitcell_tie_deleted | the n-well tie under the `vdd` rail removed from the bitcell generator | drc | caught by Magic's nwell.4 on sram_array_8x8 |
+| access_stronger | both access devices 3.36 um wide, four times the pull-downs, in the schematic and the rebuilt layout | spec:pattern_errors | not caught |
+
+The faulted cell keeps a read noise margin of 69 to 155 mV at the five corners, so its reads are correct and no pattern error can appear. The analysis and the attempts are in section 6 of the bitcell sizing note. The fault stands as an open item in `signoff/pending`.
