@@ -84,23 +84,30 @@ def _check_text(path):
         raise SchematicError(f"{path}: {opened} .subckt lines against {closed} .ends lines")
 
 
-def read(path, cell, models, capacitors=()):
-    """({instance: Mos or Capacitor}, [ports in order]) of cell in the SPICE file at path.
+def _circuit(path, cell, reader):
+    """The netlist read from path, the circuit of cell in it and its ports in order.
 
-    X lines that call one of models are transistors, and those that call one of capacitors are
-    two-terminal capacitors. Any other X line of cell is refused."""
+    The caller keeps the netlist, which owns the circuit."""
     _check_text(path)
-    capacitors = {model.upper() for model in capacitors}
-    reader = _Reader([*models, *capacitors])
     netlist = db.Netlist()
     try:
-        netlist.read(str(path), db.NetlistSpiceReader(reader))
+        netlist.read(str(path), reader)
     except RuntimeError as error:
         raise SchematicError(f"{path}: {error}") from None
     circuit = netlist.circuit_by_name(cell.upper())
     if circuit is None:
         raise SchematicError(f"{path} has no subcircuit {cell}")
-    ports = [pin.name().lower() for pin in circuit.each_pin()]
+    return netlist, circuit, [pin.name().lower() for pin in circuit.each_pin()]
+
+
+def read(path, cell, models, capacitors=()):
+    """({instance: Mos or Capacitor}, [ports in order]) of cell in the SPICE file at path.
+
+    X lines that call one of models are transistors, and those that call one of capacitors are
+    two-terminal capacitors. Any other X line of cell is refused."""
+    capacitors = {model.upper() for model in capacitors}
+    reader = _Reader([*models, *capacitors])
+    netlist, circuit, ports = _circuit(path, cell, db.NetlistSpiceReader(reader))
     devices = {}
     for owner, name, model, nets, params in reader.found:
         if owner != circuit.name:
@@ -139,16 +146,7 @@ class Call:
 def flat_calls(path, cell):
     """([ports in order], [Call]) of cell, its subcircuits defined in the file expanded down to the
     cells that call nothing further, such as the bitcells of an array."""
-    _check_text(path)
-    netlist = db.Netlist()
-    try:
-        netlist.read(str(path), db.NetlistSpiceReader())
-    except RuntimeError as error:
-        raise SchematicError(f"{path}: {error}") from None
-    circuit = netlist.circuit_by_name(cell.upper())
-    if circuit is None:
-        raise SchematicError(f"{path} has no subcircuit {cell}")
-    ports = [pin.name().lower() for pin in circuit.each_pin()]
+    netlist, circuit, ports = _circuit(path, cell, db.NetlistSpiceReader())
     calls = []
 
     def expand(owner, names, prefix):
