@@ -32,15 +32,15 @@ The cases below fail and stay in the project as listed misses.
 |---|---|---|
 | `tests/test_sram_analysis.py::test_weak_pull_down_leaves_the_other_read_lobe` (strict xfail) | With xpdl made weaker, the lower-right read lobe grows from 416.6 to 443.3 mV instead of staying within 5 mV of the symmetric cell's | xpdl is also the pull-down of the inverter drawn as q = g(qb), and that curve bounds the lower-right lobe as well, so a weaker xpdl moves its switching point up. The expectation of the case does not hold for this change, and the case stays as written. |
 | the fault access_stronger of `signoff/weight_sram_sky130.toml` | The fault is not caught by spec:pattern_errors | The faulted cell keeps a read noise margin of 69 to 155 mV at the five corners (bitcell sizing note, section 6), so its reads are correct. It stands in `signoff/pending`. |
-| a probe of the pattern test with access devices at 3.36 um and pull-ups at 0.25 um, run by hand on the schematic array | No bit error at any corner, with 20 fF or 300 fF of bit-line load, although the read SNM reads 0 mV at tt, ff_hot and sf_cold | A symmetric cell falls back to its data when the bit line on its 0 side discharges first, so the pattern test sees a read flip only when the flip outruns the discharge. Read stability is covered by the noise-margin rows under mismatch. No CI case holds this probe. |
+| a probe of the pattern test with access devices at 3.36 um and pull-ups at 0.25 um, run once outside CI on the schematic array | No bit error at any corner, with 20 fF or 300 fF of bit-line load, although the read SNM reads 0 mV at tt, ff_hot and sf_cold | A symmetric cell falls back to its data when the bit line on its 0 side discharges first, so the pattern test sees a read flip only when the flip outruns the discharge. Read stability is covered by the noise-margin rows under mismatch. No CI case holds this probe. |
 
 Before the weight store, no case was listed as a miss. The one-pole time-constant comparison of `tests/test_crosscheck.py` was an expected failure while no capacitor sat at `avg`, because the mirror pole at `n1` was slower than the averaging pole. With the MIM of the sizing study the averaging pole dominates, the comparison reads 0.986 at tt on SKY130, and the case now passes as an ordinary test.
 
 ## 3 Runs
 
-The CI times below were taken on this project's machine with `.ci/run` on a clean clone of commit b7cabf6 and an empty HOME, including the creation of the Python environment from the pip cache that `.ci/run` keeps under TMPDIR. Each run signed off four configurations at the sizes of the sizing study. primitives_sky130, tab_neuron_sky130 and primitives_sg13g2 ended with SIGNOFF PASS, and tab_neuron_sg13g2 ended with SIGNOFF OPEN on its one open row, tail_current. The unit tests took 91 s of the 8-core run and 100 s of the 2-core run, of which the sizing tests and the g_m checks took 54 s in a separate run of the unit tests on two cores.
+The CI times below were taken on this project's machine with `.ci/run` on a clean clone of commit 4aeb030 and an empty HOME, including the creation of the Python environment from the pip cache that `.ci/run` keeps under TMPDIR. Each run took five configurations through sign-off. primitives_sky130, tab_neuron_sky130 and primitives_sg13g2 ended with SIGNOFF PASS. tab_neuron_sg13g2 ended with SIGNOFF OPEN on its one open row, tail_current, and weight_sram_sky130 with SIGNOFF OPEN on its one open fault, access_stronger. The unit tests (505 passed, 1 listed miss) took 94 s of the 8-core run and 93 s of the 2-core run.
 
 | run | cores | wall time |
 |---|---|---|
-| `.ci/run` | 8 | 2 min 56 s |
-| `taskset -c 0,1 .ci/run` | 2 | 4 min 42 s |
+| `.ci/run` | 8 | 5 min 24 s |
+| `taskset -c 0,1 .ci/run` | 2 | 8 min 52 s |
