@@ -32,3 +32,12 @@ def layout():
 @pytest.fixture
 def root():
     return ROOT
+
+
+def printed(text):
+    """Figures of a post script's output, one 'name = value' a line."""
+    values = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values

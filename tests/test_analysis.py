@@ -12,6 +12,8 @@ import sys
 import numpy as np
 import pytest
 
+from conftest import printed
+
 from goplin.analysis import post
 from goplin.analysis.neuron import SETTLED, SMALLEST_STEP, STEP_POINTS, SWEEP_POINTS, FOLLOWS
 from goplin.analysis.neuron import settling, sigmoid, slope_factor, thermal_voltage
@@ -387,14 +389,6 @@ def test_slope_at_no_current_fails():
 # ----------------------------------------------------------------------------
 # Post script
 # ----------------------------------------------------------------------------
-
-def printed(text):
-    values = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
-
 
 def test_post_dc_prints_the_figures(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "sweep_tt.dat", tmp_path / "sweep.dat")

@@ -13,6 +13,8 @@ import sys
 import numpy as np
 import pytest
 
+from conftest import printed
+
 from goplin.analysis import pattern, post, snm
 from goplin.analysis.pattern import SENSE_MARGIN, Scheduled, compare, read_back, read_schedule
 from goplin.analysis.snm import SNM_POINTS, SPAN, butterfly, read_butterflies
@@ -68,7 +70,7 @@ LOWER   = 0.901509      # V
 
 
 def test_hand_built_butterfly(tmp_path):
-    """Lobes of two steep piecewise-linear inverters, worked by hand.
+    """Lobes of two steep piecewise-linear inverters, worked out in closed form.
 
     f falls with slope k = 1.65 / 0.04 = 41.25 and g with slope m = 1.55 / 0.04 = 38.75 (in q per qb). Moving a
     square's lower-left corner up a flat part or out along a steep part only shrinks it, so each lobe's square has
@@ -583,14 +585,6 @@ def test_pattern_command_prints_the_table(tmp_path):
 # ----------------------------------------------------------------------------
 # Post script
 # ----------------------------------------------------------------------------
-
-def printed(text):
-    values = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
-
 
 def test_post_snm_prints_the_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(copied_run(tmp_path)))

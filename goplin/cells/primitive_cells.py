@@ -13,7 +13,7 @@ from ..primitives.routing import label
 from ..primitives.rows import alternating, finger_row
 from ..primitives.tiled_array import tiled_array
 from .groups import column, grouped_cell, kind_of, same_size
-from .pen import Pen, contact_column
+from .pen import Pen
 
 PAIR_PORTS = ["inp", "inn", "outa", "outb", "tail", "vss"]
 MIRROR_PORTS = ["bias", "out0", "out1", "out2", "vss"]
@@ -81,7 +81,7 @@ def tapped_unit(kit, layout, w, l, name="tapped_unit"):
 
     # up: tap, diffusion, gate contact and its line
     nmos = kit.snap_up(tie + r["diff_space"])
-    cuts = contact_column(kit, nmos, w)
+    cuts = kit.diffusion_contacts(nmos, w)
     landing = cuts[0] + half
     pad_y = kit.snap_up(max(nmos + w + r["pad_diff"] + half,
                             cuts[-1] + c + r["li_end"] + r["li_space"] + half,

@@ -13,7 +13,7 @@ from ..bridge import copy_gdstk_cell
 from ..kits import Device, KitError, Port
 from ..primitives.routing import label
 from .groups import kind_of
-from .pen import Pen, contact_column
+from .pen import Pen
 
 CELL  = "sram_bitcell"
 CORE  = "sram_bitcell_core"
@@ -145,19 +145,19 @@ def floorplan(kit, sizes):
                                 tie + r["pad_pdiff"] + half, tie + r["poly_tap"] + near + half))
     nmos = kit.snap_up(word_line + half + r["pad_diff"])
     nmos_top = nmos + max(access_w, down_w)
-    supply_top = contact_column(kit, nmos, down_w)[-1] + c + r["li_end"]
+    supply_top = kit.diffusion_contacts(nmos, down_w)[-1] + c + r["li_end"]
     cross_low = kit.snap_up(max(nmos_top + r["pad_diff"] + half, supply_top + r["li_space"] + half + r["li_end"]))
     step = c + r["li_end"] + r["li_space"]
     pad_right = pad + half + far
     if width - 2 * pad_right < r["poly_space"]:
         step = max(step, 2 * (half + near) + r["poly_space"])
     cross_high = kit.snap_up(cross_low + step)
-    first = contact_column(kit, 0.0, up_w)[0]
+    first = kit.diffusion_contacts(0.0, up_w)[0]
     pmos = kit.snap_up(max(cross_high + half + r["pad_pdiff"],
                            cross_high + half + r["li_end"] + r["li_space"] + r["li_end"] - first,
                            nmos_top + r["nwell_space"] + r["nwell_enclosure"]))
     pmos_top = pmos + up_w
-    li_top = contact_column(kit, pmos, up_w)[-1] + c + r["li_end"]
+    li_top = kit.diffusion_contacts(pmos, up_w)[-1] + c + r["li_end"]
     height = kit.snap_up(max(pmos_top + r["diff_space"] + tie, li_top + r["li_space"] + half,
                              pmos_top + 2 * r["implant"] + tie, pmos_top + r["endcap"] + r["poly_tap"] + tie))
     return Plan(sizes, width, height, edge, bitline, access, storage, jog, inverter, pad, middle, word_line,
@@ -223,9 +223,9 @@ def draw_core(kit, layout, sizes, name=CORE):
     pen.both("diff", plan.edge, plan.nmos, plan.jog, plan.nmos + access_w)
     pen.both("diff", plan.jog, plan.nmos, plan.middle, plan.nmos + down_w)
     pen.add("nsdm", 0, plan.nmos - imp, width, plan.nmos_top + imp)
-    bitline_cuts = contact_column(kit, plan.nmos, access_w)
-    storage_cuts = contact_column(kit, plan.nmos, min(access_w, down_w))
-    supply_cuts = contact_column(kit, plan.nmos, down_w)
+    bitline_cuts = kit.diffusion_contacts(plan.nmos, access_w)
+    storage_cuts = kit.diffusion_contacts(plan.nmos, min(access_w, down_w))
+    supply_cuts = kit.diffusion_contacts(plan.nmos, down_w)
     for y in bitline_cuts:
         pen.both("licon", plan.bitline - half, y, plan.bitline + half, y + c)
     for y in storage_cuts:
@@ -240,7 +240,7 @@ def draw_core(kit, layout, sizes, name=CORE):
     pen.add("psdm", 0, plan.pmos - imp, width, height - TIE / 2 - imp)
     well = r["nwell_enclosure"]
     pen.add("nwell", 0, plan.pmos - well, width, height + TIE / 2 + well)
-    up_cuts = contact_column(kit, plan.pmos, up_w)
+    up_cuts = kit.diffusion_contacts(plan.pmos, up_w)
     for y in up_cuts:
         pen.both("licon", plan.storage - half, y, plan.storage + half, y + c)
         pen.add("licon", plan.middle - half, y, plan.middle + half, y + c)

@@ -5,6 +5,7 @@
 import dataclasses
 import math
 
+import gdstk
 import klayout.db as db
 
 
@@ -117,6 +118,18 @@ class Kit:
             raise KitError(f"kit {self.name} has no capacitor kind '{kind}'; it has {', '.join(self.capacitors)}")
         return self.capacitors[kind]
 
+    def check_capacitor(self, kind, w, l, under):
+        """The model of a capacitor kind, with w and l refused off the grid or under the kit's least side.
+
+        under gives the rest of the message after the side, naming the rule that sets the least side.
+        """
+        device = self.capacitor_model(kind)
+        self.check_grid(device, width=w, length=l)
+        for name, value in (("width", w), ("length", l)):
+            if value < self.rules["mim_side"] - 1e-9:
+                raise KitError(f"{device}: {name} {value:g} um is under {under}")
+        return device
+
     def check_grid(self, device, **sizes):
         """Refuse a size that is not a whole number of grid steps, naming the device."""
         grid = self.rules["grid"]
@@ -216,3 +229,12 @@ def cut_array(box, size, space, grid):
     return [db.DBox(x0 + i * (size + space), y0 + j * (size + space),
                     x0 + i * (size + space) + size, y0 + j * (size + space) + size)
             for i in range(nx) for j in range(ny)]
+
+
+def adder(cell, kit):
+    """A function that adds a rectangle in um on a kit layer to a gdstk cell, snapped to the grid."""
+    def add(layer, x0, y0, x1, y1):
+        pair = kit.layers[layer]["drawing"]
+        cell.add(gdstk.rectangle((kit.snap(x0), kit.snap(y0)), (kit.snap(x1), kit.snap(y1)),
+                                 layer=pair[0], datatype=pair[1]))
+    return add

@@ -252,13 +252,9 @@ class Sg13g2(Kit):
 
     def capacitor(self, layout, kind, w, l):
         """The cmim PCell of w by l um of MIM, its origin at the lower left corner of the MIM."""
-        device = self.capacitor_model(kind)
-        self.check_grid(device, width=w, length=l)
         r = self.rules
-        for name, value in (("width", w), ("length", l)):
-            if value < r["mim_side"] - 1e-9:
-                raise KitError(f"{device}: {name} {value:g} um is under {r['mim_side']:g} um, where the PCell draws "
-                               f"one column of Vmim under TopMetal1 narrower than TM1.a")
+        device = self.check_capacitor(kind, w, l, f"{r['mim_side']:g} um, where the PCell draws one column of "
+                                                  f"Vmim under TopMetal1 narrower than TM1.a")
         if w * l > r["mim_area"] + 1e-6:
             raise KitError(f"{device}: area {w * l:g} um2 is over the largest MIM of {r['mim_area']:g} um2 (MIM.g)")
         w, l = self.snap(w), self.snap(l)

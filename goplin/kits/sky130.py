@@ -6,7 +6,7 @@ import gdstk
 import klayout.db as db
 
 from ..bridge import copy_gdstk_cell
-from .base import Device, Kit, KitError, Port, cut_array
+from .base import Device, Kit, KitError, Port, adder, cut_array
 
 
 class Sky130(Kit):
@@ -137,7 +137,7 @@ class Sky130(Kit):
             return self._device_record(layout.cell(name), kind, w, l, fingers, gate)
 
         cell = gdstk.Cell(name)
-        add = _adder(cell, self)
+        add = adder(cell, self)
 
         # diffusion, implant and well
         add("diff", 0, 0, length, w)
@@ -168,20 +168,26 @@ class Sky130(Kit):
             add("li1", xc - c / 2, cy - c / 2 - r["li_end"], xc + c / 2, cy + c / 2 + r["li_end"])
 
         # source and drain contacts
-        count = max(1, int((w - 2 * r["diff_contact"] - c) // (2 * c) + 1 + 1e-9))
-        span = count * c + (count - 1) * c
-        y0 = self.snap((w - span) / 2)
+        cuts = self.diffusion_contacts(0.0, w)
+        y0, span = cuts[0], cuts[-1] + c - cuts[0]
         if y0 < r["diff_contact"] - 1e-9:
             raise KitError(f"{device}: finger width {w} um leaves no room for a contact")
         for i in range(fingers + 1):
             xc = sd / 2 + i * pitch
-            for k in range(count):
-                y = y0 + k * 2 * c
+            for y in cuts:
                 add("licon", xc - c / 2, y, xc + c / 2, y + c)
             add("li1", xc - c / 2, y0 - r["li_end"], xc + c / 2, y0 + span + r["li_end"])
 
         copy_gdstk_cell(cell, layout, self)
         return self._device_record(layout.cell(name), kind, w, l, fingers, gate)
+
+    def diffusion_contacts(self, bottom, band):
+        """Lower edges of the contacts of a column in a band of diffusion, as many as fit, centred."""
+        r = self.rules
+        c = r["contact"]
+        count = max(1, int((band - 2 * r["diff_contact"] - c) // (2 * c) + 1 + 1e-9))
+        first = self.snap(bottom + (band - (2 * count - 1) * c) / 2)
+        return [round(first + 2 * k * c, 6) for k in range(count)]
 
     def _device_record(self, cell, kind, w, l, fingers, gate):
         r = self.rules
@@ -190,9 +196,8 @@ class Sky130(Kit):
         pitch = l + sd
         regions = tuple(round(sd / 2 + i * pitch, 6) for i in range(fingers + 1))
         gates = tuple(round(sd + j * pitch + l / 2, 6) for j in range(fingers))
-        count = max(1, int((w - 2 * r["diff_contact"] - c) // (2 * c) + 1 + 1e-9))
-        span = count * c + (count - 1) * c
-        y0 = self.snap((w - span) / 2)
+        cuts = self.diffusion_contacts(0.0, w)
+        y0, span = cuts[0], cuts[-1] + c - cuts[0]
         ports = {}
         for i, xc in enumerate(regions):
             ports[f"sd{i}"] = Port("li1", db.DBox(xc - c / 2, y0 - r["li_end"], xc + c / 2, y0 + span + r["li_end"]))
@@ -211,18 +216,13 @@ class Sky130(Kit):
 
         The cell's origin is the lower left corner of the capm.
         """
-        device = self.capacitor_model(kind)
-        self.check_grid(device, width=w, length=l)
         r = self.rules
-        for name, value in (("width", w), ("length", l)):
-            if value < r["mim_side"] - 1e-9:
-                raise KitError(f"{device}: {name} {value:g} um is under the minimum capm width "
-                               f"{r['mim_side']:g} um (capm.1)")
+        self.check_capacitor(kind, w, l, f"the minimum capm width {r['mim_side']:g} um (capm.1)")
         w, l = self.snap(w), self.snap(l)
         name = f"{kind}_w{w:g}_l{l:g}".replace(".", "p")
         if not layout.has_cell(name):
             cell = gdstk.Cell(name)
-            add = _adder(cell, self)
+            add = adder(cell, self)
             add("capm", 0, 0, w, l)
             plate = r["mim_plate"]
             add("met3", -plate, -plate, w + plate, l + plate)
@@ -292,7 +292,7 @@ class Sky130(Kit):
         if drawn is not None:
             return Device(drawn, self._tap_ports(x0, y0, x1, y1), kind)
         cell = gdstk.Cell(name)
-        add = _adder(cell, self)
+        add = adder(cell, self)
         add("tap", x0, y0, x1, y1)
         imp = r["implant"]
         add("psdm" if kind == "ptap" else "nsdm", x0 - imp, y0 - imp, x1 + imp, y1 + imp)
@@ -326,10 +326,3 @@ class Sky130(Kit):
             box = db.DBox(m - c / 2, y0 + e - r["li_end"], m + c / 2, y1 - e + r["li_end"])
         return {"tie": Port("li1", box)}
 
-
-def _adder(cell, kit):
-    def add(layer, x0, y0, x1, y1):
-        pair = kit.layers[layer]["drawing"]
-        cell.add(gdstk.rectangle((kit.snap(x0), kit.snap(y0)), (kit.snap(x1), kit.snap(y1)),
-                                 layer=pair[0], datatype=pair[1]))
-    return add
