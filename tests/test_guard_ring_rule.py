@@ -394,8 +394,12 @@ def test_kit_without_tap_layer_fails(kit, tmp_path):
         rule.check(path, kit)
 
 
+# SG13G2 adds four cascodes of two fingers in two more rows.
+FINGERS_AND_ROWS = {"sky130": (24, 6), "sg13g2": (32, 8)}
+
+
 def test_neuron_counts_every_finger_and_dummy(each_kit, tmp_path):
-    """Twelve devices of two fingers each, and two dummies in each of the six rows of the neuron."""
+    """Every finger of the schematic, and two dummies in each row of the neuron."""
     from goplin import build, netlist
     from goplin.cells import tab_neuron
     schematic = ROOT / "schematics" / each_kit.name / "tab_neuron.spice"
@@ -404,8 +408,9 @@ def test_neuron_counts_every_finger_and_dummy(each_kit, tmp_path):
     build.write_gds(layout, cell, path)
     result = rule.check(str(path), each_kit)
     devices, _ = netlist.read(schematic, "tab_neuron", each_kit.models.values(), each_kit.capacitors.values())
-    assert sum(device.m for device in devices.values() if isinstance(device, netlist.Mos)) == 24
-    assert result.devices == 24 + 2 * 6
+    fingers, rows = FINGERS_AND_ROWS[each_kit.name]
+    assert sum(device.m for device in devices.values() if isinstance(device, netlist.Mos)) == fingers
+    assert result.devices == fingers + 2 * rows
     assert result.passed, [miss.line() for miss in result.unringed]
 
 

@@ -1,15 +1,18 @@
 # ----------------------------------------------------------------------------
-# test_primitives.py  Pair, mirror, ring and array geometry
+# test_primitives.py  Pair, mirror, cascode, ring and array geometry
 # ----------------------------------------------------------------------------
 
 import collections
+import dataclasses
 
 import klayout.db as db
 import pytest
 
-from goplin.cells import primitive_cells
+from goplin import kits, netlist
+from goplin.cells import groups, primitive_cells
 from goplin.kits import Device, KitError, Port
 from goplin.primitives import rows
+from goplin.primitives.cascode import cascode
 from goplin.primitives.current_mirror import current_mirror, pattern as mirror_pattern
 from goplin.primitives.diff_pair import diff_pair, pattern as pair_pattern
 from goplin.primitives.guard_ring import enclose, guard_ring
@@ -114,6 +117,181 @@ def test_mirror_ratio_by_width(sky130, layout):
 def test_mirror_refuses_a_shared_output(sky130, layout):
     with pytest.raises(KitError, match="distinct"):
         current_mirror(sky130, layout, "nfet", 1.0, 1.0, 2, "vss", "bias", ["d0", "d0"])
+
+
+# ----------------------------------------------------------------------------
+# Cascode
+# ----------------------------------------------------------------------------
+
+CASCODE_NETS = {"ref":  ("nb", "bias", "bias"), "out0": ("c0", "bias", "d0"),
+                "out1": ("c1", "bias", "d1"),  "out2": ("c2", "bias", "d2")}
+CASCODE_SIZE = {"sky130": (0.42, 1.0), "sg13g2": (0.15, 1.0)}
+
+
+def cascode_of(kit_name, layout, nets=CASCODE_NETS, rows_drawn=2):
+    kit = kits.load(kit_name)
+    w, l = CASCODE_SIZE[kit_name]
+    return kit, cascode(kit, layout, "nfet", w, l, 2, nets, rows=rows_drawn)
+
+
+def cascode_devices(**changes):
+    """The SG13G2 neuron's cascodes as read from its schematic; changes maps a device to fields to replace."""
+    wired = {"mcb": ("ibias", "ibias", "nb"), "mcx": ("sx", "ibias", "cx"),
+             "mcy": ("sy", "ibias", "cy"), "mcs": ("ss", "ibias", "cs")}
+    devices = []
+    for name, (drain, gate, source) in wired.items():
+        device = netlist.Mos(name=name, model="sg13_lv_nmos", drain=drain, gate=gate, source=source, bulk="vss",
+                             w=0.15, l=1.0, m=2)
+        devices.append(dataclasses.replace(device, **changes.get(name, {})))
+    return devices
+
+
+def test_cascode_folds_in_the_mirror_order(layout):
+    _, row = cascode_of("sg13g2", layout)
+    upper, lower = row.rows
+    assert [finger.device for finger in upper.plan] == [rows.DUMMY, "ref", "out0", "out1", "out2", rows.DUMMY]
+    assert [finger.device for finger in lower.plan] == [rows.DUMMY, "out2", "out1", "out0", "ref", rows.DUMMY]
+    assert "bias@row1" in row.ports
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_cascode_centroids_lie_at_the_group_centre(kit_name, layout):
+    _, row = cascode_of(kit_name, layout)
+    upper, lower = row.rows
+    middle = (upper.diffusion.left + upper.diffusion.right) / 2
+    assert (lower.diffusion.left, lower.diffusion.right) == pytest.approx((upper.diffusion.left, upper.diffusion.right))
+    assert sorted(centroids(upper)) == sorted(centroids(lower)) == ["out0", "out1", "out2", "ref"]
+    for device in centroids(upper):
+        mean = (centroids(upper)[device] + centroids(lower)[device]) / 2
+        assert mean == pytest.approx(middle, abs=1e-6), device
+
+
+def test_cascode_in_one_row_keeps_the_centroid(layout):
+    _, row = cascode_of("sg13g2", layout, rows_drawn=1)
+    middle = (row.diffusion.left + row.diffusion.right) / 2
+    assert all(x == pytest.approx(middle, abs=1e-6) for x in centroids(row).values())
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_cascode_rows_end_in_dummies_and_break_between_devices(kit_name, layout):
+    kit, row = cascode_of(kit_name, layout)
+    for half in row.rows:
+        devices = [finger.device for finger in half.plan]
+        assert devices[0] == devices[-1] == rows.DUMMY and devices.count(rows.DUMMY) == 2
+        for dummy, neighbour in ((half.plan[0], half.plan[1]), (half.plan[-1], half.plan[-2])):
+            touching = neighbour.left if dummy is half.plan[0] else neighbour.right
+            assert dummy.gate == dummy.left == dummy.right == touching
+        # one diffusion for each device, the dummies on their neighbours'
+        assert region(layout, half.cell, kit, "diff").count() == 4
+    assert row.rows[0].region_nets == ("bias", "bias", "nb", "c0", "d0", "d1", "c1", "c2", "d2", "d2")
+
+
+@pytest.mark.parametrize("nets, words", [
+    ({**CASCODE_NETS, "out1": ("c1", "other", "d1")},   "not shared"),
+    ({**CASCODE_NETS, "ref":  ("nb", "other", "other")}, "not shared"),
+    ({**CASCODE_NETS, "ref":  ("nb", "bias", "d9")},     "reference drain d9 is not its gate bias"),
+    ({**CASCODE_NETS, "out2": ("c2", "bias", "d1")},     "not distinct"),
+    ({**CASCODE_NETS, "out1": ("nb", "bias", "d1")},     "not distinct"),
+    ({key: CASCODE_NETS[key] for key in ("ref", "out1")}, "not for ref and out0"),
+], ids=["output_gate", "reference_gate", "not_diode", "shared_drain", "shared_source", "garbled_names"])
+def test_cascode_refuses_bad_nets(layout, nets, words):
+    with pytest.raises(KitError, match=words):
+        cascode_of("sg13g2", layout, nets)
+
+
+def test_cascode_group_is_ringed_with_every_track(sg13g2, layout):
+    group = groups.matched_group(sg13g2, layout, "cascode", "cascode", cascode_devices())
+    nets = {groups.net_of(name) for name in group.ports}
+    assert nets == {"ibias", "nb", "sx", "cx", "sy", "cy", "ss", "cs", "vss"}
+    assert "vss@ring" in group.ports and "vss" not in group.ports
+    assert group.row.diffusion.inside(group.ring.diffusion)
+
+
+@pytest.mark.parametrize("changes", [
+    {"mcy": {"gate": "nb"}},
+    {"mcb": {"gate": "nb", "drain": "nb", "source": "vss"}},
+], ids=["output_gate", "reference_gate"])
+def test_cascode_group_refuses_a_gate_not_shared(sg13g2, layout, changes):
+    with pytest.raises(KitError, match="cascode: devices mcb, mcx, mcy, mcs do not share one gate"):
+        groups.matched_group(sg13g2, layout, "cascode", "cascode", cascode_devices(**changes))
+
+
+def test_cascode_group_refuses_a_reference_that_is_not_a_diode(sg13g2, layout):
+    with pytest.raises(KitError, match="reference mcb is not diode-connected; its drain is sx2"):
+        groups.matched_group(sg13g2, layout, "cascode", "cascode", cascode_devices(mcb={"drain": "sx2"}))
+
+
+@pytest.mark.parametrize("changes", [
+    {"mcb": {"w": 0.155}},
+    {"mcy": {"w": 0.155}},
+    {"mcb": {"l": 1.005}},
+    {"mcs": {"l": 1.005}},
+    {"mcx": {"m": 4}},
+], ids=["wider_reference", "wider_output", "longer_reference", "longer_output", "more_fingers"])
+def test_cascode_group_refuses_unequal_sizes(sg13g2, layout, changes):
+    with pytest.raises(KitError, match="cascode: devices mcb, mcx, mcy, mcs differ in size"):
+        groups.matched_group(sg13g2, layout, "cascode", "cascode", cascode_devices(**changes))
+
+
+def test_group_of_an_unknown_primitive_is_refused(sg13g2, layout):
+    with pytest.raises(KitError, match="primitive cascade is none of pair, mirror, cascode"):
+        groups.matched_group(sg13g2, layout, "cascode", "cascade", cascode_devices())
+
+
+# ----------------------------------------------------------------------------
+# Groups side by side
+# ----------------------------------------------------------------------------
+
+def side_by_side(kit, layout):
+    """Pairs a and b on one level, sharing d2 and s, and pair c below, which shares g3 with b."""
+    def pair(name, a, b):
+        row = diff_pair(kit, layout, "nfet", 0.3, 0.5, 2, {"a": a, "b": b}, name=f"{name}_row")
+        return name, enclose(kit, layout, row, "ptap", "vss", name)
+    levels = [[pair("a", ("s", "g1", "d1"), ("s", "g2", "d2")), pair("b", ("s", "g3", "d3"), ("s", "g4", "d2"))],
+              pair("c", ("s", "g3", "x"), ("s", "g5", "y"))]
+    top = layout.create_cell("top")
+    return levels, groups.column(kit, layout, top, levels, [])
+
+
+def probe_of(kit, layout, cell):
+    """The net id under a point on the track layer of cell, which is flattened first."""
+    cell.flatten(True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    metals = {name: l2n.make_layer(kit.layer(layout, name), name) for name in kit.metal_stack()}
+    for region in metals.values():
+        l2n.connect(region)
+    for (lower, upper), (cut, *_) in kit.rules["cuts"].items():
+        layer = l2n.make_layer(kit.layer(layout, cut), cut)
+        l2n.connect(metals[lower], layer)
+        l2n.connect(layer, metals[upper])
+    l2n.extract_netlist()
+    return lambda point: l2n.probe_net(metals[kit.resolve("track")], point).cluster_id
+
+
+def test_groups_on_one_level_are_joined_and_bridged(sg13g2, layout):
+    levels, top = side_by_side(sg13g2, layout)
+    places = {instance.cell.name: instance.dcplx_trans for instance in top.each_inst()}
+    first, second = sorted((instance.dbbox() for instance in top.each_inst() if instance.cell.name in ("a", "b")),
+                           key=lambda box: box.left)
+    assert second.left - first.right == pytest.approx(groups.GROUP_SPACE)
+    probe = probe_of(sg13g2, layout, top)
+    nets = {}
+    for name, group in [*levels[0], levels[1]]:
+        for port_name, port in group.ports.items():
+            nets.setdefault(groups.net_of(port_name), set()).add(probe(places[name] * port.box.center()))
+    assert all(len(found) == 1 for found in nets.values()), nets
+    assert len({found.pop() for found in nets.values()}) == len(nets)
+
+    # lines in the channel for s, g3 and vss only: d2 is joined over the groups
+    channel = region(layout, top, sg13g2, sg13g2.resolve("channel"))
+    lines = channel.interacting(db.Region(db.DBox(0, -100, first.left - groups.GROUP_SPACE, 100).to_itype(layout.dbu)))
+    assert lines.count() == 3
+
+
+def test_level_without_room_for_its_joins_is_refused(sg13g2, layout, monkeypatch):
+    monkeypatch.setattr(groups, "LINE_PITCH", 4.0)
+    with pytest.raises(KitError, match="no room over the group"):
+        side_by_side(sg13g2, layout)
 
 
 # ----------------------------------------------------------------------------

@@ -41,12 +41,91 @@ def test_neuron_ports_are_the_same_in_both_kits(root):
     assert ports[0] == tab_neuron.PORTS
 
 
-def test_neuron_devices_are_wired_alike_in_both_kits(root):
-    wiring = [read(root, kit_name)[0] for kit_name in KITS]
-    assert sorted(wiring[0]) == sorted(wiring[1])
-    assert len(wiring[0]) == 13
-    for name in wiring[0]:
-        assert wiring[0][name] == wiring[1][name], name
+# The SG13G2 tail mirror carries a cascode on the reference and on each copy; SKY130 has none.
+CASCODES = {"sg13g2": ("mcb", "mcx", "mcy", "mcs"), "sky130": ()}
+
+
+def without_cascodes(wiring, names):
+    """The wiring with each named cascode shorted from drain to source and removed.
+
+    Each cascode must be an nfet whose gate is on ibias, which no other device touches, and whose
+    source is the drain of one device and no other device's drain or source. Gates may sit on it.
+    """
+    original = dict(wiring)
+    wiring = dict(wiring)
+    for name in names:
+        if name not in original:
+            raise AssertionError(f"cascode {name} is not in the schematic")
+    for name in names:
+        kind, drain, gate, source, bulk = wiring.pop(name)
+        if kind != "nfet" or gate != "ibias":
+            raise AssertionError(f"cascode {name} is a {kind} with its gate on {gate}, not an nfet on ibias")
+        shared = [other for other in names if other != name and original[other][3] == source]
+        below = [other for other, (kind, *terminals) in original.items()
+                 if other not in names and kind != "mim" and terminals[0] == source]
+        beside = [other for other, (kind, *terminals) in original.items() if other not in names
+                  and source in (terminals if kind == "mim" else terminals[2:3])]
+        if shared or beside or len(below) != 1:
+            raise AssertionError(f"cascode {name} stands on {below or 'no device'} beside {shared + beside or 'nothing'}, "
+                                 f"not on one device's drain alone")
+        for other, terminals in wiring.items():
+            wiring[other] = tuple(drain if net == source else net for net in terminals)
+    touching = [other for other, terminals in original.items() if other not in names and "ibias" in terminals[1:]]
+    if names and touching:
+        raise AssertionError(f"ibias, the gate of the cascodes, also reaches {', '.join(touching)}")
+    return wiring
+
+
+def differences(first, second):
+    """Names whose wiring differs between two kits' devices, or that only one holds."""
+    return sorted(name for name in set(first) | set(second) if first.get(name) != second.get(name))
+
+
+def test_neuron_devices_are_wired_alike_in_both_kits_but_for_the_cascodes(root):
+    wiring = {kit_name: without_cascodes(read(root, kit_name)[0], CASCODES[kit_name]) for kit_name in KITS}
+    assert differences(wiring["sky130"], wiring["sg13g2"]) == []
+    assert len(wiring["sky130"]) == 13
+
+
+def test_cascodes_are_the_only_devices_that_one_kit_holds(root):
+    names = {kit_name: set(read(root, kit_name)[0]) for kit_name in KITS}
+    assert names["sg13g2"] - names["sky130"] == set(CASCODES["sg13g2"])
+    assert names["sky130"] <= names["sg13g2"]
+
+
+# A change to any other device must still show as a difference.
+@pytest.mark.parametrize("old, new, changed", [
+    ("xm2y  avg   avg     sy", "xm2y  avg   avg     sx", ["m2y"]),
+    ("xmcs  ss    ibias   cs ", "xmcs  ihid  ibias   cs ", ["mts"]),
+], ids=["buffer_source", "cascode_drain"])
+def test_other_differences_are_found(root, tmp_path, old, new, changed):
+    text = schematic(root, "sg13g2").read_text()
+    assert old in text
+    path = schematic(tmp_path, "sg13g2")
+    path.parent.mkdir(parents=True)
+    path.write_text(text.replace(old, new, 1))
+    sky130 = without_cascodes(read(root, "sky130")[0], ())
+    sg13g2 = without_cascodes(read(tmp_path, "sg13g2")[0], CASCODES["sg13g2"])
+    assert differences(sky130, sg13g2) == changed
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("xmcx  sx    ibias   cx ", "xmcx  sx    vx      cx ", "gate on vx"),
+    ("xmcy  sy    ibias   cy ", "xmcy  sy    ibias   cx ", "not on one device"),
+    ("xmty  cy    nb ", "xmty  cy    ibias ", "also reaches mty"),
+    ("xm3b  ihidb vsysoff ss", "xm3b  ihidb vsysoff cs", r"beside \['m3b'\]"),
+], ids=["cascode_gate", "two_cascodes_on_one_copy", "bottom_gate_on_cascode_gate", "sigmoid_on_cascode_source"])
+def test_misplaced_cascode_is_refused(root, tmp_path, old, new, words):
+    path = schematic(tmp_path, "sg13g2")
+    path.parent.mkdir(parents=True)
+    path.write_text(schematic(root, "sg13g2").read_text().replace(old, new, 1))
+    with pytest.raises(AssertionError, match=words):
+        without_cascodes(read(tmp_path, "sg13g2")[0], CASCODES["sg13g2"])
+
+
+def test_missing_cascode_is_refused(root):
+    with pytest.raises(AssertionError, match="cascode mcq is not in the schematic"):
+        without_cascodes(read(root, "sg13g2")[0], ("mcq",))
 
 
 def test_neuron_bulks_follow_polarity(root):

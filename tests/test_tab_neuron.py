@@ -5,13 +5,14 @@
 import os
 import re
 import subprocess
+import tomllib
 
 import klayout.db as db
 
 import pytest
 
 from goplin import build, kits, netlist
-from goplin.cells import tab_neuron
+from goplin.cells import groups, tab_neuron
 from goplin.kits import KitError
 
 SCHEMATIC = "schematics/sky130/tab_neuron.spice"
@@ -340,3 +341,134 @@ def test_rebuild_gives_the_same_bytes(root, tmp_path):
         assert done.returncode == 0, done.stderr
         written.append((out / "sg13g2" / "gds" / "tab_neuron.gds").read_bytes())
     assert written[0] == written[1]
+
+
+# ----------------------------------------------------------------------------
+# Cascoded tail of SG13G2
+# ----------------------------------------------------------------------------
+
+CASCODED = "schematics/sg13g2/tab_neuron.spice"
+JOINED = ("nb", "cx", "cy", "cs", "vss")     # nets of both groups on the tail's level
+
+
+def cell_area_limit(root):
+    specs = tomllib.loads((root / "signoff/tab_neuron_sg13g2.limits.toml").read_text())["spec"]
+    return next(spec["max"] for spec in specs if spec["name"] == "cell_area")
+
+
+def test_sky130_group_list_is_unchanged(sky130, root):
+    assert tab_neuron.groups_of(sky130, root / SCHEMATIC) is tab_neuron.GROUPS
+    assert tab_neuron.GROUPS == [
+        ("load",    "mirror", ("mp1", "mp2")),
+        ("pair_x",  "pair",   ("m1x", "m2x")),
+        ("pair_y",  "pair",   ("m1y", "m2y")),
+        ("sigmoid", "pair",   ("m3a", "m3b")),
+        ("tail",    "mirror", ("mb", "mtx", "mty", "mts")),
+    ]
+
+
+def test_sg13g2_takes_the_cascode_group_beside_the_mirror(sg13g2, root):
+    levels = tab_neuron.groups_of(sg13g2, root / CASCODED)
+    assert levels is tab_neuron.CASCODED
+    assert levels[-1] == [("cascode", "cascode", ("mcb", "mcx", "mcy", "mcs")),
+                          ("tail",    "mirror",  ("mb", "mtx", "mty", "mts"))]
+    layout, cell = tab_neuron.build(sg13g2, root / CASCODED)
+    placed = {instance.cell.name: instance.dbbox() for instance in cell.each_inst()}
+    assert placed["cascode"].top == pytest.approx(placed["tail"].top)
+    assert placed["tail"].left - placed["cascode"].right == pytest.approx(groups.GROUP_SPACE)
+
+
+def test_sg13g2_cell_is_within_its_area_limit(sg13g2, root):
+    layout, cell = tab_neuron.build(sg13g2, root / CASCODED)
+    assert cell_area_limit(root) == 600
+    assert build.area(cell) < cell_area_limit(root)
+
+
+def test_schematic_with_part_of_the_cascode_is_refused(sg13g2, root, tmp_path):
+    text = "\n".join(line for line in (root / CASCODED).read_text().splitlines() if not line.startswith("xmcs"))
+    path = tmp_path / "tab_neuron.spice"
+    path.write_text(text + "\n")
+    with pytest.raises(KitError, match=r"devices missing \['mcs'\]"):
+        tab_neuron.build(sg13g2, path)
+
+
+def test_wider_mirror_output_still_builds(sg13g2, root, tmp_path):
+    """The planted tail_mirror_x4 fault: xmtx four times wider."""
+    original = (root / CASCODED).read_text()
+    text = re.sub(r"^(xmtx\s.*\bw=)0\.15u", r"\g<1>0.6u", original, flags=re.M)
+    assert text != original
+    path = tmp_path / "tab_neuron.spice"
+    path.write_text(text)
+    layout, cell = tab_neuron.build(sg13g2, path)
+    plain_layout, plain = tab_neuron.build(sg13g2, root / CASCODED)
+    assert cell.dbbox().width() > plain.dbbox().width()
+
+
+def wiring_probe(kit, layout, cell):
+    """The net id under a point (um) on a metal of cell, from its metals and the cuts between them alone."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    conductors = {name: l2n.make_layer(kit.layer(layout, name), name) for name in kit.metal_stack()}
+    for region in conductors.values():
+        l2n.connect(region)
+    for (lower, upper), (cut_name, *_) in kit.rules["cuts"].items():
+        cut = l2n.make_layer(kit.layer(layout, cut_name), cut_name)
+        l2n.connect(conductors[lower], cut)
+        l2n.connect(cut, conductors[upper])
+    l2n.extract_netlist()
+
+    def probe(layer, point):
+        net = l2n.probe_net(conductors[kit.resolve(layer)], db.DPoint(point.x, point.y))
+        return None if net is None else net.cluster_id
+    return probe
+
+
+def test_tail_nets_join_across_the_level(sg13g2, root):
+    devices, _ = netlist.read(root / CASCODED, "tab_neuron", sg13g2.models.values(), sg13g2.capacitors.values())
+    layout, cell = tab_neuron.build(sg13g2, root / CASCODED)
+    places = {instance.cell.name: instance.dcplx_trans for instance in cell.each_inst()}
+
+    # the ports of both groups, drawn again alone
+    alone = db.Layout()
+    alone.dbu = layout.dbu
+    ports = {}
+    for name, primitive, names in tab_neuron.CASCODED[-1]:
+        group = groups.matched_group(sg13g2, alone, name, primitive, [devices[d] for d in names])
+        ports[name] = {port_name: places[name] * port.box.center() for port_name, port in group.ports.items()}
+
+    cell.flatten(True)
+    probe = wiring_probe(sg13g2, layout, cell)
+    labels = label_points(sg13g2, layout, cell)
+    track = sg13g2.resolve("track")
+    found = {}
+    for name, tracks in ports.items():
+        for port_name, point in tracks.items():
+            found.setdefault(groups.net_of(port_name), set()).add(probe(track, point))
+    for net in JOINED + ("ibias", "sx", "sy", "ss"):
+        assert len(found[net]) == 1 and None not in found[net], net
+    assert len({next(iter(found[net])) for net in JOINED + ("ibias", "sx", "sy", "ss")}) == 9
+    for net in ("vss", "ibias"):
+        assert found[net] == {probe(*labels[net])}, net
+
+
+def test_largest_mim_over_the_cascoded_groups_keeps_the_box(sg13g2, root, tmp_path):
+    text = (root / CASCODED).read_text()
+    assert "w=20.4u l=20.7u" in text
+
+    def sized(w, l):
+        path = tmp_path / f"tab_neuron_{w:g}_{l:g}.spice"
+        path.write_text(text.replace("w=20.4u l=20.7u", f"w={w:g}u l={l:g}u"))
+        return path
+
+    bare_path = tmp_path / "tab_neuron_bare.spice"
+    bare_path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xcavg")) + "\n")
+    _, bare = tab_neuron.build(sg13g2, bare_path)
+    w, l = largest_fit(sg13g2, group_box(bare))
+    assert box_of(sg13g2, sized(w, l)) == bare.dbbox()
+    step = sg13g2.rules["grid"]
+    assert box_of(sg13g2, sized(round(w + step, 6), l)).width() == pytest.approx(bare.dbbox().width() + step)
+    assert box_of(sg13g2, sized(w, round(l + step, 6))).height() == pytest.approx(bare.dbbox().height() + step)
+
+    # the schematic's capacitor is taller than the groups and grows the cell both ways
+    assert l < 20.7
+    full = box_of(sg13g2, root / CASCODED)
+    assert full.height() > bare.dbbox().height() and full.width() == pytest.approx(bare.dbbox().width())

@@ -9,6 +9,7 @@ import klayout.db as db
 
 from .. import netlist
 from ..kits import KitError
+from ..primitives.cascode import cascode
 from ..primitives.current_mirror import current_mirror
 from ..primitives.diff_pair import diff_pair
 from ..primitives.guard_ring import enclose
@@ -17,6 +18,7 @@ from ..primitives.routing import label, riser, strap, via, wire
 GROUP_SPACE = 0.6
 LINE_PITCH = 0.5
 RISER_STEP = 0.05
+PRIMITIVES = ("pair", "mirror", "cascode")
 
 
 def kind_of(kit, device):
@@ -38,11 +40,13 @@ def net_of(port_name):
 
 
 def matched_group(kit, layout, name, primitive, devices):
-    """A common-centroid pair or mirror of devices, in a ring of the tap that ties their body."""
+    """A common-centroid pair, mirror or cascode of devices, in a ring of the tap that ties their body."""
+    if primitive not in PRIMITIVES:
+        raise KitError(f"{name}: primitive {primitive} is none of {', '.join(PRIMITIVES)}")
     kind = kind_of(kit, devices[0])
     if any(kind_of(kit, device) != kind for device in devices):
         raise KitError(f"{name}: devices of both polarities")
-    if primitive == "pair":
+    if primitive in ("pair", "cascode"):
         w, l, fingers = same_size(devices, name)
     else:
         _, l, fingers = same_size([dataclasses.replace(device, w=0) for device in devices], name)
@@ -51,6 +55,17 @@ def matched_group(kit, layout, name, primitive, devices):
         a, b = devices
         row = diff_pair(kit, layout, kind, w, l, fingers,
                         {"a": (a.source, a.gate, a.drain), "b": (b.source, b.gate, b.drain)}, name=f"{name}_row")
+    elif primitive == "cascode":
+        reference, *outputs = devices
+        if any(device.gate != reference.gate for device in outputs):
+            raise KitError(f"{name}: devices {', '.join(d.name for d in devices)} do not share one gate "
+                           f"({', '.join(d.gate for d in devices)})")
+        if reference.gate != reference.drain:
+            raise KitError(f"{name}: reference {reference.name} is not diode-connected; its drain is "
+                           f"{reference.drain} and its gate {reference.gate}")
+        nets = {"ref": (reference.source, reference.gate, reference.drain)}
+        nets |= {f"out{k}": (device.source, device.gate, device.drain) for k, device in enumerate(outputs)}
+        row = cascode(kit, layout, kind, w, l, fingers, nets, name=f"{name}_row", rows=2 if len(outputs) > 1 else 1)
     else:
         reference, *outputs = devices
         if reference.gate != reference.drain or any(d.gate != reference.gate or d.source != reference.source for d in outputs):
@@ -74,42 +89,74 @@ def label_ports(kit, layout, cell, ports, shapes, lines=None):
             raise KitError(f"port {net} has no shape in the layout")
 
 
-def column(kit, layout, top, groups, ports, capacitor=None):
-    """Stack (name, group) pairs top down right of a channel of lines, one for each net with more than one shape.
+def column(kit, layout, top, levels, ports, capacitor=None):
+    """Stack levels of groups top down right of a channel of lines, one for each net with more than one shape.
 
-    A capacitor (a drawn Device and the nets of its top and bottom plates) is placed over the groups.
+    A level is a (name, group) pair or a list of them, placed left to right. On a level of several
+    groups, a net that more than one of them holds is joined over the groups (see join_level), and
+    a net held only there needs no channel line. A capacitor (a drawn Device and the nets of its top
+    and bottom plates) is placed over the groups.
     """
+    levels = [level if isinstance(level, list) else [level] for level in levels]
 
     # shapes of each net; a ring tie counts once where a track of its net crosses the ring
     shapes = collections.defaultdict(list)
-    for name, group in groups:
-        for port_name, port in group.ports.items():
-            net = net_of(port_name)
-            if port_name.endswith("@ring") and net in group.ports:
-                continue
-            shapes[net].append((name, port))
-    routed = sorted((net for net, found in shapes.items() if len(found) > 1), key=lambda net: (net not in ports, net))
+    level_of = {}
+    for index, level in enumerate(levels):
+        for name, group in level:
+            level_of[name] = index
+            for port_name, port in group.ports.items():
+                net = net_of(port_name)
+                if port_name.endswith("@ring") and net in group.ports:
+                    continue
+                shapes[net].append((name, port))
+
+    def local(net):
+        found = {level_of[name] for name, _ in shapes[net]}
+        return len(found) == 1 and len(levels[found.pop()]) > 1
+
+    routed = sorted((net for net, found in shapes.items() if len(found) > 1 and not local(net)),
+                    key=lambda net: (net not in ports, net))
 
     # groups right of the channel
     left = len(routed) * LINE_PITCH + GROUP_SPACE
     y = 0.0
     placed = {}
-    for name, group in groups:
-        box = group.cell.dbbox()
-        shift = db.DTrans(db.DVector(kit.snap(left - box.left), kit.snap(y - box.top)))
-        top.insert(db.DCellInstArray(group.cell.cell_index(), shift))
-        placed[name] = shift
-        y = kit.snap(y - box.height() - GROUP_SPACE)
+    for level in levels:
+        x = left
+        height = 0.0
+        for name, group in level:
+            box = group.cell.dbbox()
+            shift = db.DTrans(db.DVector(kit.snap(x - box.left), kit.snap(y - box.top)))
+            top.insert(db.DCellInstArray(group.cell.cell_index(), shift))
+            placed[name] = shift
+            x = kit.snap(x + box.width() + GROUP_SPACE)
+            height = max(height, box.height())
+        y = kit.snap(y - height - GROUP_SPACE)
 
-    # one channel line a routed net, tracks strapped to it
+    # joins over the groups of wide levels
+    channel_x = {net: kit.snap(LINE_PITCH / 2 + k * LINE_PITCH) for k, net in enumerate(routed)}
+    bridges = collections.defaultdict(list)
+    for level in levels:
+        if len(level) > 1:
+            for net, y in join_level(kit, layout, top, level, placed, shapes, channel_x):
+                bridges[net].append(y)
+
+    # one channel line a routed net, tracks of the first group of each level strapped to it
+    first = {level[0][0] for level in levels}
     lines = {}
-    for k, net in enumerate(routed):
-        x = kit.snap(LINE_PITCH / 2 + k * LINE_PITCH)
+    for net in routed:
+        x = channel_x[net]
         ys = []
         for name, port in shapes[net]:
+            if name not in first:
+                continue
             moved = port.moved(placed[name])
             strap(kit, layout, top, moved, x)
             pad = via(kit, layout, top, "track", "channel", x, moved.box.center().y)
+            ys += [pad.bottom, pad.top]
+        for y in bridges[net]:
+            pad = via(kit, layout, top, "channel", upper_of(kit), x, y)
             ys += [pad.bottom, pad.top]
         half = kit.via_size("track", "channel") / 2
         lines[net] = wire(kit, layout, top, "channel", db.DBox(x - half, min(ys), x + half, max(ys)))
@@ -119,6 +166,118 @@ def column(kit, layout, top, groups, ports, capacitor=None):
     label_ports(kit, layout, top, ports,
                 {net: [port.moved(placed[name]) for name, port in found] for net, found in shapes.items()}, lines)
     return top
+
+
+def upper_of(kit):
+    """The metal above the channel, which carries joins across the groups."""
+    metals = kit.rules["metals"]
+    return metals[metals.index(kit.resolve("channel")) + 1]
+
+
+def join_level(kit, layout, top, level, placed, shapes, channel_x):
+    """Join the tracks of each net across the groups of a level, and return the bridges [(net, y)].
+
+    Each group that holds a net which must be joined gets a vertical line of that net on the
+    channel layer over its own tracks, at the right edge of the first group and at the left edge
+    of the others, and a Via2 on each of its tracks. Lines of one net are joined by a wire on the
+    metal above the channel, laid on one of the tracks of the net. A net held first by a group
+    right of the first one is bridged on that metal to its channel line instead of strapped.
+    """
+    upper = upper_of(kit)
+    pad = kit.via_size("track", "channel")
+    width = kit.rules["metal_width"][upper]
+    space = kit.rules["metal_space"][upper]
+    landing = kit.via_size("channel", upper)
+    least = kit.snap_up(kit.rules["metal_area"].get(kit.resolve("channel"), 0.0) / pad)
+    names = [name for name, _ in level]
+    groups = dict(level)
+
+    # tracks of each net, by group, in top cell coordinates
+    held = collections.defaultdict(dict)
+    for net, found in shapes.items():
+        for name, port in found:
+            if name in groups:
+                held[net].setdefault(name, []).append(port.moved(placed[name]))
+
+    # groups that take a vertical line of each net
+    verticals = collections.defaultdict(list)
+    joins = {}
+    for net in sorted(held):
+        holders = [name for name in names if name in held[net]]
+        anchor = holders[0]
+        routed = net in channel_x
+        bridged = routed and anchor != names[0]
+        alone = not routed and sum(len(held[net][name]) for name in holders) > 1
+        if len(holders) > 1 or bridged or alone:
+            joins[net] = (holders, bridged)
+            for name in holders:
+                verticals[name].append(net)
+
+    # vertical lines in each group's own x span of tracks
+    line_x = {}
+    for index, name in enumerate(names):
+        tracks = [port.box for net in verticals[name] for port in held[net][name]]
+        if not tracks:
+            continue
+        low, high = max(box.left for box in tracks), min(box.right for box in tracks)
+        for k, net in enumerate(verticals[name]):
+            offset = pad / 2 + k * LINE_PITCH
+            x = kit.snap(high - offset) if index == 0 else kit.snap(low + offset)
+            if not low + pad / 2 - 1e-9 <= x <= high - pad / 2 + 1e-9:
+                raise KitError(f"{name}: no room over the group for a line of each of {', '.join(verticals[name])}")
+            line_x[(net, name)] = x
+
+    # wires on the upper metal, each on the first track that keeps its spacing from the others
+    drawn = []
+    stops = collections.defaultdict(list)
+    bridges = []
+
+    def wire_at(net, x0, x1, y):
+        a, b = min(x0, x1), max(x0, x1)
+        boxes = [db.DBox(a, y - width / 2, b, y + width / 2)]
+        boxes += [db.DBox(x - landing / 2, y - landing / 2, x + landing / 2, y + landing / 2) for x in (x0, x1)]
+        for other, box in drawn:
+            if other != net and any(mine.enlarged(space - 1e-6, space - 1e-6).overlaps(box) for mine in boxes):
+                return None
+        return boxes
+
+    def lay(net, x0, x1, candidates):
+        for y in candidates:
+            boxes = wire_at(net, x0, x1, y)
+            if boxes is not None:
+                drawn.extend((net, box) for box in boxes)
+                top.shapes(kit.layer(layout, upper)).insert(boxes[0])
+                return y
+        raise KitError(f"{'_'.join(names)}: no room on {upper} to join net {net} across the groups")
+
+    for net, (holders, bridged) in joins.items():
+        anchor = holders[0]
+        ys = [port.box.center().y for port in held[net][anchor]]
+        for name in holders[1:]:
+            candidates = [port.box.center().y for port in held[net][name]] + ys
+            y = lay(net, line_x[(net, name)], line_x[(net, anchor)], candidates)
+            stops[(net, name)].append(y)
+            stops[(net, anchor)].append(y)
+        if bridged:
+            y = lay(net, channel_x[net], line_x[(net, anchor)], ys)
+            stops[(net, anchor)].append(y)
+            bridges.append((net, y))
+
+    # vertical lines, a Via2 on each track and a cut up at each wire end
+    for (net, name), x in line_x.items():
+        ends = []
+        for port in held[net][name]:
+            box = via(kit, layout, top, "track", "channel", x, port.box.center().y)
+            ends += [box.bottom, box.top]
+        for y in stops[(net, name)]:
+            box = via(kit, layout, top, "channel", upper, x, y)
+            ends += [box.bottom, box.top]
+        bottom, high = min(ends), max(ends)
+        if high - bottom < least:
+            middle = (bottom + high) / 2
+            bottom, high = kit.snap(middle - least / 2), kit.snap(middle - least / 2) + least
+        wire(kit, layout, top, "channel", db.DBox(x - pad / 2, bottom, x + pad / 2, high))
+    return bridges
 
 
 # ----------------------------------------------------------------------------
@@ -141,18 +300,20 @@ def over_groups(kit, layout, top, device, nets, lines):
     shift = db.DTrans(db.DVector(kit.snap(x - extent.left), kit.snap(y - extent.bottom)))
     top.insert(db.DCellInstArray(device.cell.cell_index(), shift))
     keepout = {layer: shift * box for layer, box in device.keepout.items()}
+    bounds = top.dbbox()
     for plate, net in zip(("top", "bottom"), nets):
         if net not in lines:
             raise KitError(f"{top.name}: the {plate} plate's net {net} has no channel line")
-        plate_riser(kit, layout, top, lines[net], device.port(plate).moved(shift), keepout, plate == "top", floor)
+        plate_riser(kit, layout, top, lines[net], device.port(plate).moved(shift), keepout, plate == "top", floor,
+                    bounds)
 
 
-def plate_riser(kit, layout, top, line, plate, keepout, high, floor):
+def plate_riser(kit, layout, top, line, plate, keepout, high, floor, bounds=None):
     """A riser from a channel line up to a plate's layer and a strap along x onto the plate.
 
     It takes the first place along the plate, from the top when high, that keeps the spacing of
     every layer to the shapes of other nets and stays out of keepout; a place within the line
-    comes before one that lengthens it.
+    comes before one that lengthens it, and a place within bounds (along y) before both.
     """
     channel = kit.resolve("channel")
     dbu = layout.dbu
@@ -207,8 +368,13 @@ def plate_riser(kit, layout, top, line, plate, keepout, high, floor):
         return True
 
     steps = int(round((highest - lowest) / RISER_STEP))
+    def outside(y):
+        if bounds is None:
+            return False
+        return any(box.bottom < bounds.bottom - 1e-9 or box.top > bounds.top + 1e-9 for _, box in shapes_at(y))
+
     places = sorted({kit.snap(lowest + k * (highest - lowest) / max(steps, 1)) for k in range(steps + 1)},
-                    key=lambda y: (lengthening(y), -y if high else y))
+                    key=lambda y: (outside(y), lengthening(y), -y if high else y))
     for y in places:
         shapes = shapes_at(y)
         if clear(shapes):
@@ -239,14 +405,16 @@ def capacitor_of(kit, schematic, devices, nets):
 def grouped_cell(kit, schematic, cell, ports, groups, layout=None, plates=None):
     """Draw cell from the sizes and nets of schematic, one matched group for each entry (name, primitive, devices).
 
-    plates names the nets of the top and bottom plates of a capacitor that the cell may hold.
+    An entry may also be a list of them, which are placed side by side on one level. plates names
+    the nets of the top and bottom plates of a capacitor that the cell may hold.
     """
     devices, found = netlist.read(schematic, cell, kit.models.values(), kit.capacitors.values())
     if found != ports:
         raise KitError(f"{schematic}: ports {found} are not {ports}")
     capacitor = capacitor_of(kit, schematic, devices, plates)
     devices = {name: device for name, device in devices.items() if isinstance(device, netlist.Mos)}
-    wanted = [name for _, _, names in groups for name in names]
+    levels = [level if isinstance(level, list) else [level] for level in groups]
+    wanted = [name for level in levels for _, _, names in level for name in names]
     missing = [name for name in wanted if name not in devices]
     extra = [name for name in devices if name not in wanted]
     if missing or extra:
@@ -256,8 +424,8 @@ def grouped_cell(kit, schematic, cell, ports, groups, layout=None, plates=None):
         layout = db.Layout()
         layout.dbu = 0.001
     top = layout.create_cell(cell)
-    drawn = [(name, matched_group(kit, layout, name, primitive, [devices[d] for d in names]))
-             for name, primitive, names in groups]
+    drawn = [[(name, matched_group(kit, layout, name, primitive, [devices[d] for d in names]))
+              for name, primitive, names in level] for level in levels]
     if capacitor is not None:
         kind, found = capacitor
         capacitor = (kit.capacitor(layout, kind, found.w, found.l), plates)

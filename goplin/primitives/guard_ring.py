@@ -41,6 +41,15 @@ def guard_ring(kit, layout, kind, box, name=None):
         cell.shapes(local).insert(db.DBox(tie.left, ties["bottom"].bottom, tie.right, tie.bottom + overlap))
         cell.shapes(local).insert(db.DBox(tie.left, tie.top - overlap, tie.right, ties["top"].top))
 
+        # An end bar's contacts are centred on it, so for some lengths its wire stops short of
+        # the side bar's wire and leaves a notch; it is then lengthened onto the side bar's.
+        for end in ("bottom", "top"):
+            bar = ties[end]
+            if side == "left" and bar.left > tie.right + 1e-9:
+                cell.shapes(local).insert(db.DBox(tie.left, bar.bottom, bar.left + overlap, bar.top))
+            if side == "right" and bar.right < tie.left - 1e-9:
+                cell.shapes(local).insert(db.DBox(bar.right - overlap, bar.bottom, tie.right, bar.top))
+
     if kind == "ntap":
         n = r["nwell_enclosure"]
         cell.shapes(kit.layer(layout, "nwell")).insert(db.DBox(x0 - t - n, y0 - t - n, x1 + t + n, y1 + t + n))

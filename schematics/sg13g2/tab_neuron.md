@@ -2,9 +2,9 @@
 
 ## 1 Design
 
-The neuron is a weighted average circuit followed by a sigmoid pair. Two NMOS follower pairs (m1x/m2x on tail `sx`, m1y/m2y on tail `sy`) share the PMOS mirror mp1/mp2 and drive `avg`, which settles at the transconductance-weighted average of `vx` and `vy`. The sigmoid pair m3a/m3b on tail `ss` compares `avg` with `vsysoff` and sinks its two branch currents at `ihid` and `ihidb`. The diode mb takes the fixed 5 nA reference at `ibias`, and mtx, mty and mts copy it 1:1 into the three tails. Sections 1 to 9 describe the hand-sized schematic, which carries no capacitor at `avg`. The sizing study of section 10 kept its transistor sizes and added a MIM at `avg`, and the hand-sized schematic is kept as `sizing/sg13g2/hand_sized.spice`.
+The neuron is a weighted average circuit followed by a sigmoid pair. Two NMOS follower pairs (m1x/m2x on tail `sx`, m1y/m2y on tail `sy`) share the PMOS mirror mp1/mp2 and drive `avg`, which settles at the transconductance-weighted average of `vx` and `vy`. The sigmoid pair m3a/m3b on tail `ss` compares `avg` with `vsysoff` and sinks its two branch currents at `ihid` and `ihidb`. The fixed 5 nA reference at `ibias` flows through the diode-connected cascode mcb into the diode mb, and the three tails are copied 1:1 by the bottom devices mtx, mty and mts, each under its own cascode (mcx, mcy, mcs) whose gate sits on `ibias`. The cascodes hold the drains of the bottom copies at the diode voltage, which the plain mirror of the SKY130 schematic does not need.
 
-The circuit, devices and nets are those of the SKY130 schematic, and only the sizes differ. On SG13G2 a low-threshold diode at 5 nA sits so low that its copies carry well above the reference, up to 68 percent with the SKY130 sizes (section 9). The tail mirror is drawn with 2.8 um long fingers of the narrowest width, 0.15 um, the longest mirror that keeps the cell inside the area row with margin. The three pairs are drawn at 0.45 um, the shortest length that the kit can draw in a row. With these sizes the tail_current row is missed at ff_high and fs and is left as an open item (section 9.5). Every other binding row is met.
+Sections 2 to 9 record the hand-sized schematic with the plain four-device mirror that this note began with, and why its tails could not meet the tail_current row at ff_high and fs. Section 10 gives the sizing study that added a MIM at `avg` to that schematic, and section 11 the cascoded tail mirror that the schematic carries now, with its figures at every corner. Apart from the four cascodes and the nets `nb`, `cx`, `cy` and `cs` below them, the circuit, devices and nets are those of the SKY130 schematic. The plain-mirror schematic stands in the project history before the cascode, and `sizing/sg13g2/hand_sized.spice` holds the cascoded one.
 
 All numbers below are for the schematic at tt, 27 °C and 1.2 V, with `vx`, `vy` and `vsysoff` at V_cm = 0.6 V and `ihid`, `ihidb` held at 1.2 V, unless a corner is named. The bench figures come from `signoff sim signoff/tab_neuron_sg13g2.toml BENCH --schematic`, run from the project root, with BENCH one of `dc`, `noise` and `step`. The operating-point values, gate sweeps, capacitances and noise breakdowns of sections 3 to 7 and the mirror probes of section 9 come from probe decks built from the bench decks and run as `ngspice -b DECK` beside the kit's `.spiceinit`, with `cornerMOSlv.lib` at the named corner, one thread a run. The cell areas come from `.venv/bin/python -m goplin.build --kit sg13g2` on copies of the project that carry the sizes of each case in the schematic. The probe decks and the copies are not part of the project.
 
@@ -407,11 +407,9 @@ The spread of the 30 mismatch samples at tt, printed by the same command, is giv
 
 ### 9.5 Open item
 
-The tail_current row is left unmet at ff_high and fs with the low-voltage devices and the SKY130 topology, and it stays an open item of the sign-off (goplin-cells architecture, section 8.2).
+With the plain mirror the tail_current row stayed unmet at ff_high and fs, and it stood as an open item of the sign-off (goplin-cells architecture, section 8.2). The cascoded mirror of section 11 meets it at every corner, and the row has been dropped from the open items.
 
-The way out is the thick-oxide mirror of attempts 33, 34 and 50. It keeps the devices and nets of the SKY130 schematic and changes only the model of the four mirror devices, to sg13_hv_nmos at 0.3/2. The probe of section 9.1, run with `cornerMOShv.lib`, puts its diode at 0.511 V at tt, 0.465 V at ff and 0.555 V at ss, and the copy at 0.45 V carries 0.989 to 0.998 of the reference. With the chosen pairs (attempt 50) the tails read 4.870 to 5.048 nA at the five corners and the supply current 20.14 nA or less, and the 30 samples give a tail sigma of 0.913 nA. The row is then met at every corner with the mismatch that the weights need.
-
-The thick-oxide mirror is not used, because the architecture names sg13_lv_nmos and sg13_lv_pmos as the devices of this kit (goplin-cells architecture, section 2.3), and so does the work item of this cell. That choice is left open for the project. A build of attempt 50 stops with the four mirror devices missing, because the generator draws only the kit's low-voltage devices, so its cell area was not measured.
+The thick-oxide mirror of attempts 33, 34 and 50 was the other way out. It keeps the devices and nets of the SKY130 schematic and changes only the model of the four mirror devices, to sg13_hv_nmos at 0.3/2. The probe of section 9.1, run with `cornerMOShv.lib`, puts its diode at 0.511 V at tt, 0.465 V at ff and 0.555 V at ss, and the copy at 0.45 V carries 0.989 to 0.998 of the reference. With the chosen pairs (attempt 50) the tails read 4.870 to 5.048 nA at the five corners and the supply current 20.14 nA or less, and the 30 samples give a tail sigma of 0.913 nA. It is not used, because the architecture names sg13_lv_nmos and sg13_lv_pmos as the devices of this kit (goplin-cells architecture, section 2.3).
 
 ### 9.6 Caveats
 
