@@ -92,7 +92,7 @@ def test_render_sets_every_group_and_the_capacitor(tmp_path, kit_name):
     path.write_text(text)
     kit = space.kit(kit_name)
     devices, _ = netlist.read(path, "tab_neuron", kit.models.values(), kit.capacitors.values())
-    for group, names in space.GROUPS.items():
+    for group, names in space.groups(kit_name).items():
         for name in names:
             assert (devices[name].w, devices[name].l, devices[name].m) == \
                 (sizes[f"{group}_w"], sizes[f"{group}_l"], sizes[f"{group}_fingers"]), name
@@ -123,6 +123,75 @@ def test_missing_and_unknown_sizes_are_refused():
         space.normalise("sky130", sizes | {"other": 1})
 
 
+@pytest.mark.parametrize("kit_name", KITS)
+def test_cascode_group_is_sg13g2_only(kit_name):
+    assert ("cascode" in space.groups(kit_name)) is (kit_name == "sg13g2")
+    assert space.groups("sg13g2")["cascode"] == ("mcb", "mcx", "mcy", "mcs")
+    assert space.groups("sky130")["tail"] == space.groups("sg13g2")["tail"] == ("mb", "mtx", "mty", "mts")
+
+
+def test_sky130_sizes_naming_the_cascode_are_refused():
+    for extra in ({"cascode_w": 0.5}, {"cascode_l": 1.0}, {"cascode_fingers": 2}):
+        with pytest.raises(space.SpaceError, match="cascode"):
+            space.normalise("sky130", middle("sky130") | extra)
+
+
+@pytest.mark.parametrize("name", ["cascode_w", "cascode_l", "cascode_fingers"])
+def test_sg13g2_sizes_without_the_cascode_are_refused(name):
+    sizes = middle("sg13g2")
+    del sizes[name]
+    with pytest.raises(space.SpaceError, match=name):
+        space.normalise("sg13g2", sizes)
+
+
+@pytest.mark.parametrize("edge", ["low", "high"])
+def test_cascode_length_just_past_the_range_is_refused(edge):
+    r = space.SPACES["sg13g2"]["cascode_l"]
+    inside = r.low if edge == "low" else r.high
+    past = inside - r.step if edge == "low" else inside + r.step
+    assert space.normalise("sg13g2", middle("sg13g2") | {"cascode_l": inside})["cascode_l"] == pytest.approx(inside)
+    with pytest.raises(space.SpaceError, match="cascode_l"):
+        space.normalise("sg13g2", middle("sg13g2") | {"cascode_l": past})
+
+
+def test_cascode_range_is_on_the_sg13g2_grid():
+    width, length = space.SPACES["sg13g2"]["cascode_w"], space.SPACES["sg13g2"]["cascode_l"]
+    assert (width.low, width.step) == (0.15, 0.01) and length.low == 0.45
+    assert space.SPACES["sg13g2"]["tail_l"].low == 0.45
+    assert space.FINGERS["sg13g2"]["cascode_fingers"] == (2, 4)
+
+
+def test_sg13g2_schematic_without_its_cascode_is_refused():
+    base = (ROOT / "schematics" / "sg13g2" / "tab_neuron.spice").read_text()
+    with pytest.raises(space.SpaceError, match="mcs"):
+        space.render("\n".join(line for line in base.splitlines() if not line.startswith("xmcs")), "sg13g2",
+                     middle("sg13g2"))
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_hand_sizes_are_the_groups_of_the_kit(kit_name):
+    found = study.hand_sizes(kit_name, ROOT / "sizing" / kit_name / "hand_sized.spice")
+    assert sorted(found) == sorted(f"{group}_{what}" for group in space.groups(kit_name) for what in ("w", "l", "fingers"))
+    if kit_name == "sg13g2":
+        assert (found["cascode_w"], found["cascode_l"], found["cascode_fingers"]) == (0.15, 1.0, 2)
+        assert (found["tail_w"], found["tail_l"], found["tail_fingers"]) == (0.15, 1.0, 2)
+
+
+def test_start_is_the_hand_sized_point_with_a_capacitor():
+    start = apply.chosen_sizes(ROOT / "sizing" / "sg13g2" / "start.json", "sg13g2")
+    hand = study.hand_sizes("sg13g2", ROOT / "sizing" / "sg13g2" / "hand_sized.spice")
+    assert {name: start[name] for name in hand} == hand
+    assert start["cap_w"] > 0 and start["cap_l"] > 0
+
+
+def test_hand_sizes_of_a_schematic_without_a_group_device_are_refused(tmp_path):
+    text = (ROOT / "sizing" / "sg13g2" / "hand_sized.spice").read_text()
+    path = tmp_path / "tab_neuron.spice"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xmcb")) + "\n")
+    with pytest.raises(space.SpaceError, match="mcb"):
+        study.hand_sizes("sg13g2", path)
+
+
 def test_schematic_without_a_group_device_is_refused():
     base = (ROOT / "schematics" / "sky130" / "tab_neuron.spice").read_text()
     with pytest.raises(space.SpaceError, match="mts"):
@@ -133,6 +202,8 @@ def test_schematic_without_a_group_device_is_refused():
 def test_unknown_kit_has_no_space():
     with pytest.raises(space.SpaceError, match="nokit"):
         space.parameters("nokit")
+    with pytest.raises(space.SpaceError, match="nokit"):
+        space.groups("nokit")
 
 
 def test_apply_prints_the_change_and_writes_on_request(tmp_path):
@@ -148,6 +219,29 @@ def test_apply_prints_the_change_and_writes_on_request(tmp_path):
     assert "+xcavg" in shown.stdout and schematic.read_text() == original
     written = subprocess.run([*command, "--write"], cwd=ROOT, capture_output=True, text=True)
     assert written.returncode == 0 and schematic.read_text() != original
+
+
+def test_apply_resizes_the_sg13g2_cascode(tmp_path):
+    schematic = tmp_path / "tab_neuron.spice"
+    schematic.write_text((ROOT / "schematics" / "sg13g2" / "tab_neuron.spice").read_text())
+    sizes = middle("sg13g2") | {"cascode_w": 0.22, "cascode_l": 2.5, "cascode_fingers": 4}
+    chosen = tmp_path / "chosen.json"
+    chosen.write_text(json.dumps({"kit": "sg13g2", "trial": 1, "sizes": sizes}))
+    done = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "goplin.sizing.apply", "--kit", "sg13g2",
+                           "--sizes", str(chosen), "--schematic", str(schematic), "--write"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    added = [line for line in done.stdout.splitlines() if line.startswith("+xmc")]
+    assert len(added) == 4 and all("w=0.22u l=2.5u" in line and line.endswith("m=4") for line in added)
+
+
+def test_apply_refuses_sky130_sizes_naming_the_cascode(tmp_path):
+    chosen = tmp_path / "chosen.json"
+    chosen.write_text(json.dumps({"kit": "sky130", "trial": 1, "sizes": middle("sky130") | {"cascode_w": 0.5}}))
+    done = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "goplin.sizing.apply", "--kit", "sky130",
+                           "--sizes", str(chosen), "--schematic", str(tmp_path / "absent.spice")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "cascode_w" in done.stderr
 
 
 @pytest.mark.parametrize("text, words", [
@@ -272,7 +366,8 @@ def test_failed_trial_is_counted_and_not_scored():
     run = optuna.create_study(sampler=sampler)
     asked = run.ask()
     sizes = space.suggest(asked, "sky130")
-    study._tell(run, asked, trial.Result(asked.number, sizes, error="ngspice exit 1"), trial.rows("sky130"))
+    study._tell(run, asked, trial.Result(asked.number, sizes, error="ngspice exit 1"), trial.rows("sky130"),
+                study.signoff_names("sky130"))
     records = study.records(run, "sky130")
     assert records[0].state == "failed" and records[0].error == "ngspice exit 1"
     assert math.isnan(records[0].objective)
@@ -287,15 +382,18 @@ def test_ranking_puts_the_sign_off_corners_before_the_crossings():
         assert [entry.number for entry in study.ranking(records)] == [0, 2, 1]
 
 
-def stored_trial(kit_name, figures, area=500.0):
-    """A study of one told trial, with the figures given at every corner of the study."""
+def stored_trial(kit_name, figures, area=500.0, crossing=None):
+    """A study of one told trial, with the figures given at every corner of the study.
+
+    crossing, a dict of figures, is laid over those of ff_hot."""
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     run = optuna.create_study(sampler=study._sampler(1, 4))
     asked = run.ask()
     sizes = space.suggest(asked, kit_name)
     names = [corner.name for corner in study.study_corners(kit_name)]
     result = trial.Result(asked.number, sizes, area, {name: dict(figures) for name in names})
-    study._tell(run, asked, result, trial.rows(kit_name))
+    result.figures["ff_hot"] |= crossing or {}
+    study._tell(run, asked, result, trial.rows(kit_name), study.signoff_names(kit_name))
     return run
 
 
@@ -318,6 +416,87 @@ def test_crossing_alone_is_kept_apart_from_the_sign_off_corners():
     names = [corner.name for corner in corners.read_corners(limits("sky130"), "sky130")]
     entry = study.judged(trial.Result(0, {}, 500.0, stored), trial.rows("sky130"), names)
     assert entry.missed == 1 and entry.signoff_missed == 0
+
+
+def feasible_pair(meets_objective, open_objective):
+    """A feasible trial that meets the crossings and one open at a crossing."""
+    meets = study.Record(0, "complete", {}, 500, meets_objective, [-0.1, -0.1])
+    open_ = study.Record(1, "complete", {}, 500, open_objective, [0.2, -0.1], signoff=[-0.1, -0.1])
+    return meets, open_
+
+
+@pytest.mark.parametrize("objectives", [(0.3, 0.3), (0.3, 0.5), (0.5, 0.3)], ids=["equal", "meets_lower", "open_lower"])
+def test_ranking_puts_crossings_met_ahead_among_feasible_trials(objectives):
+    meets, open_ = feasible_pair(*objectives)
+    missing = study.Record(2, "complete", {}, 500, 0.1, [0.1, -0.1], signoff=[0.1, -0.1])
+    assert meets.feasible and open_.feasible and not missing.feasible
+    assert meets.meets_every_corner and not open_.meets_every_corner
+    for records in ([meets, open_, missing], [missing, open_, meets], [open_, meets, missing]):
+        assert [entry.number for entry in study.ranking(records)] == [0, 1, 2]
+
+
+@pytest.mark.parametrize("objectives, expected", [((0.3, 0.5), [0, 1]), ((0.5, 0.3), [1, 0])])
+def test_ranking_orders_feasible_trials_open_at_a_crossing_by_objective(objectives, expected):
+    first = study.Record(0, "complete", {}, 500, objectives[0], [0.2, -0.1], signoff=[-0.1, -0.1])
+    second = study.Record(1, "complete", {}, 500, objectives[1], [-0.1, 0.4], signoff=[-0.1, -0.1])
+    for records in ([first, second], [second, first]):
+        assert [entry.number for entry in study.ranking(records)] == expected
+
+
+@pytest.mark.parametrize("value, feasible", [(0.0, True), (1e-6, False)])
+def test_feasible_just_past_a_sign_off_margin(value, feasible):
+    entry = study.Record(0, "complete", {}, 500, 0.3, [max(value, -0.1), 0.5], signoff=[value, -0.1])
+    assert entry.feasible is feasible and not entry.meets_every_corner
+
+
+def test_constraints_are_the_sign_off_violations():
+    run = stored_trial("sky130", FIGURES, crossing={"supply_current_na": 31.0})
+    frozen = run.trials[0]
+    names = [row.name for row in trial.rows("sky130")]
+    constraints = {name: frozen.system_attrs[f"constraints:{name}"] for name in names}
+    assert all(value <= 0 for value in constraints.values())
+    entry = study.records(run, "sky130")[0]
+    assert entry.feasible and not entry.meets_every_corner
+    assert [constraints[name] for name in names] == pytest.approx(entry.signoff)
+    assert entry.violations[names.index("supply_current")] > 0
+
+
+def test_trial_without_a_sign_off_corner_is_refused():
+    result = trial.Result(0, {}, 500.0, {"ff_hot": dict(FIGURES)})
+    with pytest.raises(trial.TrialError, match="none of them a sign-off corner"):
+        study.judged(result, trial.rows("sky130"), study.signoff_names("sky130"))
+    with pytest.raises(study.StudyError, match="no sign-off corner"):
+        study.run("sky130", 1, "unused", batch=1, workers=1, corner_names=["ff_hot"], log=lambda line: None)
+
+
+def report_of(tmp_path, crossing):
+    """The report of a study of one trial, with the figures of crossing laid over those of ff_hot."""
+    run = stored_trial("sky130", FIGURES, crossing=crossing)
+    records = study.records(run, "sky130")
+    settings = {"trials": 1, "batch": 1, "seed": 1, "corners": None, "hand_sizes": {},
+                "hand": ROOT / "sizing" / "sky130" / "hand_sized.spice"}
+    best = study.write_report("sky130", records, None, 60.0, 1, settings, tmp_path)
+    return best, (tmp_path / "report.md").read_text()
+
+
+def test_report_names_a_crossing_miss(tmp_path):
+    best, text = report_of(tmp_path, {"supply_current_na": 31.0, "ihid_swing_ratio": 0.91})
+    assert best.feasible
+    assert "| feasible trials, every row met with margin at the sign-off corners | 1 |" in text
+    assert "| feasible trials that also meet every row at the crossings | 0 |" in text
+    assert "| supply_current | ff_hot | 31 | max 27 | max 30 |" in text
+    assert "| ihid_swing | ff_hot | 0.91 | min 0.918 | min 0.9 |" in text
+    assert "ss_cold |" not in text.split("## 3 Crossings")[1]
+    assert "do not bind" in text
+    assert [line for line in text.splitlines() if line.startswith("## ")] == [
+        "## 1 Study", "## 2 Chosen point", "## 3 Crossings", "## 4 Noise against area"]
+
+
+def test_report_of_a_point_meeting_the_crossings(tmp_path):
+    best, text = report_of(tmp_path, {})
+    assert best.meets_every_corner
+    assert "| feasible trials that also meet every row at the crossings | 1 |" in text
+    assert "meets every row with margin at the crossings (ss_cold, ff_hot) as well" in text
 
 
 def test_start_is_the_first_trial(tmp_path):

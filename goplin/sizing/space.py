@@ -21,19 +21,24 @@ class Range:
     step: float
 
 
-# device groups of the neuron that share one size
-GROUPS = {
+# device groups of the neuron that share one size, per kit
+SHARED = {
     "pair":    ("m1x", "m2x", "m1y", "m2y"),
     "load":    ("mp1", "mp2"),
     "tail":    ("mb", "mtx", "mty", "mts"),
     "sigmoid": ("m3a", "m3b"),
+}
+GROUPS = {
+    "sky130": SHARED,
+    "sg13g2": {**SHARED, "cascode": ("mcb", "mcx", "mcy", "mcs")},
 }
 CAPACITOR = "cavg"
 CAPACITOR_NETS = ("avg", "vss")
 
 # Widths are finger widths on a 10 nm step, which also keeps SG13G2 fingers under 0.3 um
 # contacted. SG13G2 lengths start at the kit's shortest row length, and its ranges stay near the
-# hand-sized point, because its cell is already within 7 percent of the area limit there.
+# hand-sized point, because its cell is already within 7 percent of the area limit there. The
+# SG13G2 tail may be short, because its cascode holds the tail's drain.
 SPACES = {
     "sky130": {
         "pair_w":    Range(0.42, 3.0, 0.01), "pair_l":    Range(0.15, 3.0, 0.01),
@@ -46,6 +51,7 @@ SPACES = {
         "pair_w":    Range(0.15, 0.8, 0.01), "pair_l":    Range(0.45, 1.2, 0.01),
         "load_w":    Range(0.15, 1.5, 0.01), "load_l":    Range(0.45, 2.5, 0.01),
         "tail_w":    Range(0.15, 0.4, 0.01), "tail_l":    Range(0.45, 3.5, 0.01),
+        "cascode_w": Range(0.15, 0.4, 0.01), "cascode_l": Range(0.45, 3.0, 0.01),
         "sigmoid_w": Range(0.15, 0.8, 0.01), "sigmoid_l": Range(0.45, 1.2, 0.01),
         "cap_w":     Range(4.0, 28.0, 0.1),  "cap_l":     Range(4.0, 28.0, 0.1),
     },
@@ -54,7 +60,7 @@ SPACES = {
 # finger counts per device; SKY130 keeps the schematic's two fingers
 FINGERS = {
     "sky130": {},
-    "sg13g2": {f"{group}_fingers": (2, 4) for group in GROUPS},
+    "sg13g2": {f"{group}_fingers": (2, 4) for group in GROUPS["sg13g2"]},
 }
 FIXED_FINGERS = 2
 
@@ -69,6 +75,13 @@ def parameters(kit_name):
     return SPACES[kit_name], FINGERS[kit_name]
 
 
+def groups(kit_name):
+    """The kit's device groups, {group: device names}."""
+    if kit_name not in GROUPS:
+        raise SpaceError(f"no device groups for kit '{kit_name}'; known kits are {', '.join(GROUPS)}")
+    return GROUPS[kit_name]
+
+
 def suggest(trial, kit_name):
     """The sizes of an Optuna trial."""
     ranges, choices = parameters(kit_name)
@@ -80,7 +93,7 @@ def suggest(trial, kit_name):
 def normalise(kit_name, sizes):
     """Sizes rounded to their steps, checked against the space, fingers filled in."""
     ranges, choices = parameters(kit_name)
-    fixed = {f"{group}_fingers": FIXED_FINGERS for group in GROUPS if f"{group}_fingers" not in choices}
+    fixed = {f"{group}_fingers": FIXED_FINGERS for group in groups(kit_name) if f"{group}_fingers" not in choices}
     missing = [name for name in (*ranges, *choices) if name not in sizes]
     extra = [name for name in sizes if name not in ranges and name not in choices
              and not (name in fixed and sizes[name] == fixed[name])]
@@ -136,7 +149,7 @@ def capacitor_line(kit_name, w, l):
 def render(text, kit_name, sizes):
     """The schematic text with every group's devices and the averaging capacitor at sizes."""
     sizes = normalise(kit_name, sizes)
-    wanted = {device: group for group, devices in GROUPS.items() for device in devices}
+    wanted = {device: group for group, devices in groups(kit_name).items() for device in devices}
     seen, lines, capacitor = set(), [], False
     for line in text.splitlines():
         match = DEVICE.match(line)

@@ -11,6 +11,7 @@ import math
 import multiprocessing
 import os
 import pathlib
+import re
 import shutil
 import sys
 import time
@@ -18,7 +19,7 @@ import warnings
 
 import optuna
 
-from ..netlist import read
+from ..netlist import SchematicError, read
 from . import apply, corners, space, trial
 from .paths import ROOT, shown
 
@@ -53,7 +54,13 @@ class Record:
 
     @property
     def feasible(self):
-        return self.state == "complete" and all(value <= 0 for value in self.violations)
+        """Every row met with margin at the sign-off corners."""
+        return self.state == "complete" and all(value <= 0 for value in self.signoff)
+
+    @property
+    def meets_every_corner(self):
+        """Every row met with margin at the crossings as well."""
+        return self.feasible and all(value <= 0 for value in self.violations)
 
     @property
     def violation(self):
@@ -113,6 +120,10 @@ def run(kit_name, trials, folder, batch=BATCH, workers=None, seed=SEED, corner_n
         raise StudyError(f"{trials} trials in batches of {batch}: both must be at least 1")
     workers = workers or os.cpu_count() or 1
     chosen = study_corners(kit_name, corner_names)
+    names = signoff_names(kit_name)
+    if not any(corner.name in names for corner in chosen):
+        raise StudyError(f"the corners {', '.join(corner.name for corner in chosen)} hold no sign-off corner "
+                         f"({', '.join(names)}), so no trial could be judged feasible")
     table = trial.rows(kit_name)
     folder = pathlib.Path(folder)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -129,7 +140,7 @@ def run(kit_name, trials, folder, batch=BATCH, workers=None, seed=SEED, corner_n
             jobs = [(kit_name, t.number, space.suggest(t, kit_name), str(folder / f"trial_{t.number:04d}"), chosen)
                     for t in asked]
             for t, result in zip(asked, pool.map(trial.evaluate, jobs)):
-                _tell(study, t, result, table)
+                _tell(study, t, result, table, names)
             done = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE]
             log(f"{kit_name}: {_finished(study)} of {trials} trials, {_finished(study) - len(done)} failed, "
                 f"{time.monotonic() - started:.0f} s")
@@ -155,7 +166,8 @@ def _finished(study):
     return sum(frozen.state.is_finished() for frozen in study.trials)
 
 
-def _tell(study, asked, result, table):
+def _tell(study, asked, result, table, signoff_names):
+    """Tell a trial's objective, with the violations at the sign-off corners as its constraints."""
     asked.set_user_attr("area", result.area)
     asked.set_user_attr("figures", result.figures)
     if result.error:
@@ -163,15 +175,15 @@ def _tell(study, asked, result, table):
         study.tell(asked, state=optuna.trial.TrialState.FAIL)
         return
     try:
-        objective, violations, worst = trial.judge(result, table)
+        entry = judged(result, table, signoff_names)
     except trial.TrialError as error:
         asked.set_user_attr("error", str(error))
         study.tell(asked, state=optuna.trial.TrialState.FAIL)
         return
-    for row, violation in zip(table, violations):
+    for row, violation in zip(table, entry.signoff):
         asked.set_constraint(row.name, violation)
-    asked.set_user_attr("worst", worst)
-    study.tell(asked, objective)
+    asked.set_user_attr("worst", entry.worst)
+    study.tell(asked, entry.objective)
 
 
 def record(frozen, kit_name, table, signoff_names):
@@ -189,27 +201,28 @@ def judged(result, table, signoff_names):
     """A Record of a finished Result, judged over every corner and over the sign-off corners alone."""
     objective, violations, worst = trial.judge(result, table)
     signoff = {name: figures for name, figures in result.figures.items() if name in signoff_names}
-    if signoff:
-        _, at_signoff, _ = trial.judge(dataclasses.replace(result, figures=signoff), table)
-    else:
-        at_signoff = violations
+    if not signoff:
+        raise trial.TrialError(f"trial {result.number} has figures at {', '.join(result.figures) or 'no corner'}, "
+                               f"none of them a sign-off corner")
+    _, at_signoff, _ = trial.judge(dataclasses.replace(result, figures=signoff), table)
     return Record(result.number, "complete", result.sizes or {}, result.area, objective, violations, worst,
                   result.figures, signoff=at_signoff)
 
 
 def ranking(records):
-    """Trials best first: feasible by objective, then the rest by what they miss, failed last.
+    """Trials best first: feasible, then the rest by what they miss, failed last.
 
-    A trial that misses a row is ranked first by the rows it misses at the sign-off corners, then
-    by the rows it misses at any corner, then by the summed violation at the sign-off corners and
-    at every corner. Counting rows first keeps a point that misses only a row out of reach ahead
-    of one that trades that row against the area or another row, and a row out of reach at a
-    crossing alone cannot pull the choice away from the corners that CI signs off."""
+    Feasible trials that also meet every row at the crossings come first, each of the two sets
+    by objective, so a crossing breaks ties among points that CI would sign off but never makes
+    one of them infeasible. A trial that misses a row at the sign-off corners is ranked by the
+    rows it misses there, then by the rows it misses at any corner, then by the summed violation
+    at the sign-off corners and at every corner. Counting rows first keeps a point that misses
+    only a row out of reach ahead of one that trades that row against the area or another row."""
     def key(entry):
         if entry.state != "complete":
             return (2, 0, 0, 0.0, 0.0, entry.number)
         if entry.feasible:
-            return (0, 0, 0, entry.objective, 0.0, entry.number)
+            return (0, int(not entry.meets_every_corner), entry.objective, 0.0, 0.0, entry.number)
         return (1, entry.signoff_missed, entry.missed, entry.signoff_violation, entry.violation, entry.number)
     return sorted(records, key=key)
 
@@ -252,8 +265,13 @@ def _plot(records, best, reference, limit, path):
 
     figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
     done = [entry for entry in records if entry.state == "complete"]
-    for feasible, style, name in ((False, "x", "misses a row"), (True, "o", "meets every row")):
-        chosen = [entry for entry in done if entry.feasible == feasible]
+    classes = (
+        ("x", "misses a row at a sign-off corner", lambda entry: not entry.feasible),
+        ("^", "feasible, open at a crossing",      lambda entry: entry.feasible and not entry.meets_every_corner),
+        ("o", "meets every row at every corner",   lambda entry: entry.meets_every_corner),
+    )
+    for style, name, member in classes:
+        chosen = [entry for entry in done if member(entry)]
         axes.scatter([entry.area for entry in chosen], [entry.objective for entry in chosen], marker=style, s=18,
                      label=f"{name} ({len(chosen)})")
     if best is not None:
@@ -286,6 +304,40 @@ def _corner_table(entry, table, names):
     return lines
 
 
+def open_at_crossings(entry, table, signoff_names):
+    """(row, crossing, figure) of every row that entry misses with margin at a corner outside signoff_names."""
+    found = []
+    for name, figures in entry.figures.items():
+        if name in signoff_names:
+            continue
+        for row in table:
+            if row.figure != "area_um2" and trial.excess(row, figures[row.figure]) > 0:
+                found.append((row, name, figures[row.figure]))
+    return found
+
+
+def _bounds(row, value):
+    """The bound with margin that value lies past, and the locked limit on that side."""
+    if value > row.high:
+        return f"max {row.high:.4g}", f"max {row.maximum:g}"
+    return f"min {row.low:.4g}", f"min {row.minimum:g}"
+
+
+def _crossing_lines(entry, table, signoff, crossings):
+    if not crossings:
+        return ["No crossing was simulated in this run, so only the sign-off corners were judged.", ""]
+    missed = open_at_crossings(entry, table, signoff)
+    if not missed:
+        return [f"The chosen point meets every row with margin at the crossings ({', '.join(crossings)}) as well.", ""]
+    lines = ["The chosen point misses the rows below at the crossings. They stay open, because the crossings are "
+             "not sign-off corners of the limits file.", "",
+             "| row | crossing | figure | bound with margin | locked limit |", "|---|---|---|---|---|"]
+    for row, name, value in missed:
+        bound, limit = _bounds(row, value)
+        lines.append(f"| {row.name} | {name} | {value:.4g} | {bound} | {limit} |")
+    return lines + [""]
+
+
 def _margin(row, value):
     """Distance of value inside the row's locked limit, as a share of the row's scale."""
     inside = min(value - row.minimum, row.maximum - value) / row.scale
@@ -312,6 +364,9 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
         (out / "chosen.json").write_text(json.dumps({"generated_by": command, "kit": kit_name, "trial": best.number, "sizes": best.sizes},
                                                     indent=2, sort_keys=True) + "\n")
 
+    signoff = [name for name in names if name in signoff_names(kit_name)]
+    crossings = [name for name in names if name not in signoff]
+    everywhere = sum(entry.meets_every_corner for entry in records)
     lines = [
         f"# Sizing study of the TAB hidden neuron, {kit_name}",
         "",
@@ -321,7 +376,14 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
         "",
         f"Each trial drew the neuron with its sizes and simulated its schematic netlist at {len(names)} corners "
         f"({', '.join(names)}), one ngspice process per corner. The objective is the worst-corner integrated noise at "
-        f"`avg`, 10 Hz to 1 MHz. Every binding row is a constraint, held at every corner with the study's margin.",
+        f"`avg`, 10 Hz to 1 MHz, over every simulated corner.",
+        "",
+        f"Every binding row is a constraint, held with the study's margin at the sign-off corners of the limits file "
+        f"({', '.join(signoff)}), and a trial that meets them all is feasible. "
+        + (f"The crossings ({', '.join(crossings)}) are judged by the same rows and margins but do not bind. Among "
+           f"feasible trials, one that also meets every row at the crossings ranks ahead of one that does not, and the "
+           f"objective orders each of the two." if crossings else
+           "No crossing was simulated in this run, so feasible trials are ranked by the objective alone."),
         "",
         "The run is summarised in the following table.",
         "",
@@ -329,7 +391,8 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
         "|---|---|",
         f"| trials | {len(records)} |",
         f"| failed trials | {failed} |",
-        f"| trials meeting every row with margin | {feasible} |",
+        f"| feasible trials, every row met with margin at the sign-off corners | {feasible} |",
+        f"| feasible trials that also meet every row at the crossings | {everywhere} |",
         f"| workers | {workers} |",
         f"| batch | {settings['batch']} trials |",
         f"| seed | {settings['seed']} |",
@@ -341,12 +404,16 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
         lines += ["No trial completed, so no point is chosen.", ""]
     else:
         at_signoff = [row.name for row, value in zip(table, best.signoff) if value > 0]
-        anywhere = [row.name for row, value in zip(table, best.violations) if value > 0]
-        state = "meets every row with margin" if best.feasible else \
-            (f"misses {', '.join(at_signoff) or 'no row'} with margin at the sign-off corners and "
-             f"{', '.join(anywhere)} at some corner. No trial misses fewer rows, first at the sign-off corners and then "
-             f"at any, with a smaller summed violation ({best.signoff_violation:.4g} at the sign-off corners, "
-             f"{best.violation:.4g} in all, in units of each row's limit)")
+        if best.meets_every_corner:
+            state = "meets every row with margin at every corner"
+        elif best.feasible:
+            state = ("meets every row with margin at the sign-off corners and misses a row at a crossing, because no "
+                     "feasible trial meets the crossings too")
+        else:
+            state = (f"misses {', '.join(at_signoff)} with margin at the sign-off corners, because no trial is "
+                     f"feasible. No trial misses fewer rows, first at the sign-off corners and then at any, with a "
+                     f"smaller summed violation ({best.signoff_violation:.4g} at the sign-off corners, "
+                     f"{best.violation:.4g} in all, in units of each row's limit)")
         lines += [
             "## 2 Chosen point",
             "",
@@ -365,13 +432,16 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
                       *_corner_table(reference, table, names), ""]
         elif reference is not None:
             lines += [f"The hand-sized schematic failed to simulate: {reference.error}", ""]
-    lines += ["## 3 Noise against area", "", "The plot shows every completed trial.", "",
+        lines += ["## 3 Crossings", "", *_crossing_lines(best, table, signoff, crossings)]
+    lines += ["## 4 Noise against area", "", "The plot shows every completed trial.", "",
               "![noise against area](noise_area.png)", ""]
     if failed:
-        lines += ["## 4 Failed trials", "", "The trials below failed and were not scored.", "",
+        lines += ["## 5 Failed trials", "", "The trials below failed and were not scored.", "",
                   "| trial | reason |", "|---|---|"]
         lines += [f"| {entry.number} | {entry.error[:200]} |" for entry in records if entry.state != "complete"]
         lines += [""]
+    sections = iter(range(1, len(lines) + 1))
+    lines = [re.sub(r"^## \d+ ", lambda match: f"## {next(sections)} ", line) for line in lines]
     (out / "report.md").write_text("\n".join(lines))
     return best
 
@@ -381,7 +451,9 @@ def hand_sizes(kit_name, schematic):
     kit = space.kit(kit_name)
     devices, _ = read(schematic, trial.CELL, kit.models.values(), kit.capacitors.values())
     found = {}
-    for group, names in space.GROUPS.items():
+    for group, names in space.groups(kit_name).items():
+        if names[0] not in devices:
+            raise space.SpaceError(f"{schematic}: no device {names[0]} of the {group} group")
         device = devices[names[0]]
         found |= {f"{group}_w": device.w, f"{group}_l": device.l, f"{group}_fingers": device.m}
     if space.CAPACITOR in devices:
@@ -443,13 +515,16 @@ def main(argv=None):
         settings = {"trials": args.trials, "batch": args.batch, "seed": args.seed, "corners": names,
                     "hand_sizes": hand_sizes(kit_name, hand), "hand": hand}
         best = write_report(kit_name, found, reference, wall, workers, settings, out)
-    except (StudyError, trial.TrialError, space.SpaceError, corners.CornerError, OSError, KeyError) as error:
+    except (StudyError, trial.TrialError, space.SpaceError, corners.CornerError, SchematicError, OSError,
+            KeyError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     if best is None:
         print("study: no trial completed", file=sys.stderr)
         return 1
-    print(f"study: trial {best.number} chosen, {'feasible' if best.feasible else 'infeasible'}, "
+    judgement = ("feasible at every corner" if best.meets_every_corner else
+                 "feasible, open at a crossing" if best.feasible else "infeasible")
+    print(f"study: trial {best.number} chosen, {judgement}, "
           f"noise {best.objective:.4g} mV, area {best.area:.2f} um2")
     return 0
 

@@ -1,14 +1,20 @@
 * ----------------------------------------------------------------------------
-* hand_sized.spice  Neuron schematic before the sizing study, SG13G2
+* hand_sized.spice  Cascoded neuron before the sizing study, SG13G2
 * ----------------------------------------------------------------------------
 
 .subckt tab_neuron vdd vss vx vy vsysoff ibias ihid ihidb avg
 
-* tail mirror
-xmb   ibias ibias   vss vss sg13_lv_nmos w=0.15u l=2.8u  m=2
-xmtx  sx    ibias   vss vss sg13_lv_nmos w=0.15u l=2.8u  m=2
-xmty  sy    ibias   vss vss sg13_lv_nmos w=0.15u l=2.8u  m=2
-xmts  ss    ibias   vss vss sg13_lv_nmos w=0.15u l=2.8u  m=2
+* tail mirror, bottom devices
+xmb   nb    nb      vss vss sg13_lv_nmos w=0.15u l=1.0u  m=2
+xmtx  cx    nb      vss vss sg13_lv_nmos w=0.15u l=1.0u  m=2
+xmty  cy    nb      vss vss sg13_lv_nmos w=0.15u l=1.0u  m=2
+xmts  cs    nb      vss vss sg13_lv_nmos w=0.15u l=1.0u  m=2
+
+* tail mirror, cascodes on the stacked diode
+xmcb  ibias ibias   nb  vss sg13_lv_nmos w=0.15u l=1.0u  m=2
+xmcx  sx    ibias   cx  vss sg13_lv_nmos w=0.15u l=1.0u  m=2
+xmcy  sy    ibias   cy  vss sg13_lv_nmos w=0.15u l=1.0u  m=2
+xmcs  ss    ibias   cs  vss sg13_lv_nmos w=0.15u l=1.0u  m=2
 
 * buffer pairs of the averaging circuit
 xm1x  n1    vx      sx  vss sg13_lv_nmos w=0.3u  l=0.45u m=2
