@@ -438,3 +438,52 @@ The extracted netlist, signed off by `signoff run signoff/tab_neuron_sg13g2.toml
 | step.avg_tau_us | 3.74 | 4.28 | 2.93 | 3.79 | 3.64 | at most 10 |
 
 The midpoint spread on the extracted netlist is 12.71 mV (sigma of 30 samples at tt). The tail row stays open at ff_high and fs with the figures of section 9.3, and the study adds 160 trials to the attempts of section 9.4 without a closer one.
+
+## 11 Cascoded tail mirror
+
+### 11.1 Ratio at every corner
+
+The diode mb sits under the diode-connected cascode mcb, and each copy's cascode holds its drain (`cx`, `cy`, `cs`) near the diode voltage on `nb`. All eight devices are sg13_lv_nmos 0.15/1.0 um with m = 2. The ratios of each copy to the 5 nA reference at V_cm, from a probe copy of the dc bench with an ammeter at each copy's drain, are given below with the node voltages.
+
+| corner  | V(ibias) | V(nb)   | V(cx)   | V(sx)  | ratio x | ratio y | ratio s | dc.tail_current_na |
+|---------|----------|---------|---------|--------|---------|---------|---------|--------------------|
+| tt      | 0.2786   | 0.1305  | 0.1325  | 0.4347 | 1.0011  | 1.0011  | 1.0012  | 5.006              |
+| ss_low  | 0.4559   | 0.2140  | 0.2118  | 0.3153 | 0.9990  | 0.9990  | 0.9991  | 4.995              |
+| ff_high | 0.1124   | 0.0530  | 0.0593  | 0.5499 | 1.0353  | 1.0353  | 1.0357  | 5.177              |
+| sf      | 0.3672   | 0.1722  | 0.1727  | 0.4039 | 1.0002  | 1.0002  | 1.0003  | 5.001              |
+| fs      | 0.1930   | 0.0904  | 0.0937  | 0.4636 | 1.0045  | 1.0045  | 1.0047  | 5.023              |
+
+At ff_high the cascode diode itself sits at 59 mV (2.3 U_T) and is not saturated, so the output cascode lifts `cx` 6.3 mV above `nb`. A bottom device in weak inversion below saturation carries 1 − exp(−V_DS/U_T), which gives 0.8987/0.8713 = 1.031 for the two drain voltages, most of the 1.035 read.
+
+### 11.2 Headroom at ss_low
+
+The probe swept the common input (`vx` = `vy` = `vsysoff`) from 0.05 to 0.8 V in 1 mV steps at ss_low. The lowest input at which each tail still copies within 10 percent is given below.
+
+| mirror            | x and y tails | sigmoid tail | ratio at V_cm (0.54 V) | largest ratio |
+|-------------------|---------------|--------------|------------------------|---------------|
+| plain, 0.15/2.8   | 0.252 V       | 0.239 V      | 1.033                  | 1.091         |
+| cascoded, 0.15/1.0| 0.261 V       | 0.248 V      | 0.999                  | 1.0005        |
+
+The stacked diode costs 9 mV of input range, and V_cm sits 0.28 V above the edge, so the cascode gates are biased from the stacked diode and no low-voltage branch is drawn.
+
+### 11.3 Attempts
+
+Each attempt below was simulated with `signoff sim signoff/tab_neuron_sg13g2.toml dc --schematic`, in the table format of section 9.4. The pairs are 0.3/0.45 and the load 1/2 in every one, and the mirror column gives the bottom devices and then the cascodes. Attempt 54 is the schematic.
+
+| attempt | mirror                     | pairs    | load   | gate area (um²) | conclusion                                                     |
+|---------|----------------------------|----------|--------|-----------------|----------------------------------------------------------------|
+| 53      | 0.15/2.8, cascode 0.15/2.8 | 0.3/0.45 | 1/2    | 16.34           | ff_high 5.114 nA, tail sigma 0.653 nA, too long to sit beside  |
+| 54      | 0.15/1, cascode 0.15/1     | 0.3/0.45 | 1/2    | 12.02           | ff_high 5.177 nA, tail sigma 1.13 nA, chosen                   |
+| 55      | 0.15/0.6, cascode 0.15/0.6 | 0.3/0.45 | 1/2    | 11.06           | ff_high 5.150 nA, tail sigma 1.48 nA                           |
+| 56      | 0.15/0.45, cascode 0.15/0.45 | 0.3/0.45 | 1/2  | 10.70           | ff_high 5.115 nA, tail sigma 1.73 nA                           |
+| 57      | 0.15/1, cascode 0.15/0.45  | 0.3/0.45 | 1/2    | 11.36           | ff_high 5.193 nA                                               |
+| 58      | 0.15/1.4, cascode 0.15/0.7 | 0.3/0.45 | 1/2    | 12.14           | ff_high 5.187 nA, tail sigma 0.946 nA                          |
+| 59      | 0.15/2, cascode 0.15/1     | 0.3/0.45 | 1/2    | 13.22           | ff_high 5.167 nA, tail sigma 0.782 nA                          |
+| 60      | 0.15/1, cascode 0.15/2     | 0.3/0.45 | 1/2    | 13.22           | ff_high 5.151 nA, tail sigma 1.14 nA                           |
+| 61      | 0.3/1, cascode 0.3/1       | 0.3/0.45 | 1/2    | 14.42           | ff_high 5.161 nA, tail sigma 0.774 nA                          |
+
+Every attempt meets tail_current at all five corners on the schematic (4.986 to 5.193 nA) and the supply row (20.58 nA or less). The midpoint spread stays at 14.9 to 15.2 mV. At 1.0 um the bottom and cascode groups stand side by side in the cell, which measures 26.775 × 21.165 um (566.7 um²) with the MIM at 22.08 × 19.965 um, the largest that fits over the groups.
+
+### 11.4 Crossings
+
+On the schematic, dc reads a tail current of 8.49 nA and a supply current of 30.46 nA at ff, 85 °C and 1.08 V, and 4.99 nA and 19.98 nA at ss, −40 °C and 1.32 V (`--corner ff_high --at temp=85 --at vdd=1.08` and `--corner ss_low --at temp=-40 --at vdd=1.32`). The fast and hot crossing is missed. The extracted cell was not run at the crossings yet.
