@@ -41,3 +41,21 @@ def printed(text):
         name, value = line.split(" = ")
         values[name] = float(value)
     return values
+
+
+def metal_probe(kit, layout, cell):
+    """The net id under a point (um) on a metal of cell, from its metals and the cuts between them alone."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    conductors = {name: l2n.make_layer(kit.layer(layout, name), name) for name in kit.metal_stack()}
+    for region in conductors.values():
+        l2n.connect(region)
+    for (lower, upper), (cut_name, *_) in kit.rules["cuts"].items():
+        cut = l2n.make_layer(kit.layer(layout, cut_name), cut_name)
+        l2n.connect(conductors[lower], cut)
+        l2n.connect(cut, conductors[upper])
+    l2n.extract_netlist()
+
+    def probe(layer, point):
+        net = l2n.probe_net(conductors[kit.resolve(layer)], db.DPoint(point.x, point.y))
+        return None if net is None else net.cluster_id
+    return probe

@@ -18,6 +18,8 @@ from goplin.primitives.diff_pair import diff_pair, pattern as pair_pattern
 from goplin.primitives.guard_ring import enclose, guard_ring
 from goplin.primitives.tiled_array import tiled_array
 
+from conftest import metal_probe
+
 PAIR_NETS = {"a": ("tail", "inp", "outa"), "b": ("tail", "inn", "outb")}
 
 
@@ -117,6 +119,14 @@ def test_mirror_ratio_by_width(sky130, layout):
 def test_mirror_refuses_a_shared_output(sky130, layout):
     with pytest.raises(KitError, match="distinct"):
         current_mirror(sky130, layout, "nfet", 1.0, 1.0, 2, "vss", "bias", ["d0", "d0"])
+
+
+@pytest.mark.parametrize("count", [0, 3])
+def test_mirror_and_cascode_refuse_other_row_counts(sky130, layout, count):
+    with pytest.raises(KitError, match=f"mirror: {count} rows; one or two"):
+        current_mirror(sky130, layout, "nfet", 1.0, 1.0, 2, "vss", "bias", ["d0", "d1"], rows=count)
+    with pytest.raises(KitError, match=f"cascode: {count} rows; one or two"):
+        cascode(sky130, layout, "nfet", 1.0, 1.0, 2, CASCODE_NETS, rows=count)
 
 
 # ----------------------------------------------------------------------------
@@ -253,32 +263,18 @@ def side_by_side(kit, layout):
     return levels, groups.column(kit, layout, top, levels, [])
 
 
-def probe_of(kit, layout, cell):
-    """The net id under a point on the track layer of cell, which is flattened first."""
-    cell.flatten(True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    metals = {name: l2n.make_layer(kit.layer(layout, name), name) for name in kit.metal_stack()}
-    for region in metals.values():
-        l2n.connect(region)
-    for (lower, upper), (cut, *_) in kit.rules["cuts"].items():
-        layer = l2n.make_layer(kit.layer(layout, cut), cut)
-        l2n.connect(metals[lower], layer)
-        l2n.connect(layer, metals[upper])
-    l2n.extract_netlist()
-    return lambda point: l2n.probe_net(metals[kit.resolve("track")], point).cluster_id
-
-
 def test_groups_on_one_level_are_joined_and_bridged(sg13g2, layout):
     levels, top = side_by_side(sg13g2, layout)
     places = {instance.cell.name: instance.dcplx_trans for instance in top.each_inst()}
     first, second = sorted((instance.dbbox() for instance in top.each_inst() if instance.cell.name in ("a", "b")),
                            key=lambda box: box.left)
     assert second.left - first.right == pytest.approx(groups.GROUP_SPACE)
-    probe = probe_of(sg13g2, layout, top)
+    top.flatten(True)
+    probe = metal_probe(sg13g2, layout, top)
     nets = {}
     for name, group in [*levels[0], levels[1]]:
         for port_name, port in group.ports.items():
-            nets.setdefault(groups.net_of(port_name), set()).add(probe(places[name] * port.box.center()))
+            nets.setdefault(groups.net_of(port_name), set()).add(probe("track", places[name] * port.box.center()))
     assert all(len(found) == 1 for found in nets.values()), nets
     assert len({found.pop() for found in nets.values()}) == len(nets)
 

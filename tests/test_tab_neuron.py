@@ -15,6 +15,8 @@ from goplin import build, kits, netlist
 from goplin.cells import groups, tab_neuron
 from goplin.kits import KitError
 
+from conftest import metal_probe
+
 SCHEMATIC = "schematics/sky130/tab_neuron.spice"
 KITS      = ["sky130", "sg13g2"]
 
@@ -404,24 +406,6 @@ def test_wider_mirror_output_still_builds(sg13g2, root, tmp_path):
     assert cell.dbbox().width() > plain.dbbox().width()
 
 
-def wiring_probe(kit, layout, cell):
-    """The net id under a point (um) on a metal of cell, from its metals and the cuts between them alone."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    conductors = {name: l2n.make_layer(kit.layer(layout, name), name) for name in kit.metal_stack()}
-    for region in conductors.values():
-        l2n.connect(region)
-    for (lower, upper), (cut_name, *_) in kit.rules["cuts"].items():
-        cut = l2n.make_layer(kit.layer(layout, cut_name), cut_name)
-        l2n.connect(conductors[lower], cut)
-        l2n.connect(cut, conductors[upper])
-    l2n.extract_netlist()
-
-    def probe(layer, point):
-        net = l2n.probe_net(conductors[kit.resolve(layer)], db.DPoint(point.x, point.y))
-        return None if net is None else net.cluster_id
-    return probe
-
-
 def test_tail_nets_join_across_the_level(sg13g2, root):
     devices, _ = netlist.read(root / CASCODED, "tab_neuron", sg13g2.models.values(), sg13g2.capacitors.values())
     layout, cell = tab_neuron.build(sg13g2, root / CASCODED)
@@ -436,7 +420,7 @@ def test_tail_nets_join_across_the_level(sg13g2, root):
         ports[name] = {port_name: places[name] * port.box.center() for port_name, port in group.ports.items()}
 
     cell.flatten(True)
-    probe = wiring_probe(sg13g2, layout, cell)
+    probe = metal_probe(sg13g2, layout, cell)
     labels = label_points(sg13g2, layout, cell)
     track = sg13g2.resolve("track")
     found = {}
@@ -452,11 +436,11 @@ def test_tail_nets_join_across_the_level(sg13g2, root):
 
 def test_largest_mim_over_the_cascoded_groups_keeps_the_box(sg13g2, root, tmp_path):
     text = (root / CASCODED).read_text()
-    assert "w=20.4u l=20.7u" in text
+    drawn = re.search(r"^xcavg\s.*?(w=\S+ l=\S+)", text, flags=re.M)[1]
 
     def sized(w, l):
         path = tmp_path / f"tab_neuron_{w:g}_{l:g}.spice"
-        path.write_text(text.replace("w=20.4u l=20.7u", f"w={w:g}u l={l:g}u"))
+        path.write_text(text.replace(drawn, f"w={w:g}u l={l:g}u"))
         return path
 
     bare_path = tmp_path / "tab_neuron_bare.spice"
@@ -468,7 +452,6 @@ def test_largest_mim_over_the_cascoded_groups_keeps_the_box(sg13g2, root, tmp_pa
     assert box_of(sg13g2, sized(round(w + step, 6), l)).width() == pytest.approx(bare.dbbox().width() + step)
     assert box_of(sg13g2, sized(w, round(l + step, 6))).height() == pytest.approx(bare.dbbox().height() + step)
 
-    # the schematic's capacitor is taller than the groups and grows the cell both ways
-    assert l < 20.7
-    full = box_of(sg13g2, root / CASCODED)
-    assert full.height() > bare.dbbox().height() and full.width() == pytest.approx(bare.dbbox().width())
+    # the schematic carries the largest capacitor that fits
+    assert drawn == f"w={w:g}u l={l:g}u"
+    assert box_of(sg13g2, root / CASCODED) == bare.dbbox()

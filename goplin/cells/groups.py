@@ -367,12 +367,12 @@ def plate_riser(kit, layout, top, line, plate, keepout, high, floor, bounds=None
                     return False
         return True
 
-    steps = int(round((highest - lowest) / RISER_STEP))
     def outside(y):
         if bounds is None:
             return False
         return any(box.bottom < bounds.bottom - 1e-9 or box.top > bounds.top + 1e-9 for _, box in shapes_at(y))
 
+    steps = int(round((highest - lowest) / RISER_STEP))
     places = sorted({kit.snap(lowest + k * (highest - lowest) / max(steps, 1)) for k in range(steps + 1)},
                     key=lambda y: (outside(y), lengthening(y), -y if high else y))
     for y in places:

@@ -4,7 +4,7 @@
 
 from ..kits import KitError
 from .current_mirror import pattern
-from .rows import alternating, finger_row, stack
+from .rows import folded
 
 
 def cascode(kit, layout, kind, w, l, fingers, nets, name="cascode", order=None, rows=1):
@@ -25,14 +25,6 @@ def cascode(kit, layout, kind, w, l, fingers, nets, name="cascode", order=None, 
     terminals = [net for key in ["ref"] + outputs for net in (nets[key][0], nets[key][2])]
     if len(set(terminals)) != len(terminals):
         raise KitError(f"cascode: sources and drains {terminals} are not distinct from each other")
-    if rows not in (1, 2):
-        raise KitError(f"cascode: {rows} rows; one or two are drawn")
 
     sequence = pattern(len(outputs), fingers)
-    sides = {gate: "top"}
-    if rows == 1:
-        return finger_row(kit, layout, kind, w, l, alternating(sequence), nets, sides, order, name)
-    half = len(sequence) // 2
-    upper = finger_row(kit, layout, kind, w, l, alternating(sequence[:half]), nets, sides, order, f"{name}_a")
-    lower = finger_row(kit, layout, kind, w, l, alternating(sequence[half:]), nets, sides, order, f"{name}_b")
-    return stack(kit, layout, [upper, lower], name)
+    return folded(kit, layout, kind, w, l, sequence, nets, {gate: "top"}, order, name, rows)

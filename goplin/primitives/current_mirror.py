@@ -2,10 +2,8 @@
 # primitives/current_mirror.py  Reference and ratioed outputs about a centroid
 # ----------------------------------------------------------------------------
 
-import klayout.db as db
-
-from ..kits import Device, KitError
-from .rows import alternating, finger_row, stack
+from ..kits import KitError
+from .rows import folded
 
 
 def pattern(outputs, fingers):
@@ -29,15 +27,8 @@ def current_mirror(kit, layout, kind, w, l, fingers, source, reference, outputs,
     """
     if len(set(outputs)) != len(outputs) or reference in outputs or source in outputs:
         raise KitError(f"current mirror: output nets {outputs} are not distinct from each other and the rest")
-    if rows not in (1, 2):
-        raise KitError(f"current mirror: {rows} rows; one or two are drawn")
     nets = {"ref": (source, reference, reference)}
     for k, drain in enumerate(outputs):
         nets[f"out{k}"] = (source, reference, drain)
     sequence = pattern(len(outputs), fingers)
-    if rows == 1:
-        return finger_row(kit, layout, kind, w, l, alternating(sequence), nets, {reference: "top"}, order, name)
-    half = len(sequence) // 2
-    upper = finger_row(kit, layout, kind, w, l, alternating(sequence[:half]), nets, {reference: "top"}, order, f"{name}_a")
-    lower = finger_row(kit, layout, kind, w, l, alternating(sequence[half:]), nets, {reference: "top"}, order, f"{name}_b")
-    return stack(kit, layout, [upper, lower], name)
+    return folded(kit, layout, kind, w, l, sequence, nets, {reference: "top"}, order, name, rows)

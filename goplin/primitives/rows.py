@@ -157,6 +157,18 @@ def _diffusion(cell, kit, layout):
     return region.bbox().to_dtype(layout.dbu) if not region.is_empty() else db.DBox()
 
 
+def folded(kit, layout, kind, w, l, sequence, nets, gate_sides, order, name, rows):
+    """The sequence as one row, or with rows = 2 folded in half, the second half drawn below the first."""
+    if rows not in (1, 2):
+        raise KitError(f"{name}: {rows} rows; one or two are drawn")
+    if rows == 1:
+        return finger_row(kit, layout, kind, w, l, alternating(sequence), nets, gate_sides, order, name)
+    half = len(sequence) // 2
+    upper = finger_row(kit, layout, kind, w, l, alternating(sequence[:half]), nets, gate_sides, order, f"{name}_a")
+    lower = finger_row(kit, layout, kind, w, l, alternating(sequence[half:]), nets, gate_sides, order, f"{name}_b")
+    return stack(kit, layout, [upper, lower], name)
+
+
 def stack(kit, layout, rows, name, space=0.4):
     """Rows one below the other in a new cell; the ports of row k > 0 get the suffix @rowk."""
     cell = layout.create_cell(name)
