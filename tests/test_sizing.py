@@ -20,8 +20,8 @@ HEADERS  = ROOT / "tests" / "fixtures" / "signoff_headers"
 TABLES   = ROOT / "tests" / "cases" / "sizing"
 KITS     = ("sky130", "sg13g2")
 
-# The short study's seed gives a ranking unlike the trial order on both kits.
-SHORT_SEED = 4
+# Each kit's short-study seed gives a ranking unlike the trial order.
+SHORT_SEEDS = {"sky130": 4, "sg13g2": 3}
 
 
 def limits(kit_name):
@@ -557,11 +557,14 @@ def test_study_deck_gives_the_benches_figures(tmp_path, kit_name):
 
 @pytest.mark.parametrize("kit_name", KITS)
 def test_short_study_repeats_the_trial_table(tmp_path, kit_name):
-    records, _ = study.run(kit_name, 3, tmp_path, batch=3, workers=2, seed=SHORT_SEED, corner_names=["tt"],
+    seed = SHORT_SEEDS[kit_name]
+    records, _ = study.run(kit_name, 3, tmp_path, batch=3, workers=2, seed=seed, corner_names=["tt"],
                            log=lambda line: None)
     study.trial_table(records, tmp_path / "trials.csv")
     found = study.read_table(tmp_path / "trials.csv")
     expected = study.read_table(TABLES / f"{kit_name}_trials.csv")
+    assert f"--seed {seed} " in (TABLES / f"{kit_name}_trials.csv").read_text().splitlines()[0]
+    assert [row["rank"] for row in expected] != ["1", "2", "3"]
     sized = [name for name in expected[0] if name not in ("rank", "area_um2", "noise_mv", "violation")]
     assert [[row[name] for name in sized] for row in found] == [[row[name] for name in sized] for row in expected]
     assert [row["rank"] for row in found] == [row["rank"] for row in expected]
@@ -576,9 +579,10 @@ def test_missing_trial_table_is_refused(tmp_path):
 
 def test_stored_study_goes_on_to_its_trial_count(tmp_path):
     storage = f"sqlite:///{tmp_path / 'study.db'}"
-    first, _ = study.run("sky130", 2, tmp_path / "a", batch=2, workers=2, seed=SHORT_SEED, corner_names=["tt"],
+    seed = SHORT_SEEDS["sky130"]
+    first, _ = study.run("sky130", 2, tmp_path / "a", batch=2, workers=2, seed=seed, corner_names=["tt"],
                          storage=storage, log=lambda line: None)
-    both, _ = study.run("sky130", 3, tmp_path / "b", batch=2, workers=2, seed=SHORT_SEED, corner_names=["tt"],
+    both, _ = study.run("sky130", 3, tmp_path / "b", batch=2, workers=2, seed=seed, corner_names=["tt"],
                         storage=storage, log=lambda line: None)
     assert [entry.number for entry in both] == [0, 1, 2]
     assert [entry.sizes for entry in both[:2]] == [entry.sizes for entry in first]
