@@ -486,4 +486,21 @@ Every attempt meets tail_current at all five corners on the schematic (4.986 to 
 
 ### 11.4 Crossings
 
-On the schematic, dc reads a tail current of 8.49 nA and a supply current of 30.46 nA at ff, 85 °C and 1.08 V, and 4.99 nA and 19.98 nA at ss, −40 °C and 1.32 V (`--corner ff_high --at temp=85 --at vdd=1.08` and `--corner ss_low --at temp=-40 --at vdd=1.32`). The fast and hot crossing is missed. The extracted cell was not run at the crossings yet.
+On the schematic, dc reads a tail current of 8.49 nA and a supply current of 30.46 nA at ff, 85 °C and 1.08 V, and 4.99 nA and 19.98 nA at ss, −40 °C and 1.32 V (`--corner ff_high --at temp=85 --at vdd=1.08` and `--corner ss_low --at temp=-40 --at vdd=1.32`). The fast and hot crossing is missed.
+
+The same two runs on the extracted cell, without `--schematic`, read 8.485 nA and 30.456 nA at ff, 85 °C and 1.08 V, and 4.993 nA and 19.978 nA at ss, −40 °C and 1.32 V. Both rows miss at the fast and hot crossing on the extracted cell as on the schematic: the bottom diode sits below one thermal voltage there, where no copy of a weak-inversion mirror holds its ratio (design review, section 5, finding R21). The crossing stays an open item of the TAB study, and the other rows were not run at the crossings.
+
+### 11.5 Extracted cell
+
+`signoff run signoff/tab_neuron_sg13g2.toml` on the cascoded cell passes drc, lvs and pex, its seven spec items and its three planted faults, and ends with SIGNOFF PASS. The figures of the extracted netlist are given below.
+
+| figure | tt | ss_low | ff_high | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| dc.supply_current_na | 20.02 | 19.99 | 20.53 | 20.00 | 20.07 | at most 30 |
+| dc.tail_current_na | 5.006 | 4.995 | 5.177 | 5.001 | 5.023 | 4.5 to 5.5 |
+| dc.ihid_swing_ratio | 1.001 | 1.001 | 1.007 | 1.001 | 1.002 | at least 0.9 |
+| noise.avg_noise_mv | 0.158 | 0.153 | 0.164 | 0.158 | 0.158 | at most 5 |
+| step.avg_tau_us | 4.26 | 4.63 | 3.72 | 4.23 | 4.25 | at most 10 |
+
+The cell measures 26.775 × 21.165 um (566.69 um²), the widest sigmoid reads 140.88 mV at ff_high, and the midpoint spread is 13.15 mV (sigma of 30 samples at tt). The fault tail_mirror_x4, a bottom device four times wider in the x tail, is caught by the supply row at ss_low (37.79 nA against 30); at the other corners the supply current stays under its limit (29.46 nA at sf, 24.17 nA at tt, 20.80 nA at fs and 19.20 nA at ff_high). Runs of `signoff sim signoff/tab_neuron_sg13g2.toml dc` on a faulted copy give the tail row, the mean of the three copies, outside its limit at tt, ss_low and sf (6.39, 10.93 and 8.15 nA) and inside it at ff_high and fs (4.73 and 5.27 nA). At ff_high the faulted cell meets both rows, and its supply current falls below the clean cell's; the node voltages of that corner were not probed, so the cause is not given here.
+
