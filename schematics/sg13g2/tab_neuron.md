@@ -421,13 +421,13 @@ The figures of this note are those of the schematic and the cell builds. The dra
 
 ## 10 Sizing study
 
-The study (`python -m goplin.sizing.study --kit sg13g2`, report `sizing/sg13g2/report.md`) ran 160 trials in batches of 8 on 4 workers in 16.9 min, 9.5 trials per minute, with no failed trial. Its first trial was the hand-sized point of section 9.3 with the largest MIM that fits over its groups (20.4 × 20.7 um). The ranges stay near that point, because its cell is already within 6 percent of the area row: finger widths 0.15 to 0.8 um for the pairs, 0.15 to 1.5 um for the load and 0.15 to 0.4 um for the tail mirror, lengths from 0.45 um up to 1.2, 2.5 and 3.5 um, and 2 or 4 fingers a device.
+The study (`python -m goplin.sizing.study --kit sg13g2`, report `sizing/sg13g2/report.md`) was run on the cascoded neuron of section 11, with the cascode's finger width and length among its sizes and its constraints held at the five sign-off corners alone (design review, section 5, finding R21). It ran 160 trials in batches of 8 on 4 workers in 24.3 min, 6.6 trials per minute, with no failed trial. Its first trial was the hand-sized cascoded point with the largest MIM that fits over its groups (22.0 × 19.9 um, `sizing/sg13g2/start.json`). The ranges stay near that point, because its cell is already within 6 percent of the area row: finger widths 0.15 to 0.8 um for the pairs, 0.15 to 1.5 um for the load and 0.15 to 0.4 um for the tail mirror and the cascodes, lengths from 0.45 um up to 1.2, 2.5, 3.5 and 3.0 um, and 2 or 4 fingers a device.
 
-No trial meets every row with margin. Every trial misses the tail row at ff_high, as section 9 predicts, and the supply and tail rows at ff, 85 °C and 1.08 V, where the 5 nA diode sits near 20 mV and the tails carry 11.9 nA on the hand-sized point. A trial that misses a row is ranked by the rows it misses at the sign-off corners, then at any corner, then by its summed violation at the sign-off corners. By that order no trial comes closer than the first one, so the study chose trial 0. Its transistor sizes are the hand-sized ones, and its MIM of 20.4 × 20.7 um (636.7 fF at tt, 1.5 fF/um² and 40 aF/um of edge) is written into `tab_neuron.spice`. The MIM fits over the groups, so the cell stays at 563.62 um² (25.625 × 21.995 um).
+80 trials meet every row with margin at the sign-off corners, and none of them meets the supply and tail rows at ff, 85 °C and 1.08 V as well. The study chose trial 54, the feasible trial of least worst-corner noise (0.1705 mV, at that crossing), with a cell of 592.74 um². Its tail mirror is 0.24/0.97 um and its cascodes 0.22/0.64 um, and it reads 5.163 nA at ff_high on the schematic, and 7.569 nA and 27.71 nA on the tail and supply rows at the fast and hot crossing, against 8.485 nA and 30.46 nA for the hand-sized point. The report lists both crossing misses as open. The chosen sizes stand in `sizing/sg13g2/chosen.json` and were not written into `tab_neuron.spice`: the TAB population study adds the fit error as a second objective and chooses its point from the front of the two, so the schematic keeps the hand-sized cascoded point of section 11.
 
-The MIM lowers the worst-corner noise on the schematic from 0.603 to 0.181 mV, and raises the time constant to 4.11 us at ss_low. `python -m goplin.sizing.gm_check --kit sg13g2` (report `sizing/sg13g2/gm_check.md`) reads g_m = 87.52 nS for both input devices against I_b/(2nU_T) = 87.74 nS, a ratio of 0.997, with n = 1.200 and I_b = 5.448 nA, and a time constant of 3.580 us against C_avg/(g_m1 + g_m2) = 641.1 fF/175.0 nS = 3.663 us, a ratio of 0.977.
+The earlier run of the study, on the plain mirror with the crossings held as constraints, had no feasible trial and chose its first trial, whose MIM of 20.4 × 20.7 um was written into the schematic then. With the cascode and the largest MIM that fits, `python -m goplin.sizing.gm_check --kit sg13g2` (report `sizing/sg13g2/gm_check.md`) reads g_m = 80.43 nS for both input devices against I_b/(2nU_T) = 80.64 nS, a ratio of 0.997, with n = 1.200 and I_b = 5.006 nA, and a time constant of 4.07 us against C_avg/(g_m1 + g_m2) = 669 fF/160.9 nS = 4.159 us, a ratio of 0.979.
 
-The extracted netlist, signed off by `signoff run signoff/tab_neuron_sg13g2.toml` with SIGNOFF OPEN on the tail row alone, gives the following figures.
+The plain-mirror cell with the MIM of the earlier run was signed off by `signoff run signoff/tab_neuron_sg13g2.toml` with SIGNOFF OPEN on the tail row alone, and its extracted netlist gave the following figures. Section 11.5 gives those of the cascoded cell.
 
 | figure | tt | ss_low | ff_high | sf | fs | limit |
 |---|---|---|---|---|---|---|
@@ -437,7 +437,7 @@ The extracted netlist, signed off by `signoff run signoff/tab_neuron_sg13g2.toml
 | noise.avg_noise_mv | 0.161 | 0.156 | 0.166 | 0.160 | 0.161 | at most 5 |
 | step.avg_tau_us | 3.74 | 4.28 | 2.93 | 3.79 | 3.64 | at most 10 |
 
-The midpoint spread on the extracted netlist is 12.71 mV (sigma of 30 samples at tt). The tail row stays open at ff_high and fs with the figures of section 9.3, and the study adds 160 trials to the attempts of section 9.4 without a closer one.
+The midpoint spread on that extracted netlist was 12.71 mV (sigma of 30 samples at tt). The tail row stayed open at ff_high and fs with the figures of section 9.3, and that run of the study added 160 trials to the attempts of section 9.4 without a closer one.
 
 ## 11 Cascoded tail mirror
 

@@ -110,7 +110,7 @@ The one-pole comparison misses on the hand-sized schematic because of the mirror
 
 ## 9 Sizing study
 
-The sizes in `tab_neuron.spice` come from the sizing study (`python -m goplin.sizing.study --kit sky130`), whose report is `sizing/sky130/report.md`. It ran 160 trials in batches of 8 on 4 workers in 10.6 min, 15.1 trials per minute, with no failed trial and 96 trials meeting every row with margin at all seven corners. The first trial was the hand-sized point with the largest MIM that fits over its groups (15.9 × 22.5 um). Trial 140 was chosen, and `python -m goplin.sizing.apply --kit sky130 --write` wrote it into the schematic.
+The sizes in `tab_neuron.spice` come from the sizing study (`python -m goplin.sizing.study --kit sky130`), whose report is `sizing/sky130/report.md`. It ran 160 trials in batches of 8 on 4 workers in 10.6 min, 15.1 trials per minute, with no failed trial and 96 trials meeting every row with margin at all seven corners. The first trial was the hand-sized point with the largest MIM that fits over its groups (15.9 × 22.5 um). Trial 140 was chosen, and `python -m goplin.sizing.apply --kit sky130 --write` wrote it into the schematic. The study was run again with its constraints held at the five sign-off corners alone and the crossings ranked but not binding (design review, section 5, finding R21), in 11.8 min on 4 workers. It drew the same 160 trials, found 97 feasible and 96 of them meeting every row at the crossings too, and chose trial 140 again, so the schematic and its sign-off are unchanged; `sizing/sky130/report.md` is that run's report.
 
 The chosen sizes are listed below, against the hand-sized ones. Widths are per finger, and every device keeps 2 fingers.
 

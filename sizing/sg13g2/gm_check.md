@@ -8,9 +8,9 @@ The schematic `schematics/sg13g2/tab_neuron.spice` was simulated at tt, 27 °C a
 
 | comparison | measured | expected | unit | ratio | result |
 |---|---|---|---|---|---|
-| gm_m1x | 87.52 | 87.74 | nS | 0.997 | ok |
-| gm_m1y | 87.52 | 87.74 | nS | 0.997 | ok |
-| tau_avg | 3.58 | 3.663 | us | 0.977 | ok |
+| gm_m1x | 80.43 | 80.64 | nS | 0.997 | ok |
+| gm_m1y | 80.43 | 80.64 | nS | 0.997 | ok |
+| tau_avg | 4.07 | 4.159 | us | 0.979 | ok |
 
 ## 2 Operating point
 
@@ -18,10 +18,10 @@ The figures behind the comparisons are listed below.
 
 | figure | value |
 |---|---|
-| n m1x m1y | 1.2003 1.2003 |
-| I_b m1x m1y, nA | 5.448 5.448 |
-| g_m1 + g_m2, nS | 175 |
-| C_avg, fF | 641.1 (devices 4.369) |
-| capacitors at avg | xcavg 636.7 fF, from the operating point of c1 inside the kit subcircuit |
-| tau, us | 3.58 |
-| worst g_m | m1y at ratio 0.997 |
+| n m1x m1y | 1.2000 1.2000 |
+| I_b m1x m1y, nA | 5.006 5.006 |
+| g_m1 + g_m2, nS | 160.9 |
+| C_avg, fF | 669 (devices 4.367) |
+| capacitors at avg | xcavg 664.6 fF, from the operating point of c1 inside the kit subcircuit |
+| tau, us | 4.07 |
+| worst g_m | m1x at ratio 0.997 |
