@@ -142,12 +142,23 @@ def mim_case(root, kit_name):
     return root / "tests" / "cases" / f"tab_neuron_mim_{kit_name}.spice"
 
 
-def with_mim(root, tmp_path, kit_name, w=None, l=None, old=None, new=None):
-    """A copy of the MIM case, its size changed to w by l um or one piece of text replaced."""
-    text = mim_case(root, kit_name).read_text()
+def mim_words(text):
+    """The size words of the capacitor line xcavg, as 'w=... l=...'."""
+    found = re.search(r"^xcavg\s.*?(w=\S+ l=\S+)", text, flags=re.M)
+    assert found, "the schematic has no xcavg line with w and l"
+    return found[1]
+
+
+def sized_words(kit_name, w, l):
     unit = "u" if kit_name == "sg13g2" else ""
+    return f"w={w:g}{unit} l={l:g}{unit}"
+
+
+def with_mim(root, tmp_path, kit_name, w=None, l=None, old=None, new=None, source=None):
+    """A copy of the MIM case (or of source), its size changed to w by l um or one piece of text replaced."""
+    text = (source or mim_case(root, kit_name)).read_text()
     if w is not None:
-        text = text.replace(f"w=12{unit} l=12{unit}", f"w={w:g}{unit} l={l:g}{unit}")
+        text = text.replace(mim_words(text), sized_words(kit_name, w, l))
     if old is not None:
         assert old in text
         text = text.replace(old, new)
@@ -156,8 +167,9 @@ def with_mim(root, tmp_path, kit_name, w=None, l=None, old=None, new=None):
     return path
 
 
-def without_mim(root, tmp_path, kit_name):
-    text = "\n".join(line for line in mim_case(root, kit_name).read_text().splitlines() if not line.startswith("xcavg"))
+def without_mim(root, tmp_path, kit_name, source=None):
+    text = (source or mim_case(root, kit_name)).read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("xcavg"))
     path = tmp_path / "tab_neuron_bare.spice"
     path.write_text(text + "\n")
     return path
@@ -229,20 +241,25 @@ def label_points(kit, layout, cell):
     return points
 
 
-@pytest.mark.parametrize("kit_name", KITS)
-def test_mim_that_fits_over_the_groups_keeps_the_box(kit_name, root, tmp_path):
+# The plain mirror's groups on both kits, from the MIM cases, and the cascoded groups of the SG13G2 schematic
+MIM_FITS = [("sky130", None), ("sg13g2", None), ("sg13g2", "schematics/sg13g2/tab_neuron.spice")]
+
+
+@pytest.mark.parametrize("kit_name, schematic", MIM_FITS, ids=["sky130", "sg13g2", "sg13g2_cascoded"])
+def test_mim_that_fits_over_the_groups_keeps_the_box(kit_name, schematic, root, tmp_path):
     kit = kits.load(kit_name)
-    layout, cell = tab_neuron.build(kit, without_mim(root, tmp_path, kit_name))
+    source = root / schematic if schematic else None
+    layout, cell = tab_neuron.build(kit, without_mim(root, tmp_path, kit_name, source))
     bare = cell.dbbox()
     w, l = largest_fit(kit, group_box(cell))
-    assert box_of(kit, with_mim(root, tmp_path, kit_name, w, l)) == bare
+    assert box_of(kit, with_mim(root, tmp_path, kit_name, w, l, source=source)) == bare
 
     # one grid step more on either side shows in the box
     step = kit.rules["grid"]
-    wider = box_of(kit, with_mim(root, tmp_path, kit_name, round(w + step, 6), l))
+    wider = box_of(kit, with_mim(root, tmp_path, kit_name, round(w + step, 6), l, source=source))
     assert wider.width() == pytest.approx(bare.width() + step)
     assert wider.height() == pytest.approx(bare.height())
-    longer = box_of(kit, with_mim(root, tmp_path, kit_name, w, round(l + step, 6)))
+    longer = box_of(kit, with_mim(root, tmp_path, kit_name, w, round(l + step, 6), source=source))
     assert longer.height() == pytest.approx(bare.height() + step)
     assert longer.width() == pytest.approx(bare.width())
 
@@ -434,24 +451,8 @@ def test_tail_nets_join_across_the_level(sg13g2, root):
         assert found[net] == {probe(*labels[net])}, net
 
 
-def test_largest_mim_over_the_cascoded_groups_keeps_the_box(sg13g2, root, tmp_path):
-    text = (root / CASCODED).read_text()
-    drawn = re.search(r"^xcavg\s.*?(w=\S+ l=\S+)", text, flags=re.M)[1]
-
-    def sized(w, l):
-        path = tmp_path / f"tab_neuron_{w:g}_{l:g}.spice"
-        path.write_text(text.replace(drawn, f"w={w:g}u l={l:g}u"))
-        return path
-
-    bare_path = tmp_path / "tab_neuron_bare.spice"
-    bare_path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xcavg")) + "\n")
-    _, bare = tab_neuron.build(sg13g2, bare_path)
+def test_cascoded_schematic_carries_the_largest_mim_that_fits(sg13g2, root, tmp_path):
+    _, bare = tab_neuron.build(sg13g2, without_mim(root, tmp_path, "sg13g2", root / CASCODED))
     w, l = largest_fit(sg13g2, group_box(bare))
-    assert box_of(sg13g2, sized(w, l)) == bare.dbbox()
-    step = sg13g2.rules["grid"]
-    assert box_of(sg13g2, sized(round(w + step, 6), l)).width() == pytest.approx(bare.dbbox().width() + step)
-    assert box_of(sg13g2, sized(w, round(l + step, 6))).height() == pytest.approx(bare.dbbox().height() + step)
-
-    # the schematic carries the largest capacitor that fits
-    assert drawn == f"w={w:g}u l={l:g}u"
+    assert mim_words((root / CASCODED).read_text()) == sized_words("sg13g2", w, l)
     assert box_of(sg13g2, root / CASCODED) == bare.dbbox()
