@@ -13,6 +13,7 @@ import pytest
 from goplin import kits
 from goplin.bridge import copy_gdstk_cell
 from goplin.primitives.guard_ring import guard_ring
+from goplin.primitives.rows import finger_row
 
 
 def count(layout, cell, kit, layer):
@@ -214,9 +215,9 @@ def test_sg13g2_members(sg13g2):
     ("nfet", 0.295, 0.5,  1, ["sg13_lv_nmos", "0.295", "10 nm step", "no contacts"]),
     ("pfet", 0.295, 0.5,  4, ["sg13_lv_pmos", "0.295", "10 nm step", "no contacts"]),
     ("nfet", 0.145, 0.5,  1, ["sg13_lv_nmos", "width", "0.15"]),
-    ("pfet", 1.0,   0.13, 1, ["sg13_lv_pmos", "length 0.13"]),
+    ("pfet", 1.0,   0.125, 1, ["sg13_lv_pmos", "length 0.125", "minimum length 0.13"]),
     ("nfet", 1.0,   0.5,  0, ["sg13_lv_nmos", "finger count", "1"]),
-], ids=["w0p245_n", "w0p245_p", "w0p295_n", "w0p295_p", "w0p145", "l0p13", "fingers0"])
+], ids=["w0p245_n", "w0p245_p", "w0p295_n", "w0p295_p", "w0p145", "l0p125", "fingers0"])
 def test_sg13g2_size_is_refused_and_nothing_is_written(sg13g2, layout, kind, w, l, fingers, words):
     with pytest.raises(kits.KitError) as error:
         sg13g2.mosfet(layout, kind, w, l, fingers)
@@ -227,17 +228,22 @@ def test_sg13g2_size_is_refused_and_nothing_is_written(sg13g2, layout, kind, w, 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
 def test_sg13g2_row_length_limit(sg13g2, layout, kind):
+    """A finger row refuses a length just under its strap limit; a lone device takes the kit's least length."""
     limit, step = sg13g2.rules["min_row_l"], sg13g2.rules["grid"]
     with pytest.raises(kits.KitError) as error:
-        sg13g2.mosfet(layout, kind, 1.0, limit - step, 2)
+        finger_row(sg13g2, layout, kind, 1.0, limit - step, [("a", False), ("a", True)], {"a": ("s", "g", "d")}, {"g": "top"})
     message = str(error.value)
     assert sg13g2.models[kind] in message
     assert f"length {limit - step:g} um is under {limit:g} um" in message
     assert layout.cells() == 0
 
-    device = sg13g2.mosfet(layout, kind, 1.0, limit, 2)
+    row = finger_row(sg13g2, layout, kind, 1.0, limit, [("a", False), ("a", True)], {"a": ("s", "g", "d")}, {"g": "top"})
+    assert row.cell.name == "row"
+
+    least = sg13g2.rules["min_l"]
+    device = sg13g2.mosfet(layout, kind, 1.0, least, 2)
     assert min(contacts_per_region(layout, variant(device), sg13g2)) >= 1
-    assert [box.width() for box in gate_boxes(layout, variant(device), sg13g2)] == [pytest.approx(limit)] * 2
+    assert [box.width() for box in gate_boxes(layout, variant(device), sg13g2)] == [pytest.approx(least)] * 2
 
 
 # ----------------------------------------------------------------------------

@@ -423,7 +423,7 @@ def test_cell_without_boundary_or_pitch_is_refused(sky130, layout):
         tiled_array(sky130, layout, tile(sky130, layout, frame=False), 2, 2)
 
 
-def test_kit_without_a_boundary_layer_needs_a_pitch(sg13g2, layout):
+def test_sg13g2_cell_without_a_boundary_shape_needs_a_pitch(sg13g2, layout):
     cell = layout.create_cell("bare")
     with pytest.raises(KitError, match="no boundary"):
         tiled_array(sg13g2, layout, cell, 1, 1)

@@ -81,6 +81,9 @@ class Kit:
         if l < self.rules["min_l"] - 1e-9:
             raise KitError(f"{device}: length {l} um is under the minimum length {self.rules['min_l']} um")
 
+    def check_row(self, device, l):
+        """Refuse a length that a finger row cannot draw; a kit without such a limit takes every length."""
+
     # ------------------------------------------------------------------------
     # Layers
     # ------------------------------------------------------------------------

@@ -71,6 +71,7 @@ class Sg13g2(Kit):
         "Vmim":      {"drawing": (129, 0)},
         "TopVia1":   {"drawing": (125, 0)},
         "TopMetal1": {"drawing": (126, 0), "pin": (126, 2), "label": (126, 25)},
+        "prBoundary": {"drawing": (189, 4)},
     }
 
     roles = {
@@ -83,6 +84,7 @@ class Sg13g2(Kit):
         "track":     "Metal2",
         "track_cut": "Via2",
         "channel":   "Metal3",
+        "boundary":  "prBoundary",
     }
 
     extent_layers = ("Activ", "GatPoly", "Metal1")
@@ -153,9 +155,13 @@ class Sg13g2(Kit):
         if w < r["contact_w"] - 1e-9 and abs(steps - round(steps)) > 1e-6:
             raise KitError(f"{device}: finger width {w:g} um is under {r['contact_w']:g} um and off the "
                            f"{r['contact_step'] * 1000:g} nm step, where the PCell draws no contacts")
+
+    def check_row(self, device, l):
+        """Refuse a length under which a finger row's straps cannot be drawn, naming the device and the rule."""
+        r = self.rules
         if l < r["min_row_l"] - 1e-9:
             raise KitError(f"{device}: length {l:g} um is under {r['min_row_l']:g} um, which puts the Via1 of "
-                           f"a gate strap within the Via1 space of the next source or drain strap")
+                           f"a gate strap within the Via1 space of the next source or drain strap in a row")
 
     # ------------------------------------------------------------------------
     # Transistors

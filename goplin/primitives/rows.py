@@ -59,6 +59,7 @@ def finger_row(kit, layout, kind, w, l, sequence, nets, gate_sides, order=None, 
     net to the side of its contact pads. order lists the nets from the lowest track up; by
     default nets with pads below come first and nets with pads above last.
     """
+    kit.check_row(kit.models[kind] if kind in kit.models else kind, l)
     widths = dict(w) if isinstance(w, dict) else {device: w for device in nets}
     fingers = plan(sequence, nets, widths)
     w = max(finger.width for finger in fingers)
