@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_schematics.py  Neuron schematics of both kits agree
+# test_schematics.py  Schematics of both kits agree
 # ----------------------------------------------------------------------------
 
 import random
+import re
 
 import pytest
 
@@ -136,6 +137,86 @@ def test_neuron_bulks_follow_polarity(root):
                 continue
             bulk = terminals[-1]
             assert bulk == ("vss" if kind == "nfet" else "vdd"), (kit_name, name)
+
+
+# ----------------------------------------------------------------------------
+# Weight store
+# ----------------------------------------------------------------------------
+
+WEIGHT_STORE = ("sram_bitcell.spice", "sram_array_8x8.spice")
+SIZE = re.compile(r"\b([wl])=\S+", re.IGNORECASE)
+
+
+def generic(path, kit_name):
+    """The schematic's lines without comments, each model name replaced by its polarity and each W and L by its key."""
+    kit = kits.load(kit_name)
+    polarity = {model.lower(): kind for kind, model in (kit.models | kit.capacitors).items()}
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise AssertionError(f"{path}: a continuation line opens the file")
+            lines[-1] += " " + line[1:].strip()
+            continue
+        lines.append(line)
+    result = []
+    for line in lines:
+        words = [polarity.get(word.lower(), word.lower()) for word in SIZE.sub(lambda m: m.group(1).lower() + "=", line).split()]
+        result.append(" ".join(words))
+    return result
+
+
+@pytest.mark.parametrize("name", WEIGHT_STORE)
+def test_weight_store_kits_differ_only_in_models_and_sizes(root, name):
+    sky130 = generic(root / "schematics" / "sky130" / name, "sky130")
+    sg13g2 = generic(root / "schematics" / "sg13g2" / name, "sg13g2")
+    assert sky130 == sg13g2
+    assert any(line.startswith(".subckt") for line in sky130)
+
+
+def test_weight_store_sizes_are_the_kits_own(root):
+    texts = [(root / "schematics" / kit_name / WEIGHT_STORE[0]).read_text() for kit_name in KITS]
+    assert SIZE.findall(texts[0]) and texts[0] != texts[1]
+    for kit_name, text in zip(KITS, texts):
+        other = kits.load(KITS[1 - KITS.index(kit_name)])
+        assert not any(model in text for model in other.models.values())
+
+
+# A change of a net, a multiplier or a device's polarity must still show.
+@pytest.mark.parametrize("old, new", [
+    ("xpdl  q    qb   vss  vss", "xpdl  q    q    vss  vss"),
+    ("xpur  qb   q    vdd  vdd sg13_lv_pmos w=0.3u l=0.13u m=1", "xpur  qb   q    vdd  vdd sg13_lv_pmos w=0.3u l=0.13u m=2"),
+    ("xpgr  blb  wl   qb   vss sg13_lv_nmos", "xpgr  blb  wl   qb   vss sg13_lv_pmos"),
+    ("xpgl  bl   wl   q    vss sg13_lv_nmos w=0.3u l=0.13u m=1\n", ""),
+], ids=["net", "multiplier", "polarity", "device_missing"])
+def test_weight_store_other_differences_are_found(root, tmp_path, old, new):
+    text = (root / "schematics" / "sg13g2" / WEIGHT_STORE[0]).read_text()
+    assert old in text
+    path = tmp_path / WEIGHT_STORE[0]
+    path.write_text(text.replace(old, new, 1))
+    assert generic(root / "schematics" / "sky130" / WEIGHT_STORE[0], "sky130") != generic(path, "sg13g2")
+
+
+def test_weight_store_array_row_change_is_found(root, tmp_path):
+    text = (root / "schematics" / "sg13g2" / WEIGHT_STORE[1]).read_text()
+    path = tmp_path / WEIGHT_STORE[1]
+    path.write_text(text.replace("wl3 vdd vss sram_row8", "wl4 vdd vss sram_row8", 1))
+    assert generic(root / "schematics" / "sky130" / WEIGHT_STORE[1], "sky130") != generic(path, "sg13g2")
+
+
+def test_weight_store_missing_schematic_is_refused(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        generic(tmp_path / WEIGHT_STORE[0], "sg13g2")
+
+
+def test_weight_store_garbled_continuation_is_refused(tmp_path):
+    path = tmp_path / WEIGHT_STORE[0]
+    path.write_text("+ w=0.3u\n.subckt sram_bitcell bl blb wl vdd vss\n.ends\n")
+    with pytest.raises(AssertionError, match="continuation"):
+        generic(path, "sg13g2")
 
 
 # ----------------------------------------------------------------------------

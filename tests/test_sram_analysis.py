@@ -146,6 +146,62 @@ def test_tails_past_the_stable_points_are_no_lobe():
     assert found.lower.side == pytest.approx(4.654e-3, abs=1e-6)
 
 
+# Rail-to-rail inverters put both stable points on the ends of the sweep, where a simulator leaves residues of
+# about 1 uV. f falls from 1.8 V to 0 V between q = 0.80 and 0.84 V, and g between qb = 0.90 and 0.94 V.
+RAIL_F = (0.80, 0.84)
+RAIL_G = (0.90, 0.94)
+
+
+def rail_butterfly(left, right):
+    """f and g from rail to rail, with the residue left added to both ends of f and right to both ends of g."""
+    force = sweep()
+    first = inverter(force, VDD, 0.0, *RAIL_F)
+    second = inverter(force, VDD, 0.0, *RAIL_G)
+    first[force <= RAIL_F[0]] += left
+    first[force >= RAIL_F[1]] += left
+    second[force <= RAIL_G[0]] += right
+    second[force >= RAIL_G[1]] += right
+    return butterfly(force, first, force, second)
+
+
+@pytest.mark.parametrize("left, right", [(1e-6, -1e-6), (-1e-6, 1e-6), (1e-6, 1e-6), (-1e-6, -1e-6)],
+                         ids=["up_down", "down_up", "both_up", "both_down"])
+def test_stable_points_on_the_sweep_ends_are_crossings(left, right):
+    """Lobes of (0.80 - 0) = 0.80 V and (0.90 - 0) = 0.90 V less the 40 mV ramps: the upper-left corner is g's knee
+    (0, 0.94), and the line qb = q + 0.94 meets f's ramp at q = (1.8 + 45 * 0.80 - 0.94) / 46 = 0.801304 V."""
+    found = rail_butterfly(left, right)
+    assert found.crossings == 3
+    assert found.margin == pytest.approx(min(found.upper.side, found.lower.side))
+    assert found.upper.side == pytest.approx(0.801304, abs=1e-5)
+
+
+@pytest.mark.parametrize("residue, meets", [(0.45e-4, True), (0.55e-4, False)])
+def test_residue_just_either_side_of_the_touch(residue, meets):
+    """f stays that far under the rail at both ends while g keeps to it. Along the line of slope 1 through g's end
+    the curves then differ by twice the residue in q + qb, just under or just over the 0.1 mV within which they meet."""
+    found = rail_butterfly(-residue, 0.0)
+    assert (found.crossings == 3) is meets
+    assert (found.margin > 0.5) is meets
+
+
+def test_meetings_in_both_orders():
+    """A run of close points is one meeting, a change of side between far points another, in either direction."""
+    places = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    gap = np.array([5e-5, -5e-5, 0.2, 0.1, -0.1, 0.0])
+    assert snm.meetings(places, gap) == [(0.0, 1.0), pytest.approx((3.5, 3.5)), (5.0, 5.0)]
+    assert snm.meetings(-places[::-1], -gap[::-1]) == [(-5.0, -5.0), pytest.approx((-3.5, -3.5)), (-1.0, 0.0)]
+
+
+def test_real_run_with_stable_points_on_the_rails():
+    """The snm bench on an SG13G2 schematic attempt (pull-ups 0.6/0.13 um) at ss_cold, as signoff sim wrote it. Its
+    hold curves end 1 uV apart with the same sign at both ends, which a plain change of sign read as a lost lobe."""
+    found = read_butterflies(CASES / "snm_rail_ends")
+    for mode in snm.MODES:
+        assert found[mode].crossings == 3
+    assert found["hold"].margin * 1e3 == pytest.approx(481.250, abs=1e-3)
+    assert found["read"].margin * 1e3 == pytest.approx(277.004, abs=1e-3)
+
+
 # ----------------------------------------------------------------------------
 # Real run
 # ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from .waveform import AnalysisError, crossings, read_columns
+from .waveform import AnalysisError, read_columns
 
 HEADER      = ["v-sweep", "force", "sense"]
 MODES       = ("hold", "read")
@@ -17,6 +17,7 @@ NODES       = ("q", "qb")
 SNM_POINTS  = 50        # least rows of a sweep
 SPAN        = 0.01      # of the supply, largest start of a sweep and largest spread of the ends
 BOTH_LOBES  = 3         # crossings of a butterfly that keeps both lobes
+TOUCH       = 1e-4      # V of q + qb, within which the curves meet
 
 
 @dataclasses.dataclass(frozen=True, eq=False)
@@ -143,10 +144,10 @@ def butterfly(q_forced, qb_sensed, qb_forced, q_sensed, names=("curve qb = f(q)"
     gap = np.interp(places, away, along) - np.interp(places, back, beside)
 
     # lobes between the outer crossings, past which lie only the tails of the curves
-    found = crossings(places, gap, 0.0)
+    found = meetings(places, gap)
     inside = np.ones(len(places), bool)
     if len(found) >= BOTH_LOBES:
-        inside = (places >= found[0]) & (places <= found[-1])
+        inside = (places >= found[0][0]) & (places <= found[-1][1])
     places, gap = places[inside], gap[inside]
 
     upper, lower = int(np.argmax(gap)), int(np.argmin(gap))
@@ -163,6 +164,31 @@ def butterfly(q_forced, qb_sensed, qb_forced, q_sensed, names=("curve qb = f(q)"
     q_second, qb_second = np.asarray(q_sensed, float), np.asarray(qb_forced, float)
     return Butterfly(Lobe(float(gap[upper] / 2), upper_corner), Lobe(float(-gap[lower] / 2), lower_corner),
                      len(found), float(margin), (q_first, qb_first), (q_second, qb_second))
+
+
+def meetings(places, gap, touch=TOUCH):
+    """Where the curves meet along q - qb, as (first, last) places: each run of points closer than touch, and each
+    change of side between two neighbours that are farther apart.
+
+    A stable point on a rail sits on the end of the sweep, where the curves differ only by the simulator's residue
+    of either sign, so a plain change of sign would miss it and take the cell for one that lost a lobe."""
+    side = np.where(gap > touch, 1, np.where(gap < -touch, -1, 0))
+    found = []
+    k = 0
+    while k < len(side):
+        if side[k] == 0:
+            last = k
+            while last + 1 < len(side) and side[last + 1] == 0:
+                last += 1
+            found.append((float(places[k]), float(places[last])))
+            k = last + 1
+            continue
+        if k + 1 < len(side) and side[k + 1] == -side[k]:
+            fraction = gap[k] / (gap[k] - gap[k + 1])
+            place = float(places[k] + fraction * (places[k + 1] - places[k]))
+            found.append((place, place))
+        k += 1
+    return found
 
 
 def _point(place, differences, sums):
