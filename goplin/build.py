@@ -27,6 +27,7 @@ CELLS = {
         ("diff_pair",      primitive_cells.diff_pair_cell,      "schematics/sg13g2/diff_pair.spice"),
         ("current_mirror", primitive_cells.current_mirror_cell, "schematics/sg13g2/current_mirror.spice"),
         ("guard_ring",     primitive_cells.guard_ring_cell,     "schematics/sg13g2/guard_ring.spice"),
+        ("tiled_array",    primitive_cells.tiled_array_cell,    "schematics/sg13g2/tiled_array.spice"),
     ],
 }
 

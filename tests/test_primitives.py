@@ -469,13 +469,15 @@ def test_strap_on_a_side_that_is_not_left_or_right_is_refused(sky130, layout):
         tiled_array(sky130, layout, tile(sky130, layout), 2, 2, straps={"vss": "top"})
 
 
-def test_tiled_array_cell_is_drawn_from_its_schematic(sky130, root):
-    layout, cell = primitive_cells.tiled_array_cell(sky130, root / "schematics/sky130/tiled_array.spice")
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_tiled_array_cell_is_drawn_from_its_schematic(kit_name, root):
+    kit = kits.load(kit_name)
+    layout, cell = primitive_cells.tiled_array_cell(kit, root / f"schematics/{kit_name}/tiled_array.spice")
     assert cell.child_instances() == primitive_cells.TILE_ROWS * primitive_cells.TILE_COLUMNS
-    drawn = {metal: region(layout, cell, sky130, metal) for metal in sky130.metal_stack()}
+    drawn = {metal: region(layout, cell, kit, metal) for metal in kit.metal_stack()}
     labels = set()
-    for metal in sky130.metal_stack():
-        for shape in cell.shapes(sky130.layer(layout, metal, "label")).each():
+    for metal in kit.metal_stack():
+        for shape in cell.shapes(kit.layer(layout, metal, "label")).each():
             point = shape.text_trans.disp
             assert drawn[metal].interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() > 0, \
                 shape.text_string
@@ -483,9 +485,157 @@ def test_tiled_array_cell_is_drawn_from_its_schematic(sky130, root):
     assert sorted(labels) == sorted(primitive_cells.TILE_PORTS)
 
 
-def test_tiled_array_cell_refuses_a_device_off_its_row(sky130, root, tmp_path):
-    text = (root / "schematics/sky130/tiled_array.spice").read_text()
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_tiled_array_cell_refuses_a_device_off_its_row(kit_name, root, tmp_path):
+    text = (root / f"schematics/{kit_name}/tiled_array.spice").read_text()
     path = tmp_path / "tiled_array.spice"
     path.write_text(text.replace("xm21  c1  r2", "xm21  c1  r1"))
     with pytest.raises(KitError, match="one nfet for each row and column"):
-        primitive_cells.tiled_array_cell(sky130, path)
+        primitive_cells.tiled_array_cell(kits.load(kit_name), path)
+
+
+# ----------------------------------------------------------------------------
+# SG13G2 tapped unit
+# ----------------------------------------------------------------------------
+
+UNIT_SIZE = (0.3, 0.26)
+HALF_SPACES = {"Activ": 0.105, "GatPoly": 0.09, "Cont": 0.09, "Metal1": 0.09, "Via1": 0.11, "Metal2": 0.105}
+
+
+def frame_of(kit, layout, cell):
+    box = region(layout, cell, kit, "boundary").bbox().to_dtype(layout.dbu)
+    return db.DBox(*(round(value, 6) for value in (box.left, box.bottom, box.right, box.top)))
+
+
+def child(cell, prefix):
+    return next(instance for instance in cell.each_inst() if instance.cell.name.startswith(prefix))
+
+
+def test_sg13g2_unit_ports_and_boundary(sg13g2, layout):
+    unit = primitive_cells.tapped_unit_sg13g2(sg13g2, layout, *UNIT_SIZE)
+    frame = frame_of(sg13g2, layout, unit.cell)
+    assert (frame.left, frame.bottom) == (0, 0)
+    assert {name: port.layer for name, port in unit.ports.items()} == {"r": "Metal1", "c": "Metal2", "vss": "Metal1"}
+    for name in ("r", "vss"):
+        box = unit.port(name).box
+        assert (box.left, box.right) == (0, frame.right), name
+    assert unit.port("vss").box.center().y == 0
+    column = unit.port("c").box
+    assert (column.bottom, column.top) == (0, frame.top)
+    for port in unit.ports.values():
+        metal = region(layout, unit.cell, sg13g2, port.layer)
+        assert (db.Region(port.box.to_itype(layout.dbu)) - metal).is_empty()
+
+
+def test_sg13g2_unit_ties_gate_drain_and_source_to_its_ports(sg13g2, layout):
+    unit = primitive_cells.tapped_unit_sg13g2(sg13g2, layout, *UNIT_SIZE)
+    nfet = sg13g2.mosfet(layout, "nfet", *UNIT_SIZE)
+    place = child(unit.cell, "nfet").dcplx_trans
+    probe = metal_probe(sg13g2, layout, unit.cell)
+    nets = {}
+    for terminal, port in (("g0", "r"), ("sd1", "c"), ("sd0", "vss")):
+        terminal_net = probe("Metal1", place * nfet.port(terminal).box.center())
+        assert terminal_net == probe(unit.port(port).layer, unit.port(port).box.center()), port
+        nets[port] = terminal_net
+    assert len(set(nets.values())) == 3
+
+
+def test_sg13g2_unit_tap_is_centred_on_the_bottom_edge(sg13g2, layout):
+    unit = primitive_cells.tapped_unit_sg13g2(sg13g2, layout, *UNIT_SIZE)
+    frame = frame_of(sg13g2, layout, unit.cell)
+    tap = child(unit.cell, "ptap")
+    bar = tap.dcplx_trans * region(layout, tap.cell, sg13g2, "tap").bbox().to_dtype(layout.dbu)
+    assert bar.center().y == pytest.approx(0)
+    assert (bar.left, bar.right) == (0, pytest.approx(frame.right))
+    assert not region(layout, tap.cell, sg13g2, "pSD").is_empty()
+    assert sg13g2.mos_regions(layout, unit.cell)["ptap"].count() == 1
+
+
+def test_sg13g2_unit_keeps_half_the_spacing_inside_its_edges(sg13g2, layout):
+    unit = primitive_cells.tapped_unit_sg13g2(sg13g2, layout, *UNIT_SIZE)
+    frame = frame_of(sg13g2, layout, unit.cell)
+    nfet = child(unit.cell, "nfet")
+    for layer, half in HALF_SPACES.items():
+        if layer in ("Activ", "GatPoly"):
+            box = nfet.dcplx_trans * region(layout, nfet.cell, sg13g2, layer).bbox().to_dtype(layout.dbu)
+            assert box.inside(frame.enlarged(1e-6 - half, 1e-6 - half)), layer
+        elif layer != "Metal2":
+            box = region(layout, unit.cell, sg13g2, layer).bbox().to_dtype(layout.dbu)
+            assert box.top <= frame.top - half + 1e-9, layer
+
+    # The rail and gate line reach the side edges and the column line the top edge, to join the next tile.
+    column = unit.port("c").box
+    assert HALF_SPACES["Metal2"] <= column.left and column.right <= frame.right - HALF_SPACES["Metal2"]
+
+
+def test_sg13g2_mirrored_rows_and_abutted_columns_keep_their_spacing(sg13g2, layout):
+    unit = primitive_cells.tapped_unit_sg13g2(sg13g2, layout, *UNIT_SIZE)
+    array = tiled_array(sg13g2, layout, unit, 3, 3, row_ports=("r",), column_ports=("c",), straps={"vss": "left"})
+    for layer, half in HALF_SPACES.items():
+        found = region(layout, array.cell, sg13g2, layer).space_check(round(2 * half / layout.dbu))
+        assert found.count() == 0, layer
+
+
+def test_sg13g2_array_pitch_is_the_unit_boundary(sg13g2, layout):
+    unit = primitive_cells.tapped_unit_sg13g2(sg13g2, layout, *UNIT_SIZE)
+    frame = frame_of(sg13g2, layout, unit.cell)
+    array = tiled_array(sg13g2, layout, unit, 3, 2, row_ports=("r",), column_ports=("c",))
+    assert array.pitch == (frame.width(), frame.height())
+    assert array.port("c1").box.top == pytest.approx(3 * frame.height())
+    assert array.port("r2").box.right == pytest.approx(2 * frame.width())
+
+
+@pytest.mark.parametrize("w, l, words", [
+    (0.3,   0.25,  "under the Metal1 space of 0.18 um"),
+    (0.3,   0.255, "off the 5 nm grid"),
+    (0.295, 0.26,  "off the 10 nm step"),
+    (0.14,  0.26,  "under the minimum width"),
+])
+def test_sg13g2_unit_refuses_a_size_past_its_limits(sg13g2, layout, w, l, words):
+    with pytest.raises(KitError, match=words):
+        primitive_cells.tapped_unit_sg13g2(sg13g2, layout, w, l)
+
+
+def test_sg13g2_unit_takes_the_sizes_at_its_limits(sg13g2, layout):
+    primitive_cells.tapped_unit_sg13g2(sg13g2, layout, 0.3, 0.26, name="short")
+    primitive_cells.tapped_unit_sg13g2(sg13g2, layout, 0.29, 0.26, name="narrow")
+
+
+def test_sg13g2_tiled_array_cell_places_each_tile_on_the_pitch(sg13g2, root):
+    layout, cell = primitive_cells.tiled_array_cell(sg13g2, root / "schematics/sg13g2/tiled_array.spice")
+    frame = frame_of(sg13g2, layout, layout.cell("tapped_unit"))
+    places = sorted((round(box.left, 3), round(box.bottom, 3), instance.dcplx_trans.is_mirror())
+                    for instance in cell.each_inst() for box in [instance.dcplx_trans * frame])
+    expected = sorted((round(j * frame.width(), 3), round(i * frame.height(), 3), i % 2 == 1)
+                      for i in range(primitive_cells.TILE_ROWS) for j in range(primitive_cells.TILE_COLUMNS))
+    assert places == expected
+
+    probe = metal_probe(sg13g2, layout, cell)
+    nets = set()
+    for metal in sg13g2.metal_stack():
+        for shape in cell.shapes(sg13g2.layer(layout, metal, "label")).each():
+            point = shape.text_trans.disp
+            nets.add(probe(metal, db.DPoint(point.x * layout.dbu, point.y * layout.dbu)))
+    assert None not in nets and len(nets) == len(primitive_cells.TILE_PORTS)
+
+
+@pytest.mark.parametrize("schematic, error", [
+    ("schematics/sky130/tiled_array.spice", "neither a transistor nor a capacitor of the kit"),
+    ("schematics/sg13g2/missing.spice",     "cannot be read"),
+])
+def test_sg13g2_tiled_array_cell_refuses_a_wrong_schematic(sg13g2, root, schematic, error):
+    with pytest.raises(netlist.SchematicError, match=error):
+        primitive_cells.tiled_array_cell(sg13g2, root / schematic)
+
+
+def test_sg13g2_tiled_array_cell_refuses_a_length_under_the_unit_limit(sg13g2, root, tmp_path):
+    path = tmp_path / "tiled_array.spice"
+    path.write_text((root / "schematics/sg13g2/tiled_array.spice").read_text().replace("l=0.26u", "l=0.25u"))
+    with pytest.raises(KitError, match="Metal1 space"):
+        primitive_cells.tiled_array_cell(sg13g2, path)
+
+
+def test_tiled_array_cell_refuses_a_kit_without_a_unit(sg13g2, root, monkeypatch):
+    monkeypatch.setattr(sg13g2, "name", "nokit")
+    with pytest.raises(KitError, match="kit nokit has no tapped unit"):
+        primitive_cells.tiled_array_cell(sg13g2, root / "schematics/sg13g2/tiled_array.spice")

@@ -2,6 +2,8 @@
 # cells/primitive_cells.py  Each primitive alone, for its own sign-off
 # ----------------------------------------------------------------------------
 
+import math
+
 import gdstk
 import klayout.db as db
 
@@ -135,6 +137,96 @@ def tapped_unit(kit, layout, w, l, name="tapped_unit"):
     return Device(layout.cell(name), ports, "nfet", w, l, 1)
 
 
+def tapped_unit_sg13g2(kit, layout, w, l, name="tapped_unit"):
+    """The SG13G2 tapped unit: the kit's nfet PCell over a p-tap on the bottom edge, its drain on a column line.
+
+    The ports are those of the SKY130 unit, with the gate line and the rail on Metal1 and the
+    column line on Metal2. The tap bar, the rail and the gate line run from edge to edge, so that
+    abutted columns join them, and every other shape keeps half its spacing inside the edges.
+    """
+    r = kit.rules
+    space = r["metal_space"]["Metal1"]
+    nfet = kit.mosfet(layout, "nfet", w, l, 1, gate="top")
+    source, drain, pad = (nfet.port(key).box for key in ("sd0", "sd1", "g0"))
+    if kit.snap(pad.left) != round(pad.left, 6):
+        raise KitError(f"{kit.models['nfet']}: length {l:g} um centres the gate pad off the "
+                       f"{r['grid'] * 1000:g} nm grid")
+    nearest = min(gap(pad, source), gap(pad, drain))
+    if nearest < space - 1e-9:
+        raise KitError(f"{kit.models['nfet']}: length {l:g} um puts the gate pad's Metal1 {nearest:.3f} um "
+                       f"from a source or drain strap, under the Metal1 space of {space:g} um")
+    poly = kit.flat(layout, nfet.cell, "poly").bbox().to_dtype(layout.dbu)
+    diffusion = nfet.diffusion
+
+    # landing, column line and gate line, in the device's place
+    # The Via1 landing grows away from the gate pad only, so it keeps the drain strap's clearance.
+    _, size, _, _, end = r["cuts"][("Metal1", "Metal2")]
+    across = size + 2 * r["via_side"]
+    reach = max(size + 2 * end, kit.snap_up(r["metal_area"]["Metal1"] / across))
+    landing = db.DBox(drain.left, drain.top - reach, drain.left + across, drain.top)
+    centre = landing.center()
+    column = max(r["metal_width"]["Metal2"], size + 2 * r["via_top_side"]) / 2
+    line_bottom = max(source.top, drain.top) + space
+    line_top = max(line_bottom + r["metal_width"]["Metal1"], pad.top)
+
+    # across: the diffusion half the active space inside both side edges
+    edge = kit.snap_up(r["diff_space"] / 2)
+    x = edge - diffusion.left
+    width = kit.snap_up(max(diffusion.right + x + edge,
+                            landing.right + x + space / 2,
+                            centre.x + column + x + r["metal_space"]["Metal2"] / 2))
+
+    # up: tap, diffusion clear of its implant and rail, gate line
+    tie = r["tap_width"] / 2
+    rail = r["tie_width"] / 2
+    y = kit.snap_up(max(tie + r["tap_psd"] + r["psd_nfet_gate"] - diffusion.bottom,
+                        rail + space - landing.bottom))
+    height = kit.snap_up(max(line_top + y + space / 2, poly.top + y + r["poly_space"] / 2))
+
+    cell = layout.create_cell(name)
+    shift = db.DTrans(db.DVector(x, y))
+    cell.insert(db.DCellInstArray(nfet.cell.cell_index(), shift))
+    tap = kit.tap(layout, "ptap", db.DBox(0, -tie, width, tie))
+    cell.insert(db.DCellInstArray(tap.cell.cell_index(), db.DTrans()))
+
+    def add(layer, box):
+        cell.shapes(kit.layer(layout, layer)).insert(box)
+
+    # source down to the rail
+    rail_box = db.DBox(0, -rail, width, rail)
+    add("Metal1", rail_box)
+    add("Metal1", db.DBox(source.left + x, 0, source.right + x, source.top + y))
+
+    # drain up to the column line
+    via_x, via_y = centre.x + x, centre.y + y
+    add("Metal1", shift * landing)
+    add("Via1", db.DBox(via_x - size / 2, via_y - size / 2, via_x + size / 2, via_y + size / 2))
+    column_box = db.DBox(via_x - column, 0, via_x + column, height)
+    add("Metal2", column_box)
+
+    # gate line across the tile
+    line = db.DBox(0, line_bottom + y, width, line_top + y)
+    add("Metal1", line)
+
+    add("boundary", db.DBox(0, 0, width, height))
+    ports = {
+        "r":   Port("Metal1", line),
+        "c":   Port("Metal2", column_box),
+        "vss": Port("Metal1", rail_box),
+    }
+    return Device(cell, ports, "nfet", w, l, 1)
+
+
+def gap(first, second):
+    """Euclidean distance between two boxes, 0 where they touch or overlap."""
+    dx = max(0.0, second.left - first.right, first.left - second.right)
+    dy = max(0.0, second.bottom - first.top, first.bottom - second.top)
+    return math.hypot(dx, dy)
+
+
+UNIT_DRAWINGS = {"sky130": tapped_unit, "sg13g2": tapped_unit_sg13g2}
+
+
 def tiled_array_cell(kit, schematic, layout=None):
     """The tapped unit in rows mirrored onto each other, a gate line a row and a drain line a column."""
     devices, ports = netlist.read(schematic, "tiled_array", kit.models.values(), kit.capacitors.values())
@@ -153,7 +245,9 @@ def tiled_array_cell(kit, schematic, layout=None):
     if layout is None:
         layout = db.Layout()
         layout.dbu = 0.001
-    unit = tapped_unit(kit, layout, w, l)
+    if kit.name not in UNIT_DRAWINGS:
+        raise KitError(f"kit {kit.name} has no tapped unit for tiled_array")
+    unit = UNIT_DRAWINGS[kit.name](kit, layout, w, l)
     array = tiled_array(kit, layout, unit, TILE_ROWS, TILE_COLUMNS, name="tiled_array",
                         row_ports=("r",), column_ports=("c",), straps={"vss": "left"})
     for name in TILE_PORTS:

@@ -103,9 +103,11 @@ class Sg13g2(Kit):
         "gate_contact":    0.14,    # contact on poly to diffusion
         "poly_contact":    0.07,    # poly around a contact
         "poly_pad":        0.30,
+        "poly_space":      0.18,
         "diff_space":      0.21,
         "psd_enclosure":   0.18,    # of p+ diffusion in the well
         "psd_gate":        0.30,    # of a PFET gate
+        "psd_nfet_gate":   0.30,    # pSD to an NFET gate, pSD.j
         "nwell_enclosure": 0.31,    # of p+ diffusion, and of the ring ties
         "tap_nwell":       0.24,    # well around a lone well tie
         "tap_psd":         0.03,    # pSD around a substrate tie
