@@ -28,6 +28,8 @@ CELLS = {
         ("current_mirror", primitive_cells.current_mirror_cell, "schematics/sg13g2/current_mirror.spice"),
         ("guard_ring",     primitive_cells.guard_ring_cell,     "schematics/sg13g2/guard_ring.spice"),
         ("tiled_array",    primitive_cells.tiled_array_cell,    "schematics/sg13g2/tiled_array.spice"),
+        ("sram_bitcell",   sram_bitcell.build,                  "schematics/sg13g2/sram_bitcell.spice"),
+        ("sram_array_8x8", sram_array.build,                    "schematics/sg13g2/sram_array_8x8.spice"),
     ],
 }
 

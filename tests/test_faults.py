@@ -9,7 +9,8 @@ import tomllib
 
 import pytest
 
-CONFIGS = ["signoff/tab_neuron_sky130.toml", "signoff/tab_neuron_sg13g2.toml", "signoff/weight_sram_sky130.toml"]
+CONFIGS = ["signoff/tab_neuron_sky130.toml", "signoff/tab_neuron_sg13g2.toml", "signoff/weight_sram_sky130.toml",
+           "signoff/weight_sram_sg13g2.toml"]
 PATCHES = sorted(path.name for path in (pathlib.Path(__file__).parent / "faults").glob("*.patch"))
 
 

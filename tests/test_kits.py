@@ -292,6 +292,40 @@ def test_sg13g2_ports_lie_on_drawn_metal(sg13g2, layout, gate):
         assert device.port("g0").box.top < 0
 
 
+@pytest.mark.parametrize("kind, w, l", [
+    ("nfet", 0.3, 0.13), ("pfet", 0.3, 0.13), ("nfet", 0.6, 0.15), ("nfet", 1.0, 0.25), ("pfet", 0.5, 0.5),
+])
+@pytest.mark.parametrize("gate", ["top", "bottom"])
+def test_sg13g2_clear_gate_pad_keeps_the_metal_space_from_the_straps(sg13g2, layout, kind, w, l, gate):
+    device = sg13g2.mosfet(layout, kind, w, l, 1, gate=gate, clear=True)
+    pad = db.Region(device.port("g0").box.to_itype(layout.dbu))
+    straps = db.Region()
+    for name in ("sd0", "sd1"):
+        straps.insert(device.port(name).box.to_itype(layout.dbu))
+    space = round(sg13g2.rules["metal_space"]["Metal1"] / layout.dbu)
+    assert pad.separation_check(straps, space).is_empty()
+
+
+@pytest.mark.parametrize("gate", ["top", "bottom"])
+def test_sg13g2_short_gate_pad_moves_out_only_when_cleared(sg13g2, layout, gate):
+    """At 0.13 um the pad's Metal1 at the least poly contact distance is within M1.b of the straps."""
+    r = sg13g2.rules
+    least = r["gate_contact"] + r["contact"] / 2
+    space = round(r["metal_space"]["Metal1"] / layout.dbu)
+    offsets = []
+    for clear in (False, True):
+        device = sg13g2.mosfet(layout, "nfet", 0.3, 0.13, 1, gate=gate, clear=clear)
+        centre = device.port("g0").box.center().y
+        offsets.append(centre - device.w if gate == "top" else -centre)
+        pad = db.Region(device.port("g0").box.to_itype(layout.dbu))
+        straps = db.Region()
+        for name in ("sd0", "sd1"):
+            straps.insert(device.port(name).box.to_itype(layout.dbu))
+        assert pad.separation_check(straps, space).is_empty() == clear
+    assert offsets[0] == pytest.approx(least)
+    assert offsets[1] > least + 0.05
+
+
 def test_sg13g2_same_device_is_drawn_once(sg13g2, layout):
     first = sg13g2.mosfet(layout, "pfet", 1.0, 0.5, 2)
     cells = layout.cells()

@@ -13,8 +13,12 @@ from goplin import netlist
 from goplin.cells import sram_array, sram_bitcell
 from goplin.kits import KitError
 
+from conftest import metal_probe
+
 BITCELL = "schematics/sky130/sram_bitcell.spice"
 ARRAY   = "schematics/sky130/sram_array_8x8.spice"
+PCELL_BITCELL = "schematics/sg13g2/sram_bitcell.spice"
+PCELL_ARRAY   = "schematics/sg13g2/sram_array_8x8.spice"
 
 
 def region(layout, cell, kit, layer):
@@ -28,9 +32,9 @@ def gates(layout, cell, kit):
                   for polygon in found.each())
 
 
-def resized(root, tmp_path, names, w=None, l=None):
+def resized(root, tmp_path, names, w=None, l=None, source=BITCELL):
     """A copy of the bitcell schematic with the devices named given w or l."""
-    text = (root / BITCELL).read_text()
+    text = (root / source).read_text()
     for name in names:
         if w is not None:
             text, count = re.subn(rf"^(x{name}\s.*?\bw=)[0-9.]+", rf"\g<1>{w:g}", text, flags=re.M)
@@ -45,7 +49,7 @@ def resized(root, tmp_path, names, w=None, l=None):
 
 def labels(kit, layout, cell):
     """{text: layer} of the labels in cell, each checked to lie on a shape of its layer."""
-    layers = ["li1"] + kit.metal_stack()[1:]
+    layers = kit.metal_stack()
 
     # Every region is merged before the labels are read. KLayout 0.30.12 stopped on an internal error
     # when a region of the freshly built cell was first evaluated inside the loop over its labels.
@@ -246,4 +250,258 @@ def test_array_builds_the_same_bytes_under_two_hash_seeds(root, tmp_path):
         assert done.returncode == 0, done.stderr
         written.append([(out / "sky130" / "gds" / f"{name}.gds").read_bytes()
                         for name in ("sram_bitcell", "sram_array_8x8", "tiled_array")])
+    assert written[0] == written[1]
+
+
+# ----------------------------------------------------------------------------
+# SG13G2 bitcell from PCells
+# ----------------------------------------------------------------------------
+
+def pcell_bitcell(kit, root, schematic=PCELL_BITCELL):
+    layout, cell = sram_bitcell.build(kit, root / schematic)
+    return layout, cell, layout.cell(sram_bitcell.CORE)
+
+
+def frame_of(kit, layout, cell):
+    return region(layout, cell, kit, "boundary").bbox()
+
+
+def test_sg13g2_sizes_come_from_the_schematic(sg13g2, root, tmp_path):
+    layout, cell, _ = pcell_bitcell(sg13g2, root)
+    assert gates(layout, cell, sg13g2) == [(0.3, 0.13)] * 4 + [(0.6, 0.13)] * 2
+
+    changed = resized(root, tmp_path, ["pdl", "pdr"], w=1.26, l=0.2, source=PCELL_BITCELL)
+    layout, cell = sram_bitcell.build(sg13g2, changed)
+    assert gates(layout, cell, sg13g2) == [(0.3, 0.13)] * 4 + [(1.26, 0.2)] * 2
+
+
+@pytest.mark.parametrize("pair, w, l", [
+    (["pgl", "pgr"], 2.4, None), (["pul", "pur"], None, 0.5), (["pdl", "pdr"], 0.3, None), (["pgl", "pgr"], None, 0.2),
+], ids=["access_w2p4", "pull_up_l0p5", "pull_down_w0p3", "access_l0p2"])
+def test_sg13g2_other_sizes_are_drawn(sg13g2, root, tmp_path, pair, w, l):
+    layout, cell = sram_bitcell.build(sg13g2, resized(root, tmp_path, pair, w=w, l=l, source=PCELL_BITCELL))
+    drawn = gates(layout, cell, sg13g2)
+    assert len(drawn) == 6
+    if w is not None:
+        assert sum(size[0] == w for size in drawn) >= 2
+    if l is not None:
+        assert sum(size[1] == l for size in drawn) >= 2
+
+
+def test_sg13g2_ports_and_storage_nodes_are_labelled(sg13g2, root):
+    layout, cell, core = pcell_bitcell(sg13g2, root)
+    found = labels(sg13g2, layout, cell)
+    assert found == {"bl": "Metal2", "blb": "Metal2", "wl": "Metal1", "vdd": "Metal1", "vss": "Metal1",
+                     "q": "Metal1", "qb": "Metal1"}
+    assert not any(True for index in layout.layer_indexes() for _ in core.shapes(index).each(db.Shapes.STexts))
+
+
+def test_sg13g2_ports_span_the_cell(sg13g2, root):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core = sram_bitcell.draw_core(sg13g2, layout, sram_bitcell.read_sizes(sg13g2, root / PCELL_BITCELL))
+    frame = frame_of(sg13g2, layout, core.cell).to_dtype(layout.dbu)
+    for name in ("bl", "blb"):
+        box = core.port(name).box
+        assert (box.bottom, box.top) == pytest.approx((frame.bottom, frame.top))
+    for name in ("wl", "vdd", "vss"):
+        box = core.port(name).box
+        assert (box.left, box.right) == pytest.approx((frame.left, frame.right))
+    assert core.port("vss").box.center().y == pytest.approx(frame.bottom)
+    assert core.port("vdd").box.center().y == pytest.approx(frame.top)
+
+
+@pytest.mark.parametrize("kind, edge", [("ptap", "bottom"), ("ntap", "top")])
+def test_sg13g2_ties_lie_on_the_edges_that_mirrored_rows_share(sg13g2, root, kind, edge):
+    layout, _, core = pcell_bitcell(sg13g2, root)
+    frame = frame_of(sg13g2, layout, core)
+    y = frame.bottom if edge == "bottom" else frame.top
+    strip = db.Region(db.Box(frame.left, y - 1, frame.right, y + 1))
+    activ, psd, nwell = (region(layout, core, sg13g2, name) for name in ("Activ", "pSD", "NWell"))
+    taps = (activ & psd) - nwell if kind == "ptap" else (activ & nwell) - psd
+    tie = taps.interacting(strip)
+    assert tie.count() == 1
+    assert tie.bbox().center().y == y
+    assert tie.bbox().width() > frame.width() / 2
+    assert not region(layout, core, sg13g2, "Cont").interacting(tie).is_empty()
+
+
+def test_sg13g2_the_n_tap_is_the_only_well_tie_and_the_well_reaches_it(sg13g2, root):
+    layout, _, core = pcell_bitcell(sg13g2, root)
+    activ, psd, nwell = (region(layout, core, sg13g2, name) for name in ("Activ", "pSD", "NWell"))
+    ties = (activ & nwell) - psd
+    assert ties.count() == 1
+    pull_ups = (region(layout, core, sg13g2, "GatPoly") & activ & psd).inside(nwell)
+    assert pull_ups.count() == 2
+    assert nwell.interacting(ties).interacting(pull_ups).count() == 1
+
+
+# layer: half height of the strip that the tie and its rail take on it, um
+PCELL_STRIPS = {"Activ": 0.18, "Cont": 0.08, "Metal1": 0.13, "pSD": 0.21, "NWell": 0.42}
+
+
+@pytest.mark.parametrize("layer", sorted(PCELL_STRIPS))
+def test_sg13g2_tie_strips_coincide_with_a_mirrored_neighbour(sg13g2, root, layer):
+    layout, _, core = pcell_bitcell(sg13g2, root)
+    frame = frame_of(sg13g2, layout, core)
+    shapes = region(layout, core, sg13g2, layer)
+    reach = round(PCELL_STRIPS[layer] / layout.dbu)
+    for y in (frame.bottom, frame.top):
+        band = db.Region(db.Box(frame.left, y - reach, frame.right, y + reach))
+        own = shapes & band
+        mirrored = own.transformed(db.Trans(db.Trans.M0, db.Vector(0, 2 * y)))
+        assert (own ^ mirrored).is_empty(), (layer, y)
+
+
+# layer: half the layer's space, which every shape keeps from the left and right edges
+PCELL_EDGES = {"Activ": 0.105, "GatPoly": 0.09, "Cont": 0.09, "Metal1": 0.09, "Via1": 0.11, "Metal2": 0.105}
+
+
+@pytest.mark.parametrize("layer", sorted(PCELL_EDGES))
+def test_sg13g2_shapes_keep_half_their_space_from_the_sides(sg13g2, root, layer):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core = sram_bitcell.draw_core(sg13g2, layout, sram_bitcell.read_sizes(sg13g2, root / PCELL_BITCELL))
+    frame = frame_of(sg13g2, layout, core.cell)
+    shapes = region(layout, core.cell, sg13g2, layer)
+
+    # the rails and the word line run on into the next column
+    for name in ("vss", "vdd", "wl"):
+        if sg13g2.resolve(core.port(name).layer) == layer:
+            shapes -= db.Region(core.port(name).box.to_itype(layout.dbu))
+    margin = round(PCELL_EDGES[layer] / layout.dbu)
+    assert shapes.bbox().left >= frame.left + margin
+    assert shapes.bbox().right <= frame.right - margin
+
+
+def test_sg13g2_area_is_the_boundary(sg13g2, root):
+    layout, _, core = pcell_bitcell(sg13g2, root)
+    frame = frame_of(sg13g2, layout, core).to_dtype(layout.dbu)
+    plan = sram_bitcell.pcell_floorplan(sg13g2, sram_bitcell.read_sizes(sg13g2, root / PCELL_BITCELL))
+    assert (frame.left, frame.bottom) == (0, 0)
+    assert (frame.width(), frame.height()) == pytest.approx((plan.width, plan.height))
+    assert frame.width() * frame.height() < 12.0
+
+
+def test_sg13g2_cross_couple_and_supplies_are_joined_in_metal(sg13g2, root):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core = sram_bitcell.draw_core(sg13g2, layout, sram_bitcell.read_sizes(sg13g2, root / PCELL_BITCELL))
+    plan = core.plan
+    probe = metal_probe(sg13g2, layout, core.cell)
+    net = {name: probe(core.port(name).layer, core.port(name).box.center()) for name in core.ports}
+    assert len(set(net.values())) == len(net)
+
+    # each storage node reaches the gate column of the other inverter through Metal2
+    assert probe("Metal1", db.DPoint(plan.width - plan.column, plan.cross_low)) == net["q"]
+    assert probe("Metal1", db.DPoint(plan.column, plan.cross_high)) == net["qb"]
+
+    # the shared pull-down strap reaches the vss rail over the word line
+    assert probe("Metal1", db.DPoint(plan.middle, plan.nmos + 0.05)) == net["vss"]
+    assert probe("Metal1", db.DPoint(plan.middle, plan.pmos + 0.05)) == net["vdd"]
+
+
+def test_sg13g2_unequal_pair_is_refused(sg13g2, root, tmp_path):
+    with pytest.raises(KitError, match="differ in size"):
+        sram_bitcell.build(sg13g2, resized(root, tmp_path, ["pul"], w=0.45, source=PCELL_BITCELL))
+
+
+def test_sg13g2_miswired_device_is_refused(sg13g2, root, tmp_path):
+    text = (root / PCELL_BITCELL).read_text().replace("xpul  q    qb   vdd", "xpul  q    q    vdd")
+    path = tmp_path / "sram_bitcell.spice"
+    path.write_text(text)
+    with pytest.raises(KitError, match="pul joins"):
+        sram_bitcell.build(sg13g2, path)
+
+
+@pytest.mark.parametrize("pair, w, l, words", [
+    (["pgl", "pgr"], 0.295, None, ["sg13_lv_nmos", "0.295", "10 nm step"]),
+    (["pul", "pur"], 0.29,  None, ["pull_up width 0.29 um", "under 0.3"]),
+    (["pdl", "pdr"], None,  0.125, ["sg13_lv_nmos", "0.13"]),
+], ids=["off_step", "under_contacted_width", "under_least_length"])
+def test_sg13g2_size_just_past_a_limit_is_refused(sg13g2, root, tmp_path, pair, w, l, words):
+    with pytest.raises(KitError) as error:
+        sram_bitcell.build(sg13g2, resized(root, tmp_path, pair, w=w, l=l, source=PCELL_BITCELL))
+    for word in words:
+        assert word in str(error.value)
+
+
+def test_sg13g2_garbled_schematic_fails(sg13g2, root, tmp_path):
+    text = (root / PCELL_BITCELL).read_text().replace(".ends", "")
+    path = tmp_path / "sram_bitcell.spice"
+    path.write_text(text)
+    with pytest.raises((netlist.SchematicError, KitError)):
+        sram_bitcell.build(sg13g2, path)
+
+
+def test_kit_without_a_bitcell_drawing_is_refused(sg13g2, root, layout):
+    class Other:
+        name = "nokit"
+    sizes = sram_bitcell.read_sizes(sg13g2, root / PCELL_BITCELL)
+    with pytest.raises(KitError, match="nokit has no bitcell drawing"):
+        sram_bitcell.draw_core(Other(), layout, sizes)
+    assert layout.cells() == 0
+
+
+# ----------------------------------------------------------------------------
+# SG13G2 array
+# ----------------------------------------------------------------------------
+
+def test_sg13g2_array_holds_64_bitcells_at_the_boundary_pitch(sg13g2, root):
+    layout, cell = sram_array.build(sg13g2, root / PCELL_ARRAY)
+    core = layout.cell(sram_bitcell.CORE)
+    frame = frame_of(sg13g2, layout, core)
+    instances = list(cell.each_inst())
+    assert len(instances) == 64
+    rows, columns = {}, set()
+    for instance in instances:
+        placed = instance.trans * frame
+        assert placed.width() == frame.width() and placed.height() == frame.height()
+        assert placed.left % frame.width() == 0 and placed.bottom % frame.height() == 0
+        row = placed.bottom // frame.height()
+        rows.setdefault(row, set()).add(instance.trans.is_mirror())
+        columns.add(placed.left // frame.width())
+    assert sorted(rows) == list(range(8))
+    assert sorted(columns) == list(range(8))
+    for row, mirrored in rows.items():
+        assert mirrored == {row % 2 == 1}, row
+
+
+def test_sg13g2_every_array_port_is_labelled_in_the_top_cell(sg13g2, root):
+    layout, cell = sram_array.build(sg13g2, root / PCELL_ARRAY)
+    found = labels(sg13g2, layout, cell)
+    assert sorted(found) == sorted(sram_array.PORTS)
+    assert len(found) == 26
+    assert {found[f"bl{j}"] for j in range(8)} == {"Metal2"}
+    assert {found[f"wl{i}"] for i in range(8)} == {"Metal1"}
+    assert {found["vdd"], found["vss"]} == {"Metal2"}
+
+
+def test_sg13g2_array_supplies_are_strapped_at_both_edges(sg13g2, root):
+    layout, cell = sram_array.build(sg13g2, root / PCELL_ARRAY)
+    core = layout.cell(sram_bitcell.CORE)
+    frame = frame_of(sg13g2, layout, core)
+    vias = [polygon.bbox() for polygon in db.Region(cell.shapes(sg13g2.layer(layout, "Via1"))).each()]
+    assert sum(box.right < 0 for box in vias) == 5
+    assert sum(box.left > 8 * frame.width() for box in vias) == 4
+    assert len(vias) == 9
+
+
+def test_sg13g2_array_takes_the_bitcell_sizes_beside_it(sg13g2, root, tmp_path):
+    (tmp_path / "sram_array_8x8.spice").write_text((root / PCELL_ARRAY).read_text())
+    resized(root, tmp_path, ["pgl", "pgr"], w=2.4, source=PCELL_BITCELL)
+    layout, cell = sram_array.build(sg13g2, tmp_path / "sram_array_8x8.spice")
+    assert (2.4, 0.13) in gates(layout, layout.cell(sram_bitcell.CORE), sg13g2)
+
+
+def test_sg13g2_array_builds_the_same_bytes_under_two_hash_seeds(root, tmp_path):
+    written = []
+    for seed in ("1", "2"):
+        out = tmp_path / seed
+        done = subprocess.run([str(root / ".venv" / "bin" / "python"), "-m", "goplin.build", "--kit", "sg13g2",
+                               "--out", str(out)], cwd=root, capture_output=True, text=True, timeout=120,
+                              env=os.environ | {"PYTHONHASHSEED": seed})
+        assert done.returncode == 0, done.stderr
+        written.append([(out / "sg13g2" / "gds" / f"{name}.gds").read_bytes()
+                        for name in ("sram_bitcell", "sram_array_8x8")])
     assert written[0] == written[1]

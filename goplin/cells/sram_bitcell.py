@@ -204,6 +204,13 @@ def poly_contact(pen, kit, x, y, left, right):
 
 def draw_core(kit, layout, sizes, name=CORE):
     """The bitcell without labels, as a Device with its port shapes and a boundary shape that gives its pitch."""
+    if kit.name not in DRAWINGS:
+        raise KitError(f"kit {kit.name} has no bitcell drawing; there is one for {', '.join(DRAWINGS)}")
+    return DRAWINGS[kit.name](kit, layout, sizes, name)
+
+
+def draw_li_core(kit, layout, sizes, name=CORE):
+    """The bitcell drawn shape by shape, its local wiring on li1."""
     if layout.has_cell(name):
         raise KitError(f"a cell named {name} is in the layout already")
     plan = floorplan(kit, sizes)
@@ -311,6 +318,312 @@ def draw_core(kit, layout, sizes, name=CORE):
     core = Device(layout.cell(name), ports, "bitcell")
     core.plan = plan
     return core
+
+
+# ----------------------------------------------------------------------------
+# PCell drawing
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class PcellPlan:
+    """Places in um of the cell drawn from PCells. x values are those of the left half; the right half mirrors them."""
+    sizes: Sizes
+    width: float
+    height: float
+    access: float       # x of the access device's origin
+    pull_down: float    # x of the pull-down's origin
+    pull_up: float      # x of the pull-up's origin
+    bitline: float      # bit-line strap and its Metal2
+    landing: float      # bottom of the bit-line Via1 landing above the nfet diffusion's bottom
+    spine: float        # storage-node spine from the nfet to the pfet strap
+    column: float       # Via1 on the inverter's gate column
+    middle: float       # shared supply straps
+    nmos: float         # bottom of the nfet diffusion
+    pmos: float         # bottom of the pfet diffusion
+    word_line: tuple    # (bottom, top) of the Metal1 word line
+    cross_low: float    # y of the q cross-couple on Metal2
+    cross_high: float   # y of the qb cross-couple on Metal2
+    rail: float         # half height of the rails
+    tie: float          # half height of the tie strips
+
+
+def pcell_devices(kit, layout, sizes):
+    """The three left-half devices; access gates are contacted below, inverter gates in the gap between the rows.
+
+    The pads are placed clear of the straps' corners, because at the least length a pad at the least
+    poly contact distance is within M1.b of them.
+    """
+    access_w, access_l = sizes.access
+    down_w, down_l = sizes.pull_down
+    up_w, up_l = sizes.pull_up
+    return {
+        "access":    kit.mosfet(layout, "nfet", access_w, access_l, 1, gate="bottom", clear=True),
+        "pull_down": kit.mosfet(layout, "nfet", down_w, down_l, 1, gate="top", clear=True),
+        "pull_up":   kit.mosfet(layout, "pfet", up_w, up_l, 1, gate="bottom", clear=True),
+    }
+
+
+def corner_clearance(kit, across):
+    """Distance in y that keeps Metal1 space between two corners that are across apart in x."""
+    space = kit.rules["metal_space"]["Metal1"]
+    if across >= space - 1e-9:
+        return 0.0
+    return kit.snap_up((space ** 2 - across ** 2) ** 0.5)
+
+
+def clearance(kit, obstacles, left, right):
+    """Least distance from the obstacles' edge line to Metal1 that spans left to right in x.
+
+    obstacles holds (left, right, edge) of Metal1 boxes, edge their end toward the Metal1 and measured
+    from the same line, positive toward it.
+    """
+    least = -math.inf
+    for low, high, edge in obstacles:
+        across = max(low - right, left - high, 0.0)
+        if across < kit.rules["metal_space"]["Metal1"] - 1e-9:
+            least = max(least, edge + corner_clearance(kit, across))
+    return least
+
+
+def extent(kit, layout, device, layer):
+    return kit.flat(layout, device.cell, layer).bbox().to_dtype(layout.dbu)
+
+
+def mirrored(boxes, width):
+    return boxes + [db.DBox(width - box.right, box.bottom, width - box.left, box.top) for box in boxes]
+
+
+def pcell_floorplan(kit, sizes, layout=None):
+    """The PcellPlan of the cell for sizes, each place the least that the rules allow."""
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = 0.001
+    r = kit.rules
+    for pair in ("access", "pull_down", "pull_up"):
+        w, _ = getattr(sizes, pair)
+        if w < r["contact_w"] - 1e-9:
+            raise KitError(f"{CELL}: {pair} width {w:g} um is under {r['contact_w']:g} um, where the PCell "
+                           f"widens the diffusion at its contacts; the cell is drawn for wider fingers")
+    devices = pcell_devices(kit, layout, sizes)
+    access, down, up = devices["access"], devices["pull_down"], devices["pull_up"]
+    grid = r["grid"]
+    m1 = r["metal_space"]["Metal1"]
+    m2 = r["metal_space"]["Metal2"]
+    _, via, _, _, _ = r["cuts"][("Metal1", "Metal2")]
+    land = via + 2 * r["via_side"]
+    long = via + 2 * r["local_end"]
+    track = via + 2 * r["via_top_side"]
+    area = r["metal_area"]["Metal1"]
+
+    # across: bit line, access device, pull-down and pull-up, supply in the middle
+    edge = kit.snap_up(r["diff_space"] / 2)
+    access_x = edge - access.diffusion.left
+    bitline = access_x + access.regions[0]
+    down_gate = down.regions[1] - down.gates[0]
+    up_gate = up.regions[1] - up.gates[0]
+    reach = max(down_gate, up_gate) + land / 2 + m1 + land / 2
+    middle = max(access_x + access.diffusion.right + r["diff_space"] - down.diffusion.left + down.regions[1],
+                 edge - up.diffusion.left + up.regions[1],
+                 bitline + land + m1 + reach,
+                 bitline + track / 2 + m2 + long / 2 + reach)
+    width = round(math.ceil(2 * middle / (2 * grid) - 1e-9) * 2 * grid, 6)
+    middle = width / 2
+    down_x = middle - down.regions[1]
+    up_x = middle - up.regions[1]
+    column = kit.snap(middle - (down_gate + up_gate) / 2)
+    spine = kit.snap(middle - reach)
+    band = (middle - max(down_gate, up_gate) - land / 2, middle - min(down_gate, up_gate) + land / 2)
+
+    # up: vss rail and p-tap, word line, nfet row, gate columns, pfet row, vdd rail and n-tap
+    tie = r["contact"] / 2 + r["tap_contact"]
+    rail = max(r["tie_width"] / 2, via / 2 + r["via_side"])
+    pad = access.port("g0").box
+    poly_low = min(extent(kit, layout, access, "poly").bottom, extent(kit, layout, down, "poly").bottom)
+    nmos = kit.snap_up(max(rail + m1 - pad.bottom, tie + r["poly_diff"] - poly_low,
+                           tie + r["tap_psd"] + max(r["psd_space"], r["psd_nfet_gate"])))
+    word_line = (round(nmos + pad.bottom, 6), round(nmos - m1, 6))
+    nmos_top = nmos + max(access.w, down.w)
+
+    # The bit-line landing is wider than the strap, so it starts above the corner of the access gate pad.
+    landing = max(0.0, pad.top + corner_clearance(kit, access_x + pad.left - bitline - land / 2))
+
+    # Metal1 that the gate columns keep clear of: below, measured up from the pull-down's top; above,
+    # measured down from the pull-up's bottom
+    below = [(box.left, box.right, box.top - down.w) for box in mirrored(
+        [down.port(f"sd{k}").box.moved(db.DVector(down_x, 0)) for k in (0, 1)]
+        + [access.port(f"sd{k}").box.moved(db.DVector(access_x, 0)) for k in (0, 1)], width)]
+    spread = max(long / 2, kit.snap_up(area / land / 2))
+    below.append((middle - spread, middle + spread, land - down.w))
+    above = [(box.left, box.right, -box.bottom) for box in mirrored(
+        [up.port(f"sd{k}").box.moved(db.DVector(up_x, 0)) for k in (0, 1)], width)]
+
+    down_top = nmos + down.w
+    supply = nmos + land / 2
+    cross_low = kit.snap_up(max(down_top + clearance(kit, below, *band) + long / 2,
+                                supply + long / 2 + m2 + track / 2))
+    cross_high = round(cross_low + track + m2, 6)
+
+    # the pads' contacts of one column keep the contact space
+    down_pad, up_pad = down.port("g0").box, up.port("g0").box
+    apart = abs(down_gate - up_gate)
+    rise = max(0.0, r["contact_pitch"] ** 2 - apart ** 2) ** 0.5
+    pmos = kit.snap_up(max(cross_high + long / 2 + clearance(kit, above, *band),
+                           down_top + (down_pad.center().y - down.w) - up_pad.center().y + rise,
+                           nmos_top + r["nwell_space"] + r["nwell_enclosure"],
+                           nmos_top + r["psd_nfet_gate"] + r["psd_gate"]))
+    pmos_top = pmos + up.w
+    poly_high = extent(kit, layout, up, "poly").top - up.w
+    height = kit.snap_up(max(pmos_top + r["psd_gate"] + r["psd_tie"] + tie,
+                             pmos_top + poly_high + r["poly_diff"] + tie,
+                             pmos_top + m1 + rail))
+    return PcellPlan(sizes, width, height, access_x, down_x, up_x, bitline, landing, spine, column, middle, nmos,
+                     pmos, word_line, cross_low, cross_high, rail, tie)
+
+
+def tap_strip(kit, layout, cell, plan, kind, y):
+    """A tie bar across the cell centred on y, shared with the mirrored row that abuts on that edge.
+
+    The bar stops short of the cell's sides by its well margin, so that the tie of a lone cell stays
+    within the cell's width. The p-tap's implant is drawn again across the whole width, because the
+    gap between the implants of two columns would be under pSD.b.
+    """
+    r = kit.rules
+    inset = r["tap_nwell"] if kind == "ntap" else kit.snap_up(r["diff_space"] / 2)
+    box = db.DBox(inset, y - plan.tie, plan.width - inset, y + plan.tie)
+    bar = kit.tap(layout, kind, box, name=f"{cell.name}_{kind}")
+    cell.insert(db.DCellInstArray(bar.cell.cell_index(), db.DTrans()))
+    if kind == "ptap":
+        implant = plan.tie + r["tap_psd"]
+        cell.shapes(kit.layer(layout, "pSD")).insert(db.DBox(0, y - implant, plan.width, y + implant))
+
+
+def draw_pcell_core(kit, layout, sizes, name=CORE):
+    """The bitcell from the kit's PCell devices, its local wiring on Metal1 and its cross-couple on Metal2."""
+    if layout.has_cell(name):
+        raise KitError(f"a cell named {name} is in the layout already")
+    plan = pcell_floorplan(kit, sizes, layout)
+    devices = pcell_devices(kit, layout, sizes)
+    access, down, up = devices["access"], devices["pull_down"], devices["pull_up"]
+    r = kit.rules
+    width, height = plan.width, plan.height
+    _, via, _, _, _ = r["cuts"][("Metal1", "Metal2")]
+    half = via / 2
+    land = via + 2 * r["via_side"]
+    long = via + 2 * r["local_end"]
+    track = via + 2 * r["via_top_side"]
+    area = r["metal_area"]["Metal1"]
+    cell = layout.create_cell(name)
+
+    def add(layer, x0, y0, x1, y1):
+        box = db.DBox(kit.snap(x0), kit.snap(y0), kit.snap(x1), kit.snap(y1))
+        cell.shapes(kit.layer(layout, layer)).insert(box)
+
+    def both(layer, x0, y0, x1, y1):
+        add(layer, x0, y0, x1, y1)
+        add(layer, width - x1, y0, width - x0, y1)
+
+    def cut(x, y):
+        add("Via1", x - half, y - half, x + half, y + half)
+        add("Metal1", x - land / 2, y - long / 2, x + land / 2, y + long / 2)
+
+    def place(device, x, y):
+        cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(width - x, y))))
+
+    def port(device, x, y, name):
+        return device.port(name).box.moved(db.DVector(x, y))
+
+    # devices: access and pull-down on the nfet row, pull-up on the pfet row, each pair sharing its supply
+    nmos, pmos = plan.nmos, plan.pmos
+    place(access, plan.access, nmos)
+    place(down, plan.pull_down, nmos)
+    place(up, plan.pull_up, pmos)
+    down_top, pmos_top = nmos + down.w, pmos + up.w
+
+    # word line through the access gate pads
+    add("Metal1", 0, plan.word_line[0], width, plan.word_line[1])
+
+    # bit-line landing, Via1 and Metal2 down the cell
+    grow = max(long, kit.snap_up(area / land))
+    low = nmos + plan.landing
+    both("Metal1", plan.bitline - land / 2, low, plan.bitline + land / 2, low + grow)
+    both("Via1", plan.bitline - half, low + long / 2 - half, plan.bitline + half, low + long / 2 + half)
+    both("Metal2", plan.bitline - track / 2, 0, plan.bitline + track / 2, height)
+
+    # storage nodes: access and pull-down straps joined in the nfet row, a spine up to the pull-up strap
+    storage = port(access, plan.access, nmos, "sd1")
+    node_down = port(down, plan.pull_down, nmos, "sd0")
+    node_up = port(up, plan.pull_up, pmos, "sd0")
+    spine = db.DBox(plan.spine - land / 2, nmos, plan.spine + land / 2, pmos_top)
+    bar = min(access.w, down.w, r["contact_w"])
+    both("Metal1", storage.left, nmos, max(node_down.right, spine.right), nmos + bar)
+    both("Metal1", min(spine.left, node_down.left), nmos, max(spine.right, node_down.right), down_top)
+    both("Metal1", spine.left, spine.bottom, spine.right, spine.top)
+    both("Metal1", min(spine.left, node_up.left), pmos, max(spine.right, node_up.right), pmos_top)
+
+    # gate columns: the pull-down and pull-up pads joined in poly, and in Metal1 through the Via1 landing
+    pads = [port(down, plan.pull_down, nmos, "g0"), port(up, plan.pull_up, pmos, "g0")]
+    reach = [max(device.l, r["poly_pad"]) / 2 for device in (down, up)]
+    near = r["poly_contact"] + r["contact"] / 2
+    poly_left = min(box.center().x - side for box, side in zip(pads, reach))
+    poly_right = max(box.center().x + side for box, side in zip(pads, reach))
+    both("GatPoly", poly_left, pads[0].center().y - near, poly_right, pads[1].center().y + near)
+    for y, column in ((plan.cross_high, pads), (plan.cross_low, mirrored(pads, width)[2:])):
+        for pad in column:
+            add("Metal1", pad.left, min(pad.bottom, y - long / 2), pad.right, max(pad.top, y + long / 2))
+        add("Metal1", min(pad.left for pad in column), y - long / 2, max(pad.right for pad in column), y + long / 2)
+
+    # cross-couple on Metal2: q to the right column low, qb to the left column high
+    right = width - plan.column
+    for x in (plan.spine, right):
+        cut(x, plan.cross_low)
+    add("Metal2", plan.spine - long / 2, plan.cross_low - track / 2, right + long / 2, plan.cross_low + track / 2)
+    for x in (plan.column, width - plan.spine):
+        cut(x, plan.cross_high)
+    add("Metal2", plan.column - long / 2, plan.cross_high - track / 2, width - plan.spine + long / 2,
+        plan.cross_high + track / 2)
+
+    # vss from the shared pull-down strap down to the rail on Metal2, over the word line
+    middle = plan.middle
+    spread = max(long / 2, kit.snap_up(area / land / 2))
+    supply = nmos + land / 2
+    add("Metal1", middle - spread, nmos, middle + spread, nmos + land)
+    add("Via1", middle - half, supply - half, middle + half, supply + half)
+    add("Via1", middle - half, -half, middle + half, half)
+    add("Metal2", middle - track / 2, -long / 2, middle + track / 2, supply + long / 2)
+
+    # vdd from the shared pull-up strap up to the rail
+    source_up = port(up, plan.pull_up, pmos, "sd1")
+    add("Metal1", source_up.left, pmos, source_up.right, height)
+
+    # rails, wells and implants across the cell
+    add("Metal1", 0, -plan.rail, width, plan.rail)
+    add("Metal1", 0, height - plan.rail, width, height + plan.rail)
+    add("NWell", 0, pmos - r["nwell_enclosure"], width, height)
+    add("pSD", 0, pmos - r["psd_gate"], width, pmos_top + r["psd_gate"])
+
+    # substrate tie under the vss rail, n-well tie under the vdd rail
+    tap_strip(kit, layout, cell, plan, "ptap", 0.0)
+    tap_strip(kit, layout, cell, plan, "ntap", height)
+
+    add("boundary", 0, 0, width, height)
+
+    line = track / 2
+    ports = {
+        "bl":  Port("Metal2", db.DBox(plan.bitline - line, 0, plan.bitline + line, height)),
+        "blb": Port("Metal2", db.DBox(width - plan.bitline - line, 0, width - plan.bitline + line, height)),
+        "wl":  Port("Metal1", db.DBox(0, plan.word_line[0], width, plan.word_line[1])),
+        "vdd": Port("Metal1", db.DBox(0, height - plan.rail, width, height + plan.rail)),
+        "vss": Port("Metal1", db.DBox(0, -plan.rail, width, plan.rail)),
+        "q":   Port("Metal1", spine),
+        "qb":  Port("Metal1", db.DBox(width - spine.right, spine.bottom, width - spine.left, spine.top)),
+    }
+    core = Device(cell, ports, "bitcell")
+    core.plan = plan
+    return core
+
+
+DRAWINGS = {"sky130": draw_li_core, "sg13g2": draw_pcell_core}
 
 
 def build(kit, schematic, layout=None):

@@ -105,6 +105,10 @@ class Sg13g2(Kit):
         "poly_pad":        0.30,
         "poly_space":      0.18,
         "diff_space":      0.21,
+        "poly_diff":       0.07,    # field poly to diffusion, Gat.d
+        "psd_space":       0.18,    # pSD to n+ diffusion outside the well, pSD.d
+        "psd_tie":         0.03,    # pSD to an n-tap in the well, pSD.d1
+        "nwell_space":     0.31,    # well to n+ diffusion outside it, NW.d
         "psd_enclosure":   0.18,    # of p+ diffusion in the well
         "psd_gate":        0.30,    # of a PFET gate
         "psd_nfet_gate":   0.30,    # pSD to an NFET gate, pSD.j
@@ -177,7 +181,8 @@ class Sg13g2(Kit):
             raise KitError(f"kit {self.name}: the PCell library {LIBRARY} has no cell {name}")
         return cell
 
-    def mosfet(self, layout, kind, w, l, fingers=1, gate="top"):
+    def mosfet(self, layout, kind, w, l, fingers=1, gate="top", clear=False):
+        """The PCell with a contacted pad on each gate; with clear, each pad keeps M1.b from the straps' corners."""
         if kind not in self.models:
             raise KitError(f"kit {self.name} has no transistor kind '{kind}'; it has {', '.join(self.models)}")
         if gate not in ("top", "bottom"):
@@ -185,7 +190,7 @@ class Sg13g2(Kit):
         device = self.models[kind]
         self.check_size(device, w, l, fingers)
         w, l = self.snap(w), self.snap(l)
-        name = f"{kind}_w{w:g}_l{l:g}_f{fingers}_{gate[0]}".replace(".", "p")
+        name = f"{kind}_w{w:g}_l{l:g}_f{fingers}_{gate[0]}{'c' if clear else ''}".replace(".", "p")
         if layout.has_cell(name):
             return self._device_record(layout, layout.cell(name), kind, w, l, fingers)
 
@@ -203,11 +208,13 @@ class Sg13g2(Kit):
         # A finger under the contacted width widens its diffusion at the contacts, so the pads
         # keep their distance from the whole diffusion, not from the channel.
         activ = db.Region(variant.begin_shapes_rec(self.layer(layout, "Activ"))).bbox().to_dtype(layout.dbu)
+        straps = [polygon.bbox().to_dtype(layout.dbu)
+                  for polygon in db.Region(variant.begin_shapes_rec(self.layer(layout, "Metal1"))).merged().each()]
         for xc in self._gates(layout, variant):
-            if gate == "top":
-                cy = activ.top + r["gate_contact"] + half
-            else:
-                cy = activ.bottom - r["gate_contact"] - half
+            reach = r["gate_contact"] + half
+            if clear and straps:
+                reach = max(reach, self._pad_clearance(straps, xc, activ) + r["local_end"] + half)
+            cy = activ.top + reach if gate == "top" else activ.bottom - reach
             reach = r["poly_contact"] + half
             cell.shapes(poly).insert(db.DBox(xc - pad / 2, cy - reach, xc + pad / 2, cy + reach))
             if gate == "top":
@@ -217,6 +224,24 @@ class Sg13g2(Kit):
             cell.shapes(self.layer(layout, "Cont")).insert(db.DBox(xc - half, cy - half, xc + half, cy + half))
             cell.shapes(self.layer(layout, "Metal1")).insert(self._gate_metal(xc, cy))
         return self._device_record(layout, cell, kind, w, l, fingers)
+
+    def _pad_clearance(self, straps, xc, activ):
+        """Least distance in y from the diffusion to a gate pad's Metal1 that keeps M1.b from the straps' corners.
+
+        A gate under about 0.25 um long puts the pad's Metal1 within M1.b of the corners of the
+        source and drain straps when the pad sits at the least poly contact distance.
+        """
+        r = self.rules
+        space = r["metal_space"]["Metal1"]
+        half = r["contact"] / 2
+        least = 0.0
+        for strap in straps:
+            across = max(strap.left - (xc + half), (xc - half) - strap.right, 0.0)
+            if across >= space:
+                continue
+            beyond = max(strap.top - activ.top, activ.bottom - strap.bottom, 0.0)
+            least = max(least, beyond + (space ** 2 - across ** 2) ** 0.5)
+        return self.snap_up(least)
 
     def _gate_metal(self, xc, cy):
         half = self.rules["contact"] / 2
