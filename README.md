@@ -1,6 +1,6 @@
 # goplin-cells
 
-goplin-cells is a Python layout-primitive library, built on klayout.db and gdstk, and the analog blocks drawn with it on SKY130 and IHP SG13G2. The first block is the hidden neuron of a trainable analogue block (TAB), whose device mismatch gives each neuron its own tuning curve. The second block is the weight store, a 6T SRAM bitcell and an 8x8 array that hold the output weights, drawn and run through sign-off on SKY130 so far.
+goplin-cells is a Python layout-primitive library, built on klayout.db and gdstk, and the analog blocks drawn with it on SKY130 and IHP SG13G2. The first block is the hidden neuron of a trainable analogue block (TAB), whose device mismatch gives each neuron its own tuning curve. The second block is the weight store, a 6T SRAM bitcell and an 8x8 array that hold the output weights, drawn and run through sign-off on both kits.
 
 ## 1 Set-up
 
