@@ -241,7 +241,7 @@ def test_sg13g2_row_length_limit(sg13g2, layout, kind):
     assert row.cell.name == "row"
 
     least = sg13g2.rules["min_l"]
-    device = sg13g2.mosfet(layout, kind, 1.0, least, 2)
+    device = sg13g2.mosfet(layout, kind, 1.0, least, 2, clear=True)
     assert min(contacts_per_region(layout, variant(device), sg13g2)) >= 1
     assert [box.width() for box in gate_boxes(layout, variant(device), sg13g2)] == [pytest.approx(least)] * 2
 
@@ -307,23 +307,34 @@ def test_sg13g2_clear_gate_pad_keeps_the_metal_space_from_the_straps(sg13g2, lay
 
 
 @pytest.mark.parametrize("gate", ["top", "bottom"])
-def test_sg13g2_short_gate_pad_moves_out_only_when_cleared(sg13g2, layout, gate):
-    """At 0.13 um the pad's Metal1 at the least poly contact distance is within M1.b of the straps."""
+def test_sg13g2_short_gate_pad_is_refused_unless_cleared(sg13g2, layout, gate):
+    """At 0.13 um the pad's Metal1 at the least poly contact distance is within M1.b of the straps, so the
+    device is refused and nothing is written; with clear pads it is drawn, its pad moved out."""
     r = sg13g2.rules
     least = r["gate_contact"] + r["contact"] / 2
-    space = round(r["metal_space"]["Metal1"] / layout.dbu)
-    offsets = []
-    for clear in (False, True):
-        device = sg13g2.mosfet(layout, "nfet", 0.3, 0.13, 1, gate=gate, clear=clear)
-        centre = device.port("g0").box.center().y
-        offsets.append(centre - device.w if gate == "top" else -centre)
-        pad = db.Region(device.port("g0").box.to_itype(layout.dbu))
-        straps = db.Region()
-        for name in ("sd0", "sd1"):
-            straps.insert(device.port(name).box.to_itype(layout.dbu))
-        assert pad.separation_check(straps, space).is_empty() == clear
-    assert offsets[0] == pytest.approx(least)
-    assert offsets[1] > least + 0.05
+    with pytest.raises(kits.KitError) as error:
+        sg13g2.mosfet(layout, "nfet", 0.3, 0.13, 1, gate=gate)
+    assert "0.131 um" in str(error.value) and "under the Metal1 space of 0.18 um" in str(error.value)
+    assert layout.cells() == 0
+
+    device = sg13g2.mosfet(layout, "nfet", 0.3, 0.13, 1, gate=gate, clear=True)
+    centre = device.port("g0").box.center().y
+    assert (centre - device.w if gate == "top" else -centre) > least + 0.05
+
+
+@pytest.mark.parametrize("l, refused", [(0.25, True), (0.26, False)])
+def test_sg13g2_gate_pad_space_just_either_side_of_its_length(sg13g2, layout, l, refused):
+    if refused:
+        with pytest.raises(kits.KitError, match="under the Metal1 space"):
+            sg13g2.mosfet(layout, "nfet", 0.3, l, 1)
+    else:
+        assert sg13g2.mosfet(layout, "nfet", 0.3, l, 1).port("g0")
+
+
+def test_sg13g2_pad_off_the_grid_is_refused(sg13g2, layout):
+    with pytest.raises(kits.KitError, match="off the 5 nm grid"):
+        sg13g2.mosfet(layout, "nfet", 0.3, 0.255, 1, clear=True)
+    assert layout.cells() == 0
 
 
 def test_sg13g2_same_device_is_drawn_once(sg13g2, layout):

@@ -2,8 +2,6 @@
 # cells/primitive_cells.py  Each primitive alone, for its own sign-off
 # ----------------------------------------------------------------------------
 
-import math
-
 import gdstk
 import klayout.db as db
 
@@ -148,13 +146,6 @@ def tapped_unit_sg13g2(kit, layout, w, l, name="tapped_unit"):
     space = r["metal_space"]["Metal1"]
     nfet = kit.mosfet(layout, "nfet", w, l, 1, gate="top")
     source, drain, pad = (nfet.port(key).box for key in ("sd0", "sd1", "g0"))
-    if kit.snap(pad.left) != round(pad.left, 6):
-        raise KitError(f"{kit.models['nfet']}: length {l:g} um centres the gate pad off the "
-                       f"{r['grid'] * 1000:g} nm grid")
-    nearest = min(gap(pad, source), gap(pad, drain))
-    if nearest < space - 1e-9:
-        raise KitError(f"{kit.models['nfet']}: length {l:g} um puts the gate pad's Metal1 {nearest:.3f} um "
-                       f"from a source or drain strap, under the Metal1 space of {space:g} um")
     poly = kit.flat(layout, nfet.cell, "poly").bbox().to_dtype(layout.dbu)
     diffusion = nfet.diffusion
 
@@ -215,13 +206,6 @@ def tapped_unit_sg13g2(kit, layout, w, l, name="tapped_unit"):
         "vss": Port("Metal1", rail_box),
     }
     return Device(cell, ports, "nfet", w, l, 1)
-
-
-def gap(first, second):
-    """Euclidean distance between two boxes, 0 where they touch or overlap."""
-    dx = max(0.0, second.left - first.right, first.left - second.right)
-    dy = max(0.0, second.bottom - first.top, first.bottom - second.top)
-    return math.hypot(dx, dy)
 
 
 UNIT_DRAWINGS = {"sky130": tapped_unit, "sg13g2": tapped_unit_sg13g2}

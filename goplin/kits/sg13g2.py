@@ -2,6 +2,7 @@
 # kits/sg13g2.py  IHP SG13G2 layers, rules and PCell devices
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import pathlib
 import sys
@@ -182,7 +183,12 @@ class Sg13g2(Kit):
         return cell
 
     def mosfet(self, layout, kind, w, l, fingers=1, gate="top", clear=False):
-        """The PCell with a contacted pad on each gate; with clear, each pad keeps M1.b from the straps' corners."""
+        """The PCell with a contacted pad on each gate, beyond the diffusion on the gate side.
+
+        The pad sits at the least poly contact distance, which on a gate under about 0.26 um puts its
+        Metal1 within M1.b of the straps' corners. Such a device is refused unless clear is given, which
+        moves each pad out until it keeps the space. A length that centres a pad off the grid is refused.
+        """
         if kind not in self.models:
             raise KitError(f"kit {self.name} has no transistor kind '{kind}'; it has {', '.join(self.models)}")
         if gate not in ("top", "bottom"):
@@ -194,28 +200,47 @@ class Sg13g2(Kit):
         if layout.has_cell(name):
             return self._device_record(layout, layout.cell(name), kind, w, l, fingers)
 
-        # The PCell takes the total width and divides it by the gate count.
-        variant = self.pcell(layout, PCELLS[kind], w=round(w * fingers, 6), l=l, ng=fingers)
-        cell = layout.create_cell(name)
-        cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans()))
+        # The PCell takes the total width and divides it by the gate count. It is measured in a layout of
+        # its own first, so that a refused device leaves nothing behind.
+        parameters = {"w": round(w * fingers, 6), "l": l, "ng": fingers}
+        scratch = db.Layout()
+        scratch.dbu = layout.dbu
+        variant = self.pcell(scratch, PCELLS[kind], **parameters)
 
         # contact pad on each gate, beyond the diffusion on the chosen side
         r = self.rules
         half = r["contact"] / 2
         pad = max(l, r["poly_pad"])
-        poly = self.layer(layout, "GatPoly")
 
         # A finger under the contacted width widens its diffusion at the contacts, so the pads
         # keep their distance from the whole diffusion, not from the channel.
-        activ = db.Region(variant.begin_shapes_rec(self.layer(layout, "Activ"))).bbox().to_dtype(layout.dbu)
+        activ = db.Region(variant.begin_shapes_rec(self.layer(scratch, "Activ"))).bbox().to_dtype(layout.dbu)
         straps = [polygon.bbox().to_dtype(layout.dbu)
-                  for polygon in db.Region(variant.begin_shapes_rec(self.layer(layout, "Metal1"))).merged().each()]
-        for xc in self._gates(layout, variant):
+                  for polygon in db.Region(variant.begin_shapes_rec(self.layer(scratch, "Metal1"))).merged().each()]
+        places = []
+        for xc in self._gates(scratch, variant):
+            if self.snap(xc - pad / 2) != round(xc - pad / 2, 6) or self.snap(xc - l / 2) != round(xc - l / 2, 6):
+                raise KitError(f"{device}: length {l:g} um centres the gate pad off the "
+                               f"{r['grid'] * 1000:g} nm grid")
             reach = r["gate_contact"] + half
             if clear and straps:
                 reach = max(reach, self._pad_clearance(straps, xc, activ) + r["local_end"] + half)
             cy = activ.top + reach if gate == "top" else activ.bottom - reach
-            reach = r["poly_contact"] + half
+            metal = self._gate_metal(xc, cy)
+            nearest = min((_distance(metal, strap) for strap in straps), default=math.inf)
+            space = r["metal_space"]["Metal1"]
+            if nearest < space - 1e-9:
+                raise KitError(f"{device}: length {l:g} um puts the gate pad's Metal1 {nearest:.3f} um from a "
+                               f"source or drain strap, under the Metal1 space of {space:g} um (M1.b); "
+                               f"ask for clear pads")
+            places.append((xc, cy))
+
+        variant = self.pcell(layout, PCELLS[kind], **parameters)
+        cell = layout.create_cell(name)
+        cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans()))
+        poly = self.layer(layout, "GatPoly")
+        reach = r["poly_contact"] + half
+        for xc, cy in places:
             cell.shapes(poly).insert(db.DBox(xc - pad / 2, cy - reach, xc + pad / 2, cy + reach))
             if gate == "top":
                 cell.shapes(poly).insert(db.DBox(xc - l / 2, activ.top, xc + l / 2, cy))
@@ -408,3 +433,10 @@ class Sg13g2(Kit):
             metal = db.DBox(middle - across, first - end, middle + across, first + used + end)
         cell.shapes(self.layer(layout, "Metal1")).insert(metal)
         cell.shapes(self.layer(layout, "Activ")).insert(db.DBox(x0, y0, x1, y1))
+
+
+def _distance(first, second):
+    """Euclidean distance between two boxes, 0 where they touch or overlap."""
+    dx = max(0.0, second.left - first.right, first.left - second.right)
+    dy = max(0.0, second.bottom - first.top, first.bottom - second.top)
+    return math.hypot(dx, dy)
