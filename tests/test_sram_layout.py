@@ -19,6 +19,12 @@ BITCELL = "schematics/sky130/sram_bitcell.spice"
 ARRAY   = "schematics/sky130/sram_array_8x8.spice"
 PCELL_BITCELL = "schematics/sg13g2/sram_bitcell.spice"
 PCELL_ARRAY   = "schematics/sg13g2/sram_array_8x8.spice"
+KITS          = ("sky130", "sg13g2")
+SCHEMATICS    = {"sky130": (BITCELL, ARRAY), "sg13g2": (PCELL_BITCELL, PCELL_ARRAY)}
+ARRAY_LAYERS  = {
+    "sky130": {"bit line": "met2",   "word line": "met1",   "strap": "met2",   "via": "via"},
+    "sg13g2": {"bit line": "Metal2", "word line": "Metal1", "strap": "Metal2", "via": "Via1"},
+}
 
 
 def region(layout, cell, kit, layer):
@@ -138,17 +144,25 @@ def test_area_is_the_boundary(sky130, root):
     assert frame.width() * frame.height() < 9.0
 
 
-def test_unequal_pair_is_refused(sky130, root, tmp_path):
+@pytest.mark.parametrize("kit_name, device, w", [("sky130", "pdl", 0.42), ("sg13g2", "pul", 0.45)])
+def test_unequal_pair_is_refused(request, root, tmp_path, kit_name, device, w):
+    kit = request.getfixturevalue(kit_name)
     with pytest.raises(KitError, match="differ in size"):
-        sram_bitcell.build(sky130, resized(root, tmp_path, ["pdl"], w=0.42))
+        sram_bitcell.build(kit, resized(root, tmp_path, [device], w=w, source=SCHEMATICS[kit_name][0]))
 
 
-def test_miswired_device_is_refused(sky130, root, tmp_path):
-    text = (root / BITCELL).read_text().replace("xpdl  q    qb   vss", "xpdl  q    q    vss")
+@pytest.mark.parametrize("kit_name, old, new, words", [
+    ("sky130", "xpdl  q    qb   vss", "xpdl  q    q    vss", "pdl joins"),
+    ("sg13g2", "xpul  q    qb   vdd", "xpul  q    q    vdd", "pul joins"),
+])
+def test_miswired_device_is_refused(request, root, tmp_path, kit_name, old, new, words):
+    kit = request.getfixturevalue(kit_name)
+    text = (root / SCHEMATICS[kit_name][0]).read_text()
+    assert old in text
     path = tmp_path / "sram_bitcell.spice"
-    path.write_text(text)
-    with pytest.raises(KitError, match="pdl joins"):
-        sram_bitcell.build(sky130, path)
+    path.write_text(text.replace(old, new))
+    with pytest.raises(KitError, match=words):
+        sram_bitcell.build(kit, path)
 
 
 def test_port_order_is_checked(sky130, root, tmp_path):
@@ -173,37 +187,49 @@ def test_missing_schematic_fails(sky130, tmp_path):
 # Array
 # ----------------------------------------------------------------------------
 
-def test_array_holds_64_bitcells_with_odd_rows_mirrored(sky130, root):
-    layout, cell = sram_array.build(sky130, root / ARRAY)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_array_holds_64_bitcells_at_the_boundary_pitch_with_odd_rows_mirrored(request, root, kit_name):
+    kit = request.getfixturevalue(kit_name)
+    layout, cell = sram_array.build(kit, root / SCHEMATICS[kit_name][1])
     core = layout.cell(sram_bitcell.CORE)
-    frame = region(layout, core, sky130, "boundary").bbox()
+    frame = region(layout, core, kit, "boundary").bbox()
     instances = list(cell.each_inst())
     assert len(instances) == 64
-    rows = {}
+    rows, columns = {}, set()
     for instance in instances:
         assert instance.cell_index == core.cell_index()
         placed = instance.trans * frame
-        row = round(placed.bottom / frame.height())
+        assert placed.width() == frame.width() and placed.height() == frame.height()
+        assert placed.left % frame.width() == 0 and placed.bottom % frame.height() == 0
+        row = placed.bottom // frame.height()
         rows.setdefault(row, set()).add(instance.trans.is_mirror())
+        columns.add(placed.left // frame.width())
     assert sorted(rows) == list(range(8))
+    assert sorted(columns) == list(range(8))
     for row, mirrored in rows.items():
         assert mirrored == {row % 2 == 1}, row
 
 
-def test_every_array_port_is_labelled_in_the_top_cell(sky130, root):
-    layout, cell = sram_array.build(sky130, root / ARRAY)
-    found = labels(sky130, layout, cell)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_every_array_port_is_labelled_in_the_top_cell(request, root, kit_name):
+    kit = request.getfixturevalue(kit_name)
+    layers = ARRAY_LAYERS[kit_name]
+    layout, cell = sram_array.build(kit, root / SCHEMATICS[kit_name][1])
+    found = labels(kit, layout, cell)
     assert sorted(found) == sorted(sram_array.PORTS)
     assert len(found) == 26
-    assert {found[f"bl{j}"] for j in range(8)} == {"met2"}
-    assert {found[f"wl{i}"] for i in range(8)} == {"met1"}
+    assert {found[f"bl{j}"] for j in range(8)} == {layers["bit line"]}
+    assert {found[f"wl{i}"] for i in range(8)} == {layers["word line"]}
+    assert {found["vdd"], found["vss"]} == {layers["strap"]}
 
 
-def test_array_supplies_are_strapped_at_both_edges(sky130, root):
-    layout, cell = sram_array.build(sky130, root / ARRAY)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_array_supplies_are_strapped_at_both_edges(request, root, kit_name):
+    kit = request.getfixturevalue(kit_name)
+    layout, cell = sram_array.build(kit, root / SCHEMATICS[kit_name][1])
     core = layout.cell(sram_bitcell.CORE)
-    frame = region(layout, core, sky130, "boundary").bbox()
-    vias = [polygon.bbox() for polygon in db.Region(cell.shapes(sky130.layer(layout, "via"))).each()]
+    frame = region(layout, core, kit, "boundary").bbox()
+    vias = [polygon.bbox() for polygon in db.Region(cell.shapes(kit.layer(layout, ARRAY_LAYERS[kit_name]["via"]))).each()]
 
     # five vss rails on the left edge (rows 0, 2, 4, 6 and the top) and four vdd rails on the right
     assert sum(box.right < 0 for box in vias) == 5
@@ -219,12 +245,14 @@ def test_array_schematic_off_the_drawing_is_refused(sky130, root, tmp_path):
         sram_array.build(sky130, tmp_path / "sram_array_8x8.spice")
 
 
-def test_array_takes_the_bitcell_sizes_beside_it(sky130, root, tmp_path):
-    (tmp_path / "sram_array_8x8.spice").write_text((root / ARRAY).read_text())
-    resized(root, tmp_path, ["pgl", "pgr"], w=3.36)
-    layout, cell = sram_array.build(sky130, tmp_path / "sram_array_8x8.spice")
-    core = layout.cell(sram_bitcell.CORE)
-    assert (3.36, 0.15) in gates(layout, core, sky130)
+@pytest.mark.parametrize("kit_name, w, gate", [("sky130", 3.36, (3.36, 0.15)), ("sg13g2", 2.4, (2.4, 0.13))])
+def test_array_takes_the_bitcell_sizes_beside_it(request, root, tmp_path, kit_name, w, gate):
+    kit = request.getfixturevalue(kit_name)
+    bitcell, array = SCHEMATICS[kit_name]
+    (tmp_path / "sram_array_8x8.spice").write_text((root / array).read_text())
+    resized(root, tmp_path, ["pgl", "pgr"], w=w, source=bitcell)
+    layout, cell = sram_array.build(kit, tmp_path / "sram_array_8x8.spice")
+    assert gate in gates(layout, layout.cell(sram_bitcell.CORE), kit)
 
 
 def test_flat_calls_of_the_array(root):
@@ -240,15 +268,16 @@ def test_flat_calls_of_a_missing_cell_fail(root):
         netlist.flat_calls(root / ARRAY, "sram_array_16x16")
 
 
-def test_array_builds_the_same_bytes_under_two_hash_seeds(root, tmp_path):
+@pytest.mark.parametrize("kit_name", KITS)
+def test_array_builds_the_same_bytes_under_two_hash_seeds(root, tmp_path, kit_name):
     written = []
     for seed in ("1", "2"):
         out = tmp_path / seed
-        done = subprocess.run([str(root / ".venv" / "bin" / "python"), "-m", "goplin.build", "--kit", "sky130",
+        done = subprocess.run([str(root / ".venv" / "bin" / "python"), "-m", "goplin.build", "--kit", kit_name,
                                "--out", str(out)], cwd=root, capture_output=True, text=True, timeout=120,
                               env=os.environ | {"PYTHONHASHSEED": seed})
         assert done.returncode == 0, done.stderr
-        written.append([(out / "sky130" / "gds" / f"{name}.gds").read_bytes()
+        written.append([(out / kit_name / "gds" / f"{name}.gds").read_bytes()
                         for name in ("sram_bitcell", "sram_array_8x8", "tiled_array")])
     assert written[0] == written[1]
 
@@ -401,19 +430,6 @@ def test_sg13g2_cross_couple_and_supplies_are_joined_in_metal(sg13g2, root):
     assert probe("Metal1", db.DPoint(plan.middle, plan.pmos + 0.05)) == net["vdd"]
 
 
-def test_sg13g2_unequal_pair_is_refused(sg13g2, root, tmp_path):
-    with pytest.raises(KitError, match="differ in size"):
-        sram_bitcell.build(sg13g2, resized(root, tmp_path, ["pul"], w=0.45, source=PCELL_BITCELL))
-
-
-def test_sg13g2_miswired_device_is_refused(sg13g2, root, tmp_path):
-    text = (root / PCELL_BITCELL).read_text().replace("xpul  q    qb   vdd", "xpul  q    q    vdd")
-    path = tmp_path / "sram_bitcell.spice"
-    path.write_text(text)
-    with pytest.raises(KitError, match="pul joins"):
-        sram_bitcell.build(sg13g2, path)
-
-
 @pytest.mark.parametrize("pair, w, l, words", [
     (["pgl", "pgr"], 0.295, None, ["sg13_lv_nmos", "0.295", "10 nm step"]),
     (["pul", "pur"], 0.29,  None, ["pull_up width 0.29 um", "under 0.3"]),
@@ -442,66 +458,3 @@ def test_kit_without_a_bitcell_drawing_is_refused(sg13g2, root, layout):
         sram_bitcell.draw_core(Other(), layout, sizes)
     assert layout.cells() == 0
 
-
-# ----------------------------------------------------------------------------
-# SG13G2 array
-# ----------------------------------------------------------------------------
-
-def test_sg13g2_array_holds_64_bitcells_at_the_boundary_pitch(sg13g2, root):
-    layout, cell = sram_array.build(sg13g2, root / PCELL_ARRAY)
-    core = layout.cell(sram_bitcell.CORE)
-    frame = frame_of(sg13g2, layout, core)
-    instances = list(cell.each_inst())
-    assert len(instances) == 64
-    rows, columns = {}, set()
-    for instance in instances:
-        placed = instance.trans * frame
-        assert placed.width() == frame.width() and placed.height() == frame.height()
-        assert placed.left % frame.width() == 0 and placed.bottom % frame.height() == 0
-        row = placed.bottom // frame.height()
-        rows.setdefault(row, set()).add(instance.trans.is_mirror())
-        columns.add(placed.left // frame.width())
-    assert sorted(rows) == list(range(8))
-    assert sorted(columns) == list(range(8))
-    for row, mirrored in rows.items():
-        assert mirrored == {row % 2 == 1}, row
-
-
-def test_sg13g2_every_array_port_is_labelled_in_the_top_cell(sg13g2, root):
-    layout, cell = sram_array.build(sg13g2, root / PCELL_ARRAY)
-    found = labels(sg13g2, layout, cell)
-    assert sorted(found) == sorted(sram_array.PORTS)
-    assert len(found) == 26
-    assert {found[f"bl{j}"] for j in range(8)} == {"Metal2"}
-    assert {found[f"wl{i}"] for i in range(8)} == {"Metal1"}
-    assert {found["vdd"], found["vss"]} == {"Metal2"}
-
-
-def test_sg13g2_array_supplies_are_strapped_at_both_edges(sg13g2, root):
-    layout, cell = sram_array.build(sg13g2, root / PCELL_ARRAY)
-    core = layout.cell(sram_bitcell.CORE)
-    frame = frame_of(sg13g2, layout, core)
-    vias = [polygon.bbox() for polygon in db.Region(cell.shapes(sg13g2.layer(layout, "Via1"))).each()]
-    assert sum(box.right < 0 for box in vias) == 5
-    assert sum(box.left > 8 * frame.width() for box in vias) == 4
-    assert len(vias) == 9
-
-
-def test_sg13g2_array_takes_the_bitcell_sizes_beside_it(sg13g2, root, tmp_path):
-    (tmp_path / "sram_array_8x8.spice").write_text((root / PCELL_ARRAY).read_text())
-    resized(root, tmp_path, ["pgl", "pgr"], w=2.4, source=PCELL_BITCELL)
-    layout, cell = sram_array.build(sg13g2, tmp_path / "sram_array_8x8.spice")
-    assert (2.4, 0.13) in gates(layout, layout.cell(sram_bitcell.CORE), sg13g2)
-
-
-def test_sg13g2_array_builds_the_same_bytes_under_two_hash_seeds(root, tmp_path):
-    written = []
-    for seed in ("1", "2"):
-        out = tmp_path / seed
-        done = subprocess.run([str(root / ".venv" / "bin" / "python"), "-m", "goplin.build", "--kit", "sg13g2",
-                               "--out", str(out)], cwd=root, capture_output=True, text=True, timeout=120,
-                              env=os.environ | {"PYTHONHASHSEED": seed})
-        assert done.returncode == 0, done.stderr
-        written.append([(out / "sg13g2" / "gds" / f"{name}.gds").read_bytes()
-                        for name in ("sram_bitcell", "sram_array_8x8")])
-    assert written[0] == written[1]
