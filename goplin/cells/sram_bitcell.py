@@ -363,14 +363,6 @@ def pcell_devices(kit, layout, sizes):
     }
 
 
-def corner_clearance(kit, across):
-    """Distance in y that keeps Metal1 space between two corners that are across apart in x."""
-    space = kit.rules["metal_space"]["Metal1"]
-    if across >= space - 1e-9:
-        return 0.0
-    return kit.snap_up((space ** 2 - across ** 2) ** 0.5)
-
-
 def clearance(kit, obstacles, left, right):
     """Least distance from the obstacles' edge line to Metal1 that spans left to right in x.
 
@@ -381,7 +373,7 @@ def clearance(kit, obstacles, left, right):
     for low, high, edge in obstacles:
         across = max(low - right, left - high, 0.0)
         if across < kit.rules["metal_space"]["Metal1"] - 1e-9:
-            least = max(least, edge + corner_clearance(kit, across))
+            least = max(least, edge + kit.corner_clearance(across))
     return least
 
 
@@ -445,7 +437,7 @@ def pcell_floorplan(kit, sizes, layout=None):
     nmos_top = nmos + max(access.w, down.w)
 
     # The bit-line landing is wider than the strap, so it starts above the corner of the access gate pad.
-    landing = max(0.0, pad.top + corner_clearance(kit, access_x + pad.left - bitline - land / 2))
+    landing = max(0.0, pad.top + kit.corner_clearance(access_x + pad.left - bitline - land / 2))
 
     # Metal1 that the gate columns keep clear of: below, measured up from the pull-down's top; above,
     # measured down from the pull-up's bottom

@@ -250,22 +250,23 @@ class Sg13g2(Kit):
             cell.shapes(self.layer(layout, "Metal1")).insert(self._gate_metal(xc, cy))
         return self._device_record(layout, cell, kind, w, l, fingers)
 
-    def _pad_clearance(self, straps, xc, activ):
-        """Least distance in y from the diffusion to a gate pad's Metal1 that keeps M1.b from the straps' corners.
+    def corner_clearance(self, across):
+        """Distance in y that keeps the Metal1 space between two corners that are across apart in x."""
+        space = self.rules["metal_space"]["Metal1"]
+        if across >= space - 1e-9:
+            return 0.0
+        return self.snap_up((space ** 2 - across ** 2) ** 0.5)
 
-        A gate under about 0.25 um long puts the pad's Metal1 within M1.b of the corners of the
-        source and drain straps when the pad sits at the least poly contact distance.
-        """
-        r = self.rules
-        space = r["metal_space"]["Metal1"]
-        half = r["contact"] / 2
+    def _pad_clearance(self, straps, xc, activ):
+        """Least distance in y from the diffusion to a gate pad's Metal1 that keeps M1.b from the straps' corners."""
+        half = self.rules["contact"] / 2
         least = 0.0
         for strap in straps:
             across = max(strap.left - (xc + half), (xc - half) - strap.right, 0.0)
-            if across >= space:
-                continue
             beyond = max(strap.top - activ.top, activ.bottom - strap.bottom, 0.0)
-            least = max(least, beyond + (space ** 2 - across ** 2) ** 0.5)
+            clearance = self.corner_clearance(across)
+            if clearance > 0:
+                least = max(least, beyond + clearance)
         return self.snap_up(least)
 
     def _gate_metal(self, xc, cy):
