@@ -7,7 +7,7 @@ import os
 import pathlib
 import sys
 
-from . import pattern, snm
+from . import pattern, snm, tab_fit
 from .neuron import STEP_POINTS, SWEEP_POINTS, settling, sigmoid
 from .waveform import AnalysisError, read_columns
 
@@ -31,7 +31,8 @@ def step_figures(folder):
     return {"avg_tau_us": result.tau * 1e6}
 
 
-BENCHES = {"dc": dc_figures, "step": step_figures, "snm": snm.figures, "pattern": pattern.figures}
+BENCHES = {"dc": dc_figures, "step": step_figures, "snm": snm.figures, "pattern": pattern.figures,
+           "population": tab_fit.figures}
 
 
 def main(argv=None):

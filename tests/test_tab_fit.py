@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------------
+# test_tab_fit.py  Pseudoinverse fit of the population's tuning curves
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from conftest import printed
+
+from goplin.analysis import post, tab_fit
+from goplin.analysis.waveform import AnalysisError
+
+GRID = tab_fit.GRID
+
+
+def grid():
+    """x, y, i, j of every grid point, x fastest as the nested sweep writes them."""
+    j, i = np.meshgrid(np.arange(GRID), np.arange(GRID), indexing="ij")
+    i, j = i.ravel(), j.ravel()
+    scale = (GRID - 1) / 2
+    return i / scale - 1, j / scale - 1, i, j
+
+
+def sigmoids(x, y, count=16, seed=3):
+    """Curves of ideal neurons with random weights and midpoints, in amperes."""
+    draw = np.random.default_rng(seed)
+    weight = draw.uniform(0.2, 0.8, count)
+    middle = draw.normal(0, 0.3, count)
+    drive = weight[None, :] * x[:, None] + (1 - weight[None, :]) * y[:, None] - middle[None, :]
+    return 5e-9 / (1 + np.exp(-drive / 0.2))
+
+
+def write_population(path, currents, x, y, volts=tab_fit.SPAN):
+    lines = [" v-sweep x_in y_in " + " ".join(f"i_hid{k}" for k in range(currents.shape[1]))]
+    for row, (vx, vy) in enumerate(zip(x * volts, y * volts)):
+        values = [vx, vx, vy, *currents[row]]
+        lines.append(" ".join(f"{value: .10e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_run(folder, seed=3):
+    x, y, _, _ = grid()
+    for case in tab_fit.CASES.values():
+        write_population(folder / case, sigmoids(x, y, seed=seed), x, y)
+    return folder
+
+
+# ----------------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------------
+
+def test_columns_that_span_the_target_fit_it_exactly():
+    x, y, i, j = grid()
+    hidden = np.column_stack([x**2, y**2, x, y])
+    result = tab_fit.fit(hidden, x, y, tab_fit.split(i, j))
+    assert result.error < 1e-9
+    assert result.rank == 4
+
+
+def test_a_target_orthogonal_to_every_column_reads_one():
+    x, y, i, j = grid()
+    train = tab_fit.split(i, j)
+    wanted = tab_fit.target(x, y)
+    hidden = np.random.default_rng(5).normal(size=(GRID * GRID, 3))
+    for column in hidden.T:
+        column[train] -= wanted[train] * (column[train] @ wanted[train]) / (wanted[train] @ wanted[train])
+    result = tab_fit.fit(hidden, x, y, train)
+    assert result.error == pytest.approx(1.0, abs=1e-9)
+
+
+def test_the_constant_prediction_reads_the_hand_value():
+    # x^2 + y^2 on this grid has mean 0.7556 and RMS 1.0069 about zero, 0.5359 about its mean
+    x, y, i, j = grid()
+    result = tab_fit.fit(sigmoids(x, y), x, y, tab_fit.split(i, j))
+    assert result.constant == pytest.approx(0.5323, abs=5e-4)
+
+
+def test_the_normalised_error_divides_by_the_spread_about_the_mean():
+    x, y, i, j = grid()
+    result = tab_fit.fit(sigmoids(x, y), x, y, tab_fit.split(i, j))
+    assert result.normalised == pytest.approx(result.error / result.constant, rel=1e-9)
+
+
+@pytest.mark.parametrize("count, rank, rcond", [(8, 8, None), (16, 11, tab_fit.RCOND)])
+def test_the_pseudoinverse_agrees_with_least_squares(count, rank, rcond):
+    # Sixteen of these curves leave five singular values under the limit, so least squares
+    # gets the same limit there; eight keep full rank and take its own default.
+    x, y, i, j = grid()
+    train = tab_fit.split(i, j)
+    hidden = sigmoids(x, y, count) / 5e-9
+    result = tab_fit.fit(hidden, x, y, train)
+    wanted = tab_fit.target(x, y)
+    weights, *_ = np.linalg.lstsq(hidden[train], wanted[train], rcond=rcond)
+    residual = hidden[~train] @ weights - wanted[~train]
+    second = np.sqrt(np.mean(residual**2)) / np.sqrt(np.mean(wanted[~train]**2))
+    assert result.rank == rank
+    assert result.error == pytest.approx(second, rel=0.01)
+
+
+def test_the_split_alternates_like_a_checkerboard():
+    _, _, i, j = grid()
+    train = tab_fit.split(i, j)
+    assert train.sum() == GRID * GRID // 2
+    assert train[(i == 0) & (j == 0)].all() and not train[(i == 1) & (j == 0)].any()
+
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("share, kept", [(1.01e-3, 2), (0.99e-3, 1)])
+def test_a_singular_value_is_dropped_just_below_its_limit(share, kept):
+    hidden = np.diag([1.0, share])
+    _, rank = tab_fit.solve(hidden, np.array([1.0, 1.0]))
+    assert rank == kept
+
+
+@pytest.mark.parametrize("first, second", [(2.0, -5.0), (-5.0, 2.0)])
+def test_the_largest_weight_is_the_largest_magnitude(first, second):
+    x, y, i, j = grid()
+    hidden = np.column_stack([x**2 / first, y**2 / second])
+    result = tab_fit.fit(hidden, x, y, tab_fit.split(i, j))
+    assert result.largest_weight == pytest.approx(5.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.0019, False), (0.0021, True)])
+def test_an_input_just_past_its_place_on_the_grid_fails(offset, fails):
+    values = np.linspace(-tab_fit.SPAN, tab_fit.SPAN, GRID)
+    values[5] += offset
+    if fails:
+        with pytest.raises(AnalysisError, match="off the grid"):
+            tab_fit.grid_indices(values, "x_in")
+    else:
+        assert list(tab_fit.grid_indices(values, "x_in")) == list(range(GRID))
+
+
+def test_an_input_past_the_end_of_the_grid_fails():
+    values = np.linspace(-tab_fit.SPAN, tab_fit.SPAN + tab_fit.STEP, GRID + 1)
+    with pytest.raises(AnalysisError, match="off the grid"):
+        tab_fit.grid_indices(values, "x_in")
+
+
+@pytest.mark.parametrize("low, high", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_currents_are_scaled_by_the_largest(tmp_path, low, high):
+    x, y, _, _ = grid()
+    currents = np.full((GRID * GRID, 16), 0.5e-9)
+    currents[7, 2], currents[9, 11] = low, high
+    hidden, *_ = tab_fit.population(write_population(tmp_path / "square.dat", currents, x, y))
+    assert hidden.max() == pytest.approx(1.0) and hidden.min() == pytest.approx(0.5e-9 / 3e-9)
+
+
+# ----------------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------------
+
+def test_an_h_with_fewer_rows_than_the_grid_fails():
+    x, y, i, j = grid()
+    with pytest.raises(AnalysisError, match="one row for each"):
+        tab_fit.fit(sigmoids(x, y)[:-1], x, y, tab_fit.split(i, j))
+
+
+def test_a_missing_grid_point_fails(tmp_path):
+    x, y, _, _ = grid()
+    currents = sigmoids(x, y)
+    x[40], y[40] = x[41], y[41]
+    with pytest.raises(AnalysisError, match="1 grid points are missing and 1 appear more than once"):
+        tab_fit.population(write_population(tmp_path / "square.dat", currents, x, y))
+
+
+def test_a_short_file_fails(tmp_path):
+    x, y, _, _ = grid()
+    path = write_population(tmp_path / "square.dat", sigmoids(x, y)[:-1], x[:-1], y[:-1])
+    with pytest.raises(AnalysisError, match="at least 256"):
+        tab_fit.population(path)
+
+
+def test_a_garbled_line_fails(tmp_path):
+    x, y, _, _ = grid()
+    path = write_population(tmp_path / "square.dat", sigmoids(x, y), x, y)
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(AnalysisError, match="line 31"):
+        tab_fit.population(path)
+
+
+def test_a_missing_neuron_column_fails(tmp_path):
+    x, y, _, _ = grid()
+    path = write_population(tmp_path / "square.dat", sigmoids(x, y, count=15), x, y)
+    with pytest.raises(AnalysisError, match="i_hid15"):
+        tab_fit.population(path)
+
+
+def test_a_population_without_current_fails(tmp_path):
+    x, y, _, _ = grid()
+    path = write_population(tmp_path / "square.dat", np.zeros((GRID * GRID, 16)), x, y)
+    with pytest.raises(AnalysisError, match="positive current"):
+        tab_fit.population(path)
+
+
+# ----------------------------------------------------------------------------
+# Post script
+# ----------------------------------------------------------------------------
+
+def test_post_prints_both_cases(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(write_run(tmp_path)))
+    assert post.main(["population"]) == 0
+    values = printed(capsys.readouterr().out)
+    for name in ("square_fit_error", "ladder_fit_error", "constant_fit_error", "square_normalised_error",
+                 "ladder_normalised_error", "square_largest_weight", "ladder_largest_weight"):
+        assert name in values
+    assert values["constant_fit_error"] == pytest.approx(0.5323, abs=5e-4)
+    assert 0 < values["square_fit_error"] < values["constant_fit_error"]
+
+
+def test_post_fails_without_the_ladder_case(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    (tmp_path / tab_fit.CASES["ladder"]).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["population"]) == 1
+    assert "ladder.dat: no such file" in capsys.readouterr().err
