@@ -2,6 +2,8 @@
 # test_crosscheck.py  Neuron benches against hand calculations at tt
 # ----------------------------------------------------------------------------
 
+import os
+
 import pytest
 
 from goplin.analysis import crosscheck
@@ -85,6 +87,19 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(crosscheck.CrosscheckError, match="ngspice is not on the path"):
         crosscheck.compare(tmp_path)
+
+
+def test_hung_run_fails_with_its_deck(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text("#!/bin/sh\nsleep 5\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(crosscheck, "RUN_LIMIT", 1)
+    with pytest.raises(crosscheck.CrosscheckError, match=r"dc/dc\.sp ran past its limit of 1 s"):
+        crosscheck.compare(tmp_path / "run")
+    assert crosscheck.main([str(tmp_path / "again")]) == 1
+    assert "again/dc/dc.sp ran past its limit of 1 s" in capsys.readouterr().err
 
 
 def test_main_reports_a_failure(tmp_path, monkeypatch, capsys):

@@ -35,6 +35,7 @@ GATE_RANGE = 0.15       # V, each side of the operating point
 GATE_STEP  = 1e-3
 MODEL_TIME = 50         # model step response, in first-moment times
 MODEL_STEP = 1e-3
+RUN_LIMIT  = 120        # s; each run takes a few seconds, so one still going has hung
 
 INPUTS  = ("m1x", "m1y")
 SIGMOID = "m3a"
@@ -151,7 +152,11 @@ def _simulate(folder, name, lines):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([*lines, ".end", ""]))
 
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=RUN_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise CrosscheckError(f"{deck} ran past its limit of {RUN_LIMIT} s") from None
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
     errors = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
