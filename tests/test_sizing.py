@@ -363,7 +363,7 @@ def test_run_past_its_limit_fails_with_the_deck(tmp_path, monkeypatch):
 def test_failed_trial_is_counted_and_not_scored():
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = study._sampler(1, 4)
-    run = optuna.create_study(sampler=sampler)
+    run = optuna.create_study(sampler=sampler, directions=["minimize", "minimize"])
     asked = run.ask()
     sizes = space.suggest(asked, "sky130")
     study._tell(run, asked, trial.Result(asked.number, sizes, error="ngspice exit 1"), trial.rows("sky130"),
@@ -387,11 +387,11 @@ def stored_trial(kit_name, figures, area=500.0, crossing=None):
 
     crossing, a dict of figures, is laid over those of ff_hot."""
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    run = optuna.create_study(sampler=study._sampler(1, 4))
+    run = optuna.create_study(sampler=study._sampler(1, 4), directions=["minimize", "minimize"])
     asked = run.ask()
     sizes = space.suggest(asked, kit_name)
     names = [corner.name for corner in study.study_corners(kit_name)]
-    result = trial.Result(asked.number, sizes, area, {name: dict(figures) for name in names})
+    result = trial.Result(asked.number, sizes, area, {name: dict(figures) for name in names}, fits=[0.4, 0.5, 0.6])
     result.figures["ff_hot"] |= crossing or {}
     study._tell(run, asked, result, trial.rows(kit_name), study.signoff_names(kit_name))
     return run
@@ -473,7 +473,7 @@ def report_of(tmp_path, crossing):
     """The report of a study of one trial, with the figures of crossing laid over those of ff_hot."""
     run = stored_trial("sky130", FIGURES, crossing=crossing)
     records = study.records(run, "sky130")
-    settings = {"trials": 1, "batch": 1, "seed": 1, "corners": None, "hand_sizes": {},
+    settings = {"trials": 1, "batch": 1, "seed": 1, "corners": None, "hand_sizes": {}, "draws": 3,
                 "hand": ROOT / "sizing" / "sky130" / "hand_sized.spice"}
     best = study.write_report("sky130", records, None, 60.0, 1, settings, tmp_path)
     return best, (tmp_path / "report.md").read_text()
@@ -489,7 +489,9 @@ def test_report_names_a_crossing_miss(tmp_path):
     assert "ss_cold |" not in text.split("## 3 Crossings")[1]
     assert "do not bind" in text
     assert [line for line in text.splitlines() if line.startswith("## ")] == [
-        "## 1 Study", "## 2 Chosen point", "## 3 Crossings", "## 4 Noise against area"]
+        "## 1 Study", "## 2 Chosen point", "## 3 Crossings", "## 4 Fit error against noise", "## 5 Noise against area"]
+    assert "| 0 (chosen) | 0.5 | 0.5000 | 0.400, 0.500, 0.600 | 500.00 | no |" in text
+    assert (tmp_path / "front.png").is_file()
 
 
 def test_report_of_a_point_meeting_the_crossings(tmp_path):
@@ -502,7 +504,7 @@ def test_report_of_a_point_meeting_the_crossings(tmp_path):
 def test_start_is_the_first_trial(tmp_path):
     start = middle("sky130")
     records, _ = study.run("sky130", 1, tmp_path, batch=1, workers=1, corner_names=["tt"], log=lambda line: None,
-                           start=start)
+                           start=start, draws=1)
     assert records[0].sizes == start
 
 
@@ -565,11 +567,12 @@ def test_short_study_repeats_the_trial_table(tmp_path, kit_name):
     expected = study.read_table(TABLES / f"{kit_name}_trials.csv")
     assert f"--seed {seed} " in (TABLES / f"{kit_name}_trials.csv").read_text().splitlines()[0]
     assert [row["rank"] for row in expected] != ["1", "2", "3"]
-    sized = [name for name in expected[0] if name not in ("rank", "area_um2", "noise_mv", "violation")]
+    sized = [name for name in expected[0] if name not in ("rank", "area_um2", "noise_mv", "fit_error", "violation")]
     assert [[row[name] for name in sized] for row in found] == [[row[name] for name in sized] for row in expected]
     assert [row["rank"] for row in found] == [row["rank"] for row in expected]
     for row, wanted in zip(found, expected):
         assert float(row["noise_mv"]) == pytest.approx(float(wanted["noise_mv"]), rel=0.01)
+        assert float(row["fit_error"]) == pytest.approx(float(wanted["fit_error"]), rel=0.01)
 
 
 def test_missing_trial_table_is_refused(tmp_path):
@@ -581,8 +584,96 @@ def test_stored_study_goes_on_to_its_trial_count(tmp_path):
     storage = f"sqlite:///{tmp_path / 'study.db'}"
     seed = SHORT_SEEDS["sky130"]
     first, _ = study.run("sky130", 2, tmp_path / "a", batch=2, workers=2, seed=seed, corner_names=["tt"],
-                         storage=storage, log=lambda line: None)
+                         storage=storage, log=lambda line: None, draws=1)
     both, _ = study.run("sky130", 3, tmp_path / "b", batch=2, workers=2, seed=seed, corner_names=["tt"],
-                        storage=storage, log=lambda line: None)
+                        storage=storage, log=lambda line: None, draws=1)
     assert [entry.number for entry in both] == [0, 1, 2]
     assert [entry.sizes for entry in both[:2]] == [entry.sizes for entry in first]
+
+
+# ----------------------------------------------------------------------------
+# Fit error, the second objective
+# ----------------------------------------------------------------------------
+
+# The fixtures are the heads of a sign-off run's mismatch decks, with the kit root as $PDK_ROOT.
+@pytest.mark.parametrize("kit_name, sample", [("sky130", 1), ("sg13g2", 2)])
+def test_sample_header_is_the_sign_off_sample_header(kit_name, sample):
+    expected = (HEADERS / f"{kit_name}_tt_sample_{sample}.sp").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    assert corners.header(kit_name, tt(kit_name), sample) == [line.rstrip() for line in expected.splitlines()[1:]]
+
+
+def test_negative_sample_is_refused():
+    with pytest.raises(corners.CornerError, match="negative"):
+        corners.header("sky130", tt(), -1)
+
+
+def test_population_deck_stops_after_its_first_case():
+    text = trial.population_deck("sky130", tt(), ROOT / "schematics" / "sky130" / "tab_neuron.spice", 2)
+    lines = text.splitlines()
+    assert lines[0] == (ROOT / "benches" / "tab_neuron" / "population.sp").read_text().splitlines()[0]
+    assert ".param MC_MM_SWITCH=1" in lines and ".option seed=2" in lines
+    assert "wrdata square.dat" in text and "ladder.dat" not in text and "alter" not in text
+    assert lines[-2:] == ["", ".end"] and lines[-3] == ".endc"
+
+
+def test_population_run_past_its_limit_fails_with_the_deck(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "sleep 5")
+    with pytest.raises(trial.TrialError, match=r"population_1/run.sp ran past its limit of 1 s"):
+        trial.simulate_population("sky130", tt(), ROOT / "schematics" / "sky130" / "tab_neuron.spice",
+                                  tmp_path / "population_1", 1, limit=1)
+
+
+def test_population_run_without_its_data_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo done")
+    with pytest.raises(trial.TrialError, match="square.dat: no such file"):
+        trial.simulate_population("sky130", tt(), ROOT / "schematics" / "sky130" / "tab_neuron.spice",
+                                  tmp_path / "population_1", 1)
+
+
+def test_trial_without_a_draw_is_failed():
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    run = optuna.create_study(sampler=study._sampler(1, 4), directions=["minimize", "minimize"])
+    asked = run.ask()
+    names = [corner.name for corner in study.study_corners("sky130")]
+    result = trial.Result(asked.number, space.suggest(asked, "sky130"), 500.0, {name: dict(FIGURES) for name in names})
+    study._tell(run, asked, result, trial.rows("sky130"), study.signoff_names("sky130"))
+    entry = study.records(run, "sky130")[0]
+    assert entry.state == "failed" and "no draw" in entry.error
+
+
+def test_study_without_draws_is_refused():
+    with pytest.raises(study.StudyError, match="0 draws"):
+        study.run("sky130", 1, "unused", batch=1, workers=1, corner_names=["tt"], log=lambda line: None, draws=0)
+
+
+def test_fit_is_the_mean_of_the_draws():
+    entry = study.Record(0, "complete", {}, 500, 0.3, [-0.1], fits=[0.2, 0.5, 0.8])
+    assert entry.fit == pytest.approx(0.5)
+    assert math.isnan(study.Record(1, "complete", {}, 500, 0.3, [-0.1]).fit)
+
+
+def scored(number, noise, fit, signoff=-0.1):
+    return study.Record(number, "complete", {}, 500, noise, [signoff], signoff=[signoff], fits=[fit])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ranking_orders_feasible_trials_by_fit_error_then_noise(order):
+    records = [scored(0, 0.3, 0.40), scored(1, 0.2, 0.45), scored(2, 0.1, 0.40), scored(3, 0.05, 0.30, signoff=0.1)]
+    assert [entry.number for entry in study.ranking(records[::order])] == [2, 0, 1, 3]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_front_keeps_the_trials_that_nothing_beats(order):
+    records = [scored(0, 0.3, 0.20), scored(1, 0.2, 0.45), scored(2, 0.1, 0.50), scored(3, 0.25, 0.45),
+               scored(4, 0.3, 0.20), scored(5, 0.05, 0.10, signoff=0.1), study.Record(6, "failed", {})]
+    assert [entry.number for entry in study.front(records[::order])] == [2, 1, 0, 4]
+
+
+def test_front_is_empty_without_a_feasible_trial():
+    assert study.front([scored(0, 0.1, 0.2, signoff=0.1)]) == []
+
+
+def test_front_and_ranking_agree_on_the_chosen_point():
+    records = [scored(0, 0.3, 0.25), scored(1, 0.2, 0.45), scored(2, 0.1, 0.50), scored(3, 0.4, 0.25)]
+    assert study.ranking(records)[0].number == 0
+    assert study.ranking(records)[0] in study.front(records)

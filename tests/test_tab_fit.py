@@ -40,6 +40,7 @@ def write_population(path, currents, x, y, volts=tab_fit.SPAN):
 
 
 def write_run(folder, seed=3):
+    folder.mkdir(parents=True, exist_ok=True)
     x, y, _, _ = grid()
     for case in tab_fit.CASES.values():
         write_population(folder / case, sigmoids(x, y, seed=seed), x, y)
@@ -220,3 +221,23 @@ def test_post_fails_without_the_ladder_case(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["population"]) == 1
     assert "ladder.dat: no such file" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+def test_plots_are_drawn_from_a_run(tmp_path, capsys):
+    from goplin.analysis import tab_plots
+    folder = write_run(tmp_path / "run")
+    args = ["--run", str(folder), "--curves", str(tmp_path / "curves.png"), "--surface", str(tmp_path / "surface.png")]
+    assert tab_plots.main(args) == 0
+    assert (tmp_path / "curves.png").stat().st_size > 0 and (tmp_path / "surface.png").stat().st_size > 0
+    assert printed(capsys.readouterr().out)["square_fit_error"] > 0
+
+
+def test_plots_of_a_missing_run_fail(tmp_path, capsys):
+    from goplin.analysis import tab_plots
+    args = ["--run", str(tmp_path), "--curves", str(tmp_path / "c.png"), "--surface", str(tmp_path / "s.png")]
+    assert tab_plots.main(args) == 1
+    assert "square.dat: no such file" in capsys.readouterr().err

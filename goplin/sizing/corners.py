@@ -96,9 +96,13 @@ def check(corner, kit_name):
         raise CornerError(f"corner {corner.name}: supply {corner.vdd} V is not positive")
 
 
-def header(kit_name, corner):
-    """Model lines, temperature and supply of a deck at corner, as the sign-off runs write them."""
+def header(kit_name, corner, sample=0):
+    """Model lines, temperature and supply of a deck at corner, as the sign-off runs write them.
+
+    A sample from 1 up draws mismatch with that seed, as the sign-off's sample of that number."""
     check(corner, kit_name)
+    if sample < 0:
+        raise CornerError(f"sample {sample} is negative")
     root = _pdk_root()
     if kit_name == "sky130":
         base = root / "sky130A" / "libs.tech" / "combined"
@@ -115,14 +119,16 @@ def header(kit_name, corner):
             base / "rescap" / f"{rescap}__lin.spice",
         ]
         lines = [f".param {name}={value}" for name, value in (
-            ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1))]
+            ("MC_MM_SWITCH", int(sample > 0)), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1))]
         lines += [f".include {path}" for path in files]
     elif kit_name == "sg13g2":
         base = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
         files = [base / name for name in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
                                           "cornerHBT.lib", "cornerDIO.lib", "sg13g2_bondpad.lib")]
         sections = [f"mos_{corner.process}", f"mos_{corner.process}", f"res_{SG13G2_PASSIVES[corner.res]}",
-                    f"cap_{SG13G2_PASSIVES[corner.cap]}", "hbt_typ", f"dio_{SG13G2_DIODES[corner.process]}"]
+                    f"cap_{SG13G2_PASSIVES[corner.cap]}", "hbt_typ"]
+        sections = [f"{name}_mismatch" if sample else name for name in sections]
+        sections.append(f"dio_{SG13G2_DIODES[corner.process]}")
         lines = [f".lib {path} {section}" for path, section in zip(files, sections)] + [f".include {files[-1]}"]
     else:
         raise CornerError(f"no model header for kit '{kit_name}'; known kits are sky130 and sg13g2")
@@ -130,7 +136,7 @@ def header(kit_name, corner):
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise CornerError(f"model files missing: {', '.join(missing)}")
-    return lines + [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return lines + [f".option seed={max(sample, 1)}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
 
 
 def spiceinit(kit_name):

@@ -47,10 +47,16 @@ class Record:
     figures: dict = dataclasses.field(default_factory=dict)
     error: str = ""
     signoff: list = None        # each row's excess over the sign-off corners alone
+    fits: list = dataclasses.field(default_factory=list)     # square fit error of each draw
 
     def __post_init__(self):
         if self.signoff is None:
             self.signoff = list(self.violations)
+
+    @property
+    def fit(self):
+        """Mean square fit error over the draws, the second objective."""
+        return float(sum(self.fits) / len(self.fits)) if self.fits else math.nan
 
     @property
     def feasible(self):
@@ -111,13 +117,13 @@ def _log(line):
 
 
 def run(kit_name, trials, folder, batch=BATCH, workers=None, seed=SEED, corner_names=None, storage=None,
-        startup=STARTUP, log=_log, start=None):
+        startup=STARTUP, log=_log, start=None, draws=trial.DRAWS):
     """Ask fixed batches from one seeded sampler, simulate each batch in parallel and tell in trial order.
 
     start, a dict of sizes, is the first trial when the study is new. Returns the records of every
     trial and the wall time in seconds."""
-    if trials < 1 or batch < 1:
-        raise StudyError(f"{trials} trials in batches of {batch}: both must be at least 1")
+    if trials < 1 or batch < 1 or draws < 1:
+        raise StudyError(f"{trials} trials in batches of {batch} with {draws} draws: each must be at least 1")
     workers = workers or os.cpu_count() or 1
     chosen = study_corners(kit_name, corner_names)
     names = signoff_names(kit_name)
@@ -128,7 +134,7 @@ def run(kit_name, trials, folder, batch=BATCH, workers=None, seed=SEED, corner_n
     folder = pathlib.Path(folder)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(study_name=STUDY.format(kit=kit_name), storage=storage, sampler=_sampler(seed, startup),
-                                direction="minimize", load_if_exists=storage is not None)
+                                directions=["minimize", "minimize"], load_if_exists=storage is not None)
     if start is not None and not study.trials:
         study.enqueue_trial(space.normalise(kit_name, start))
 
@@ -137,7 +143,7 @@ def run(kit_name, trials, folder, batch=BATCH, workers=None, seed=SEED, corner_n
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
         while _finished(study) < trials:
             asked = [study.ask() for _ in range(min(batch, trials - _finished(study)))]
-            jobs = [(kit_name, t.number, space.suggest(t, kit_name), str(folder / f"trial_{t.number:04d}"), chosen)
+            jobs = [(kit_name, t.number, space.suggest(t, kit_name), str(folder / f"trial_{t.number:04d}"), chosen, draws)
                     for t in asked]
             for t, result in zip(asked, pool.map(trial.evaluate, jobs)):
                 _tell(study, t, result, table, names)
@@ -167,9 +173,10 @@ def _finished(study):
 
 
 def _tell(study, asked, result, table, signoff_names):
-    """Tell a trial's objective, with the violations at the sign-off corners as its constraints."""
+    """Tell a trial's noise and fit error, with the violations at the sign-off corners as its constraints."""
     asked.set_user_attr("area", result.area)
     asked.set_user_attr("figures", result.figures)
+    asked.set_user_attr("fits", result.fits)
     if result.error:
         asked.set_user_attr("error", result.error)
         study.tell(asked, state=optuna.trial.TrialState.FAIL)
@@ -183,7 +190,11 @@ def _tell(study, asked, result, table, signoff_names):
     for row, violation in zip(table, entry.signoff):
         asked.set_constraint(row.name, violation)
     asked.set_user_attr("worst", entry.worst)
-    study.tell(asked, entry.objective)
+    if not entry.fits:
+        asked.set_user_attr("error", "no draw of the population was simulated")
+        study.tell(asked, state=optuna.trial.TrialState.FAIL)
+        return
+    study.tell(asked, [entry.objective, entry.fit])
 
 
 def record(frozen, kit_name, table, signoff_names):
@@ -193,8 +204,8 @@ def record(frozen, kit_name, table, signoff_names):
     if frozen.state != optuna.trial.TrialState.COMPLETE:
         return Record(frozen.number, "failed", sizes, attrs.get("area", math.nan),
                       error=attrs.get("error", frozen.state.name))
-    return judged(trial.Result(frozen.number, sizes, attrs.get("area", math.nan), attrs.get("figures", {})),
-                  table, signoff_names)
+    return judged(trial.Result(frozen.number, sizes, attrs.get("area", math.nan), attrs.get("figures", {}),
+                               fits=attrs.get("fits", [])), table, signoff_names)
 
 
 def judged(result, table, signoff_names):
@@ -206,15 +217,17 @@ def judged(result, table, signoff_names):
                                f"none of them a sign-off corner")
     _, at_signoff, _ = trial.judge(dataclasses.replace(result, figures=signoff), table)
     return Record(result.number, "complete", result.sizes or {}, result.area, objective, violations, worst,
-                  result.figures, signoff=at_signoff)
+                  result.figures, signoff=at_signoff, fits=list(result.fits))
 
 
 def ranking(records):
     """Trials best first: feasible, then the rest by what they miss, failed last.
 
     Feasible trials that also meet every row at the crossings come first, each of the two sets
-    by objective, so a crossing breaks ties among points that CI would sign off but never makes
-    one of them infeasible. A trial that misses a row at the sign-off corners is ranked by the
+    by fit error and then by noise, so a crossing breaks ties among points that CI would sign off
+    but never makes one of them infeasible. The first feasible trial is therefore the end of the
+    front with the least fit error, as the neuron is sized for learning once its noise row is met
+    with margin. A trial that misses a row at the sign-off corners is ranked by the
     rows it misses there, then by the rows it misses at any corner, then by the summed violation
     at the sign-off corners and at every corner. Counting rows first keeps a point that misses
     only a row out of reach ahead of one that trades that row against the area or another row."""
@@ -222,9 +235,20 @@ def ranking(records):
         if entry.state != "complete":
             return (2, 0, 0, 0.0, 0.0, entry.number)
         if entry.feasible:
-            return (0, int(not entry.meets_every_corner), entry.objective, 0.0, 0.0, entry.number)
+            fit = entry.fit if math.isfinite(entry.fit) else math.inf
+            return (0, int(not entry.meets_every_corner), fit, entry.objective, 0.0, entry.number)
         return (1, entry.signoff_missed, entry.missed, entry.signoff_violation, entry.violation, entry.number)
     return sorted(records, key=key)
+
+
+def front(records):
+    """Feasible trials that no other feasible trial beats in both noise and fit error, by noise."""
+    scored = [entry for entry in records if entry.feasible and math.isfinite(entry.fit)]
+
+    def beaten(entry):
+        return any(other.objective <= entry.objective and other.fit <= entry.fit
+                   and (other.objective < entry.objective or other.fit < entry.fit) for other in scored)
+    return sorted((entry for entry in scored if not beaten(entry)), key=lambda entry: (entry.objective, entry.number))
 
 
 # ----------------------------------------------------------------------------
@@ -241,10 +265,10 @@ def trial_table(records, path, command=""):
         if command:
             handle.write(f"# generated by {command}\n")
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["number", "rank", "state", *names, "area_um2", "noise_mv", "violation"])
+        writer.writerow(["number", "rank", "state", *names, "area_um2", "noise_mv", "fit_error", "violation"])
         for entry in sorted(records, key=lambda entry: entry.number):
             writer.writerow([entry.number, ranks[entry.number], entry.state, *(entry.sizes.get(name, "") for name in names),
-                             f"{entry.area:.2f}", f"{entry.objective:.6g}", f"{entry.violation:.6g}"])
+                             f"{entry.area:.2f}", f"{entry.objective:.6g}", f"{entry.fit:.6g}", f"{entry.violation:.6g}"])
 
 
 def read_table(path):
@@ -286,6 +310,56 @@ def _plot(records, best, reference, limit, path):
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
+
+
+def _front_plot(records, edge, best, reference, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    scored = [entry for entry in records if entry.state == "complete" and math.isfinite(entry.fit)]
+    classes = (
+        ("x", "misses a row at a sign-off corner", lambda entry: not entry.feasible),
+        ("o", "feasible",                          lambda entry: entry.feasible),
+    )
+    for style, name, member in classes:
+        chosen = [entry for entry in scored if member(entry)]
+        axes.scatter([entry.objective for entry in chosen], [entry.fit for entry in chosen], marker=style, s=18,
+                     label=f"{name} ({len(chosen)})")
+    if edge:
+        axes.plot([entry.objective for entry in edge], [entry.fit for entry in edge], color="black", linewidth=1,
+                  drawstyle="steps-post", label=f"front ({len(edge)})")
+    if best is not None:
+        axes.scatter([best.objective], [best.fit], marker="*", s=160, color="black", label=f"chosen, trial {best.number}")
+    if reference is not None and reference.state == "complete":
+        axes.scatter([reference.objective], [reference.fit], marker="s", s=50, color="red", label="hand-sized")
+    axes.set_xlabel("worst-corner noise at avg (mV rms)")
+    axes.set_ylabel("square fit error, mean of the draws")
+    axes.set_xscale("log")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def _front_lines(edge, best, reference, draws):
+    if not edge:
+        return ["No feasible trial has a fit error, so the front is empty.", ""]
+    lines = [f"The front holds {len(edge)} of the feasible trials. Each fit error is the mean over the population's "
+             f"mismatch draws 1 to {draws} at tt on the schematic, with the sign-off's seeds. The front is listed below "
+             f"by noise.", "",
+             "| trial | noise (mV) | fit error | draws | area (um2) | meets every corner |", "|---|---|---|---|---|---|"]
+    for entry in edge:
+        mark = " (chosen)" if best is not None and entry.number == best.number else ""
+        draws_text = ", ".join(f"{value:.3f}" for value in entry.fits)
+        lines.append(f"| {entry.number}{mark} | {entry.objective:.4g} | {entry.fit:.4f} | {draws_text} | "
+                     f"{entry.area:.2f} | {'yes' if entry.meets_every_corner else 'no'} |")
+    lines.append("")
+    if reference is not None and reference.state == "complete":
+        lines += [f"The hand-sized schematic gives a noise of {reference.objective:.4g} mV and a fit error of "
+                  f"{reference.fit:.4f} ({', '.join(f'{value:.3f}' for value in reference.fits)}).", ""]
+    return lines + ["![fit error against noise](front.png)", ""]
 
 
 def _corner_table(entry, table, names):
@@ -360,6 +434,8 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
                f"--seed {settings['seed']}")
     trial_table(records, out / "trials.csv", command)
     _plot(records, best, reference, area_row.high, out / "noise_area.png")
+    edge = front(records)
+    _front_plot(records, edge, best, reference, out / "front.png")
     if best is not None:
         (out / "chosen.json").write_text(json.dumps({"generated_by": command, "kit": kit_name, "trial": best.number, "sizes": best.sizes},
                                                     indent=2, sort_keys=True) + "\n")
@@ -376,15 +452,21 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
         f"## {next(section)} Study",
         "",
         f"Each trial drew the neuron with its sizes and simulated its schematic netlist at {len(names)} corners "
-        f"({', '.join(names)}), one ngspice process per corner. The objective is the worst-corner integrated noise at "
-        f"`avg`, 10 Hz to 1 MHz, over every simulated corner.",
+        f"({', '.join(names)}), one ngspice process per corner. The first objective is the worst-corner integrated noise "
+        f"at `avg`, 10 Hz to 1 MHz, over every simulated corner. The second is the fit error of x^2 + y^2 from a "
+        f"population of 16 neurons with every sigmoid offset at the mid-supply point, the mean over "
+        f"{settings['draws']} mismatch draws at tt.",
         "",
         f"Every binding row is a constraint, held with the study's margin at the sign-off corners of the limits file "
         f"({', '.join(signoff)}), and a trial that meets them all is feasible. "
         + (f"The crossings ({', '.join(crossings)}) are judged by the same rows and margins but do not bind. Among "
            f"feasible trials, one that also meets every row at the crossings ranks ahead of one that does not, and the "
-           f"objective orders each of the two." if crossings else
-           "No crossing was simulated in this run, so feasible trials are ranked by the objective alone."),
+           f"fit error, then the noise, orders each of the two." if crossings else
+           "No crossing was simulated in this run, so feasible trials are ranked by the fit error, then the noise."),
+        "",
+        "The chosen point is the first in that order, which is the end of the front with the least fit error among "
+        "trials that meet the crossings where any does. Its noise is already held by its row with margin, and the "
+        "neuron is sized to learn.",
         "",
         "The run is summarised in the following table.",
         "",
@@ -394,6 +476,7 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
         f"| failed trials | {failed} |",
         f"| feasible trials, every row met with margin at the sign-off corners | {feasible} |",
         f"| feasible trials that also meet every row at the crossings | {everywhere} |",
+        f"| trials on the front of noise and fit error | {len(edge)} |",
         f"| workers | {workers} |",
         f"| batch | {settings['batch']} trials |",
         f"| seed | {settings['seed']} |",
@@ -434,6 +517,7 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
         elif reference is not None:
             lines += [f"The hand-sized schematic failed to simulate: {reference.error}", ""]
         lines += [f"## {next(section)} Crossings", "", *_crossing_lines(best, table, signoff, crossings)]
+    lines += [f"## {next(section)} Fit error against noise", "", *_front_lines(edge, best, reference, settings["draws"])]
     lines += [f"## {next(section)} Noise against area", "", "The plot shows every completed trial.", "",
               "![noise against area](noise_area.png)", ""]
     if failed:
@@ -467,6 +551,7 @@ def main(argv=None):
     parser.add_argument("--batch", type=int, default=BATCH)
     parser.add_argument("--workers", type=int, default=None, help="default: one for each core")
     parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--draws", type=int, default=trial.DRAWS, help="mismatch draws of the population a trial")
     parser.add_argument("--corners", default="", help="comma-separated corner names (default: all of the study's)")
     parser.add_argument("--storage", default="", help="Optuna storage URL (default: SQLite under the run folder)")
     parser.add_argument("--folder", default="", help="run folder (default: build/sizing/KIT)")
@@ -502,7 +587,7 @@ def main(argv=None):
             if not args.no_start and (args.start or start.is_file()):
                 sizes = apply.chosen_sizes(start, kit_name)
             found, wall = run(kit_name, args.trials, folder, args.batch, args.workers, args.seed, names, storage,
-                              start=sizes)
+                              start=sizes, draws=args.draws)
             workers = args.workers or os.cpu_count()
         if args.table:
             words = (f" --corners {args.corners}" if args.corners else "") + (" --no-start" if args.no_start else "")
@@ -514,8 +599,8 @@ def main(argv=None):
         if not hand.is_file():
             hand = ROOT / "schematics" / kit_name / f"{trial.CELL}.spice"
         reference = record_of(trial.evaluate((kit_name, -1, None, str(folder / "hand_sized"),
-                                              study_corners(kit_name, names), str(hand))), kit_name)
-        settings = {"trials": args.trials, "batch": args.batch, "seed": args.seed, "corners": names,
+                                              study_corners(kit_name, names), args.draws, str(hand))), kit_name)
+        settings = {"trials": args.trials, "batch": args.batch, "seed": args.seed, "corners": names, "draws": args.draws,
                     "hand_sizes": hand_sizes(kit_name, hand), "hand": hand}
         best = write_report(kit_name, found, reference, wall, workers, settings, out)
     except (StudyError, trial.TrialError, space.SpaceError, corners.CornerError, SchematicError, OSError,
@@ -528,7 +613,7 @@ def main(argv=None):
     judgement = ("feasible at every corner" if best.meets_every_corner else
                  "feasible, open at a crossing" if best.feasible else "infeasible")
     print(f"study: trial {best.number} chosen, {judgement}, "
-          f"noise {best.objective:.4g} mV, area {best.area:.2f} um2")
+          f"noise {best.objective:.4g} mV, fit error {best.fit:.4f}, area {best.area:.2f} um2")
     return 0
 
 

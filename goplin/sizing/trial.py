@@ -8,6 +8,7 @@ import pathlib
 import shutil
 import subprocess
 
+from ..analysis import tab_fit
 from ..analysis.crosscheck import FAILURE, VALUE
 from ..analysis.post import dc_figures, step_figures
 from ..analysis.waveform import AnalysisError
@@ -17,7 +18,8 @@ from ..netlist import SchematicError
 from . import corners, space
 from .paths import ROOT
 
-DECK   = ROOT / "benches" / "tab_neuron" / "study.sp"
+DECK       = ROOT / "benches" / "tab_neuron" / "study.sp"
+POPULATION = ROOT / "benches" / "tab_neuron" / "population.sp"
 CELL   = "tab_neuron"
 LIMITS = "signoff/tab_neuron_{kit}.limits.toml"
 
@@ -37,6 +39,9 @@ MARGINS = {
     "area_um2":          0.0,
 }
 OBJECTIVE = "avg_noise_mv"
+
+# Mismatch draws of the population at the typical corner, the seeds of the sign-off's samples 1 to 3
+DRAWS = 3
 
 
 class TrialError(RuntimeError):
@@ -61,6 +66,7 @@ class Result:
     area: float = math.nan
     figures: dict = dataclasses.field(default_factory=dict)     # corner: {figure: value}
     error: str = ""
+    fits: list = dataclasses.field(default_factory=list)        # square fit error of each draw
 
 
 # ----------------------------------------------------------------------------
@@ -132,13 +138,13 @@ def deck(kit_name, corner, schematic):
     return "\n".join([lines[0], *corners.header(kit_name, corner), f".include {schematic}", *lines[1:]]) + "\n"
 
 
-def simulate(kit_name, corner, schematic, folder, limit=RUN_LIMIT):
-    """Figures of one corner, from one ngspice process that runs every analysis."""
+def _run(kit_name, text, folder, limit):
+    """ngspice's output of a deck run in folder; a failed or hung run raises."""
     if shutil.which("ngspice") is None:
         raise TrialError("ngspice is not on the path")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(corners.spiceinit(kit_name))
-    (folder / "run.sp").write_text(deck(kit_name, corner, schematic.resolve()))
+    (folder / "run.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=limit)
     except subprocess.TimeoutExpired:
@@ -148,6 +154,12 @@ def simulate(kit_name, corner, schematic, folder, limit=RUN_LIMIT):
     errors = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
     if done.returncode != 0 or errors:
         raise TrialError(f"{folder / 'run.sp'}: ngspice exit {done.returncode}: {'; '.join(errors[:3]) or output[-300:]}")
+    return output
+
+
+def simulate(kit_name, corner, schematic, folder, limit=RUN_LIMIT):
+    """Figures of one corner, from one ngspice process that runs every analysis."""
+    output = _run(kit_name, deck(kit_name, corner, schematic.resolve()), folder, limit)
 
     figures = {}
     for line in output.splitlines():
@@ -170,6 +182,37 @@ def simulate(kit_name, corner, schematic, folder, limit=RUN_LIMIT):
     return figures
 
 
+def population_deck(kit_name, corner, schematic, sample):
+    """The population bench up to its first case, with mismatch drawn as the sign-off's sample."""
+    lines = POPULATION.read_text().splitlines()
+    if not lines or lines[0].lstrip().startswith(("*", ".")):
+        raise TrialError(f"{POPULATION} has no title line")
+    first = [k for k, line in enumerate(lines) if line.split()[:2] == ["wrdata", tab_fit.CASES["square"]]]
+    if len(first) != 1:
+        raise TrialError(f"{POPULATION} writes {tab_fit.CASES['square']} {len(first)} times, once is needed")
+    body = [*lines[1:first[0] + 1], ".endc", "", ".end"]
+    return "\n".join([lines[0], *corners.header(kit_name, corner, sample), f".include {schematic}", *body]) + "\n"
+
+
+def simulate_population(kit_name, corner, schematic, folder, sample, limit=RUN_LIMIT):
+    """The square fit error of one mismatch draw of the population."""
+    _run(kit_name, population_deck(kit_name, corner, schematic.resolve(), sample), folder, limit)
+    try:
+        hidden, x, y, i, j = tab_fit.population(folder / tab_fit.CASES["square"])
+        return tab_fit.fit(hidden, x, y, tab_fit.split(i, j)).error
+    except AnalysisError as error:
+        raise TrialError(f"{folder}: {error}") from None
+
+
+def typical(kit_name, root=ROOT):
+    """The sign-off corner of the limits file at process tt, where the mismatch samples are drawn."""
+    found = [corner for corner in corners.read_corners(pathlib.Path(root) / LIMITS.format(kit=kit_name), kit_name)
+             if corner.process == "tt"]
+    if not found:
+        raise TrialError(f"{LIMITS.format(kit=kit_name)} has no corner at process tt")
+    return found[0]
+
+
 def area(kit_name, schematic):
     _, cell = tab_neuron.build(space.kit(kit_name), schematic)
     box = cell.dbbox()
@@ -177,11 +220,11 @@ def area(kit_name, schematic):
 
 
 def evaluate(job):
-    """A worker's part: (kit, number, sizes, folder, corners) to a Result; a failure is kept in it.
+    """A worker's part: (kit, number, sizes, folder, corners, draws) to a Result; a failure is kept in it.
 
     With sizes None the schematic is simulated as it stands: the committed one, or the file named
-    as a sixth item of the job."""
-    kit_name, number, sizes, folder, chosen, *source = job
+    as a seventh item of the job."""
+    kit_name, number, sizes, folder, chosen, draws, *source = job
     folder = pathlib.Path(folder)
     result = Result(number, sizes)
     try:
@@ -192,6 +235,10 @@ def evaluate(job):
         result.area = area(kit_name, schematic)
         for corner in chosen:
             result.figures[corner.name] = simulate(kit_name, corner, schematic, folder / corner.name)
+        if draws:
+            base_corner = typical(kit_name)
+            result.fits = [simulate_population(kit_name, base_corner, schematic, folder / f"population_{sample}", sample)
+                           for sample in range(1, draws + 1)]
     except (TrialError, KitError, SchematicError, space.SpaceError, corners.CornerError, OSError) as error:
         result.error = str(error)
     return result
