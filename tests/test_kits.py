@@ -91,6 +91,20 @@ def test_fingers_regions_and_contacts(sky130, layout):
     assert count(layout, device.cell, sky130, "npc") == 3
 
 
+@pytest.mark.parametrize("gate", ["top", "bottom"])
+@pytest.mark.parametrize("l, clear", [(0.15, True), (0.32, True), (0.33, False), (0.5, False)])
+def test_gate_pad_wider_than_its_gate_clears_the_diffusion(sky130, layout, gate, l, clear):
+    # poly.4: field poly 0.075 um from diffusion; the gate's own column may abut it
+    device = sky130.mosfet(layout, "nfet", 0.42, l, 2, gate=gate)
+    poly = flat(layout, device.cell, sky130, "poly")
+    diffusion = flat(layout, device.cell, sky130, "diff")
+    columns = db.Region([db.Box(box.left, -10000, box.right, 10000) for box in
+                         (polygon.bbox() for polygon in (poly & diffusion).each())])
+    overhang = poly - columns
+    assert overhang.is_empty() is not clear
+    assert overhang.separation_check(diffusion, round(0.075 / layout.dbu)).is_empty()
+
+
 def test_pfet_sits_in_its_well(sky130, layout):
     device = sky130.mosfet(layout, "pfet", 1.0, 0.5, 2)
     well = db.Region(device.cell.begin_shapes_rec(sky130.layer(layout, "nwell")))

@@ -150,16 +150,18 @@ class Sky130(Kit):
         # gates with a contact pad on one side
         pad = max(l, r["poly_pad"])
         offset = r["pad_offset"]
+        # A pad wider than its gate is field poly where it overhangs, so it starts poly.4 clear of the diffusion.
+        neck = r["poly_diff"] if pad > l else 0.0
         for j in range(fingers):
             x0 = sd + j * pitch
             xc = x0 + l / 2
             if gate == "top":
-                add("poly", x0, -r["endcap"], x0 + l, w)
-                ylo, yhi = w, w + offset + c / 2 + 0.08
+                add("poly", x0, -r["endcap"], x0 + l, w + neck)
+                ylo, yhi = w + neck, w + offset + c / 2 + 0.08
                 cy = w + offset
             else:
-                add("poly", x0, 0, x0 + l, w + r["endcap"])
-                ylo, yhi = -offset - c / 2 - 0.08, 0
+                add("poly", x0, -neck, x0 + l, w + r["endcap"])
+                ylo, yhi = -offset - c / 2 - 0.08, -neck
                 cy = -offset
             add("poly", xc - pad / 2, ylo, xc + pad / 2, yhi)
             add("licon", xc - c / 2, cy - c / 2, xc + c / 2, cy + c / 2)
