@@ -18,7 +18,7 @@ else
   JOBS     := $(CORES)
 endif
 
-.PHONY: all venv layouts benches unit check-rings signoff test study clean
+.PHONY: all venv layouts benches unit check-rings signoff test study crossings clean
 
 all: layouts
 
@@ -93,6 +93,15 @@ test: unit check-rings signoff
 study: venv
 	@test -n "$(STUDY_KIT)" || { echo "study: name the kit, as in make study STUDY_KIT=sky130"; exit 1; }
 	$(PY) -m goplin.sizing.study --kit $(STUDY_KIT)
+
+# The corner crossings of one kit on its extracted netlist and its schematic, run outside CI:
+# make crossings CROSSINGS_KIT=sg13g2
+crossings: layouts
+	@test -n "$(CROSSINGS_KIT)" || { echo "crossings: name the kit, as in make crossings CROSSINGS_KIT=sg13g2"; exit 1; }
+	signoff run signoff/tab_neuron_$(CROSSINGS_KIT).toml -j 3 --only drc,lvs,pex
+	$(PY) -m goplin.sizing.crossings --kit $(CROSSINGS_KIT) \
+	  --netlist build/signoff/tab_neuron_$(CROSSINGS_KIT)/netlists/tab_neuron.spice \
+	  --netlist schematics/$(CROSSINGS_KIT)/tab_neuron.spice --report sizing/$(CROSSINGS_KIT)/crossings.md
 
 clean:
 	rm -rf build spec

@@ -40,7 +40,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 | rules | the project's own rule checks |
 | signoff | configurations, locked limits, open items |
 | tests | unit tests, their inputs and planted faults |
-| sizing/KIT | study reports and g_m checks, generated |
+| sizing/KIT | study reports, g_m checks and corner crossings, generated |
 | datasheets | datasheets of the signed-off blocks |
 | docs | the design-review table |
 
@@ -58,3 +58,5 @@ make study STUDY_KIT=sky130                                  # full study, repor
 ```
 
 The study keeps its trials in SQLite under `build/sizing/KIT` by default. `--storage` takes any URL that Optuna accepts, such as a PostgreSQL database shared by drivers on several machines, which then needs the database driver package in `.venv`. Each driver asks its own batches, so a seeded study repeats its trial table only when one driver runs it.
+
+The corner crossings of the neuron are run once outside CI, one kit at a time, with `make crossings CROSSINGS_KIT=sg13g2`. The target builds the layouts, extracts the cell with `signoff run signoff/tab_neuron_KIT.toml -j 3 --only drc,lvs,pex`, and simulates the extracted netlist and the schematic at ss and -40 °C, ff and 85 °C, both at low supply, and at ss with low passives and low supply and ff with high passives and high supply, both at 27 °C. Each binding row is judged against its locked limit, and the report is written to `sizing/KIT/crossings.md`. A missed row is reported without failing the command, and a run that fails exits 1.
