@@ -677,3 +677,16 @@ def test_front_and_ranking_agree_on_the_chosen_point():
     records = [scored(0, 0.3, 0.25), scored(1, 0.2, 0.45), scored(2, 0.1, 0.50), scored(3, 0.4, 0.25)]
     assert study.ranking(records)[0].number == 0
     assert study.ranking(records)[0] in study.front(records)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_device_sizes_are_drawn_on_a_log_scale_and_rounded_to_their_steps(kit_name):
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    run = optuna.create_study(sampler=study._sampler(2, 4), directions=["minimize", "minimize"])
+    asked = run.ask()
+    sizes = space.suggest(asked, kit_name)
+    ranges, _ = space.parameters(kit_name)
+    for name, r in ranges.items():
+        assert asked.distributions[name].log is (not name.startswith("cap_")), name
+        assert round(sizes[name] / r.step, 6) == round(sizes[name] / r.step), name
+    assert {"pair_w", "pair_l", "tail_w", "tail_l"} <= space.LOG_SCALE

@@ -57,6 +57,8 @@ SPACES = {
     },
 }
 
+LOG_SCALE = {f"{group}_{side}" for group in GROUPS["sg13g2"] for side in ("w", "l")}
+
 # finger counts per device; SKY130 keeps the schematic's two fingers
 FINGERS = {
     "sky130": {},
@@ -83,9 +85,14 @@ def groups(kit_name):
 
 
 def suggest(trial, kit_name):
-    """The sizes of an Optuna trial."""
+    """The sizes of an Optuna trial.
+
+    Device widths and lengths are drawn on a log scale and rounded to their steps afterwards, so
+    sizes near the kit minimum, which spread the midpoints, get as many trials as the large sizes
+    that lower the noise. The capacitor is drawn on a linear scale."""
     ranges, choices = parameters(kit_name)
-    sizes = {name: trial.suggest_float(name, r.low, r.high, step=r.step) for name, r in ranges.items()}
+    sizes = {name: trial.suggest_float(name, r.low, r.high, log=True) if name in LOG_SCALE
+             else trial.suggest_float(name, r.low, r.high, step=r.step) for name, r in ranges.items()}
     sizes |= {name: trial.suggest_categorical(name, list(options)) for name, options in choices.items()}
     return normalise(kit_name, sizes)
 
