@@ -690,3 +690,14 @@ def test_device_sizes_are_drawn_on_a_log_scale_and_rounded_to_their_steps(kit_na
         assert asked.distributions[name].log is (not name.startswith("cap_")), name
         assert round(sizes[name] / r.step, 6) == round(sizes[name] / r.step), name
     assert {"pair_w", "pair_l", "tail_w", "tail_l"} <= space.LOG_SCALE
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_chosen_point_is_on_the_front_even_where_a_trial_off_it_meets_the_crossings(order):
+    open_ = scored(0, 0.1, 0.30)
+    open_.violations = [0.2]
+    beaten = scored(1, 0.2, 0.35)
+    low_noise = scored(2, 0.05, 0.50)
+    records = [open_, beaten, low_noise][::order]
+    assert [entry.number for entry in study.front(records)] == [2, 0]
+    assert [entry.number for entry in study.ranking(records)] == [2, 0, 1]

@@ -223,21 +223,26 @@ def judged(result, table, signoff_names):
 def ranking(records):
     """Trials best first: feasible, then the rest by what they miss, failed last.
 
-    Feasible trials that also meet every row at the crossings come first, each of the two sets
-    by fit error and then by noise, so a crossing breaks ties among points that CI would sign off
-    but never makes one of them infeasible. The first feasible trial is therefore the end of the
-    front with the least fit error, as the neuron is sized for learning once its noise row is met
-    with margin. A trial that misses a row at the sign-off corners is ranked by the
-    rows it misses there, then by the rows it misses at any corner, then by the summed violation
-    at the sign-off corners and at every corner. Counting rows first keeps a point that misses
-    only a row out of reach ahead of one that trades that row against the area or another row."""
+    Feasible trials on the front of noise and fit error come first, then the other feasible
+    trials. In each of the two sets a trial that also meets every row at the crossings ranks
+    ahead, so a crossing breaks ties among points that CI would sign off but never makes one of
+    them infeasible, and the fit error, then the noise, orders the rest. The first trial is
+    therefore the front's point of least fit error among those that meet the crossings, where
+    any does, as the neuron is sized for learning once its noise row is met with margin. A trial
+    that misses a row at the sign-off corners is ranked by the rows it misses there, then by the
+    rows it misses at any corner, then by the summed violation at the sign-off corners and at
+    every corner. Counting rows first keeps a point that misses only a row out of reach ahead of
+    one that trades that row against the area or another row."""
+    edge = {entry.number for entry in front(records)}
+
     def key(entry):
         if entry.state != "complete":
-            return (2, 0, 0, 0.0, 0.0, entry.number)
+            return (2, 0, 0, 0.0, 0.0, 0.0, entry.number)
         if entry.feasible:
             fit = entry.fit if math.isfinite(entry.fit) else math.inf
-            return (0, int(not entry.meets_every_corner), fit, entry.objective, 0.0, entry.number)
-        return (1, entry.signoff_missed, entry.missed, entry.signoff_violation, entry.violation, entry.number)
+            return (0, int(entry.number not in edge), int(not entry.meets_every_corner), fit, entry.objective, 0.0,
+                    entry.number)
+        return (1, entry.signoff_missed, entry.missed, entry.signoff_violation, entry.violation, 0.0, entry.number)
     return sorted(records, key=key)
 
 
@@ -459,14 +464,15 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
         "",
         f"Every binding row is a constraint, held with the study's margin at the sign-off corners of the limits file "
         f"({', '.join(signoff)}), and a trial that meets them all is feasible. "
-        + (f"The crossings ({', '.join(crossings)}) are judged by the same rows and margins but do not bind. Among "
+        + (f"The crossings ({', '.join(crossings)}) are judged by the same rows and margins but do not bind. "
+           f"Feasible trials on the front of noise and fit error rank first. On the front and among the other "
            f"feasible trials, one that also meets every row at the crossings ranks ahead of one that does not, and the "
-           f"fit error, then the noise, orders each of the two." if crossings else
-           "No crossing was simulated in this run, so feasible trials are ranked by the fit error, then the noise."),
+           f"fit error, then the noise, orders the rest." if crossings else
+           "No crossing was simulated in this run, so feasible trials on the front rank first, each set ordered by "
+           "the fit error, then the noise."),
         "",
-        "The chosen point is the first in that order, which is the end of the front with the least fit error among "
-        "trials that meet the crossings where any does. Its noise is already held by its row with margin, and the "
-        "neuron is sized to learn.",
+        "The chosen point is therefore the point of the front with the least fit error among those that meet the "
+        "crossings, where any does. Its noise is already held by its row with margin, and the neuron is sized to learn.",
         "",
         "The run is summarised in the following table.",
         "",
