@@ -693,11 +693,20 @@ def test_device_sizes_are_drawn_on_a_log_scale_and_rounded_to_their_steps(kit_na
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_chosen_point_is_on_the_front_even_where_a_trial_off_it_meets_the_crossings(order):
+def test_chosen_point_is_on_the_front_of_the_trials_that_meet_every_corner(order):
     open_ = scored(0, 0.1, 0.30)
     open_.violations = [0.2]
     beaten = scored(1, 0.2, 0.35)
     low_noise = scored(2, 0.05, 0.50)
     records = [open_, beaten, low_noise][::order]
     assert [entry.number for entry in study.front(records)] == [2, 0]
-    assert [entry.number for entry in study.ranking(records)] == [2, 0, 1]
+    assert [entry.number for entry in study.front(records, everywhere=True)] == [2, 1]
+    assert [entry.number for entry in study.ranking(records)] == [1, 2, 0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_chosen_point_is_on_the_feasible_front_where_no_trial_meets_every_corner(order):
+    records = [scored(0, 0.1, 0.30), scored(1, 0.2, 0.35), scored(2, 0.05, 0.50)]
+    for entry in records:
+        entry.violations = [0.2]
+    assert [entry.number for entry in study.ranking(records[::order])] == [0, 2, 1]

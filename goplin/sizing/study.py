@@ -223,37 +223,45 @@ def judged(result, table, signoff_names):
 def ranking(records):
     """Trials best first: feasible, then the rest by what they miss, failed last.
 
-    Feasible trials on the front of noise and fit error come first, then the other feasible
-    trials. In each of the two sets a trial that also meets every row at the crossings ranks
-    ahead, so a crossing breaks ties among points that CI would sign off but never makes one of
-    them infeasible, and the fit error, then the noise, orders the rest. The first trial is
-    therefore the front's point of least fit error among those that meet the crossings, where
-    any does, as the neuron is sized for learning once its noise row is met with margin. A trial
-    that misses a row at the sign-off corners is ranked by the rows it misses there, then by the
-    rows it misses at any corner, then by the summed violation at the sign-off corners and at
-    every corner. Counting rows first keeps a point that misses only a row out of reach ahead of
-    one that trades that row against the area or another row."""
-    edge = {entry.number for entry in front(records)}
+    Feasible trials that also meet every row at the crossings rank ahead of the others, so a
+    crossing breaks ties among points that CI would sign off but never makes one of them
+    infeasible. The front of noise and fit error is taken over the first of those two sets that
+    is not empty, and its trials rank first. The fit error, then the noise, orders the rest, so
+    the first trial is that front's point of least fit error, as the neuron is sized for learning
+    once its noise row is met with margin. A trial that misses a row at the sign-off corners is
+    ranked by the rows it misses there, then by the rows it misses at any corner, then by the
+    summed violation at the sign-off corners and at every corner. Counting rows first keeps a
+    point that misses only a row out of reach ahead of one that trades that row against the area
+    or another row."""
+    edge = {entry.number for entry in chosen_front(records)}
 
     def key(entry):
         if entry.state != "complete":
             return (2, 0, 0, 0.0, 0.0, 0.0, entry.number)
         if entry.feasible:
             fit = entry.fit if math.isfinite(entry.fit) else math.inf
-            return (0, int(entry.number not in edge), int(not entry.meets_every_corner), fit, entry.objective, 0.0,
+            return (0, int(not entry.meets_every_corner), int(entry.number not in edge), fit, entry.objective, 0.0,
                     entry.number)
         return (1, entry.signoff_missed, entry.missed, entry.signoff_violation, entry.violation, 0.0, entry.number)
     return sorted(records, key=key)
 
 
-def front(records):
-    """Feasible trials that no other feasible trial beats in both noise and fit error, by noise."""
-    scored = [entry for entry in records if entry.feasible and math.isfinite(entry.fit)]
+def front(records, everywhere=False):
+    """Feasible trials that no other feasible trial beats in both noise and fit error, by noise.
+
+    With everywhere, only trials that also meet every row at the crossings take part."""
+    scored = [entry for entry in records if entry.feasible and math.isfinite(entry.fit)
+              and (entry.meets_every_corner or not everywhere)]
 
     def beaten(entry):
         return any(other.objective <= entry.objective and other.fit <= entry.fit
                    and (other.objective < entry.objective or other.fit < entry.fit) for other in scored)
     return sorted((entry for entry in scored if not beaten(entry)), key=lambda entry: (entry.objective, entry.number))
+
+
+def chosen_front(records):
+    """The front that the point is chosen from: over the trials that meet every corner, where any does."""
+    return front(records, everywhere=True) or front(records)
 
 
 # ----------------------------------------------------------------------------
@@ -317,7 +325,7 @@ def _plot(records, best, reference, limit, path):
     pyplot.close(figure)
 
 
-def _front_plot(records, edge, best, reference, path):
+def _front_plot(records, edge, everywhere, best, reference, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -326,15 +334,18 @@ def _front_plot(records, edge, best, reference, path):
     scored = [entry for entry in records if entry.state == "complete" and math.isfinite(entry.fit)]
     classes = (
         ("x", "misses a row at a sign-off corner", lambda entry: not entry.feasible),
-        ("o", "feasible",                          lambda entry: entry.feasible),
+        ("^", "feasible, open at a crossing",      lambda entry: entry.feasible and not entry.meets_every_corner),
+        ("o", "meets every row at every corner",   lambda entry: entry.meets_every_corner),
     )
     for style, name, member in classes:
         chosen = [entry for entry in scored if member(entry)]
         axes.scatter([entry.objective for entry in chosen], [entry.fit for entry in chosen], marker=style, s=18,
                      label=f"{name} ({len(chosen)})")
-    if edge:
-        axes.plot([entry.objective for entry in edge], [entry.fit for entry in edge], color="black", linewidth=1,
-                  drawstyle="steps-post", label=f"front ({len(edge)})")
+    for line, style, name in ((edge, "-", "front of the feasible trials"),
+                              (everywhere, "--", "front of the trials that meet every corner")):
+        if line:
+            axes.plot([entry.objective for entry in line], [entry.fit for entry in line], color="black", linewidth=1,
+                      linestyle=style, drawstyle="steps-post", label=f"{name} ({len(line)})")
     if best is not None:
         axes.scatter([best.objective], [best.fit], marker="*", s=160, color="black", label=f"chosen, trial {best.number}")
     if reference is not None and reference.state == "complete":
@@ -348,19 +359,28 @@ def _front_plot(records, edge, best, reference, path):
     pyplot.close(figure)
 
 
-def _front_lines(edge, best, reference, draws):
-    if not edge:
-        return ["No feasible trial has a fit error, so the front is empty.", ""]
-    lines = [f"The front holds {len(edge)} of the feasible trials. Each fit error is the mean over the population's "
-             f"mismatch draws 1 to {draws} at tt on the schematic, with the sign-off's seeds. The front is listed below "
-             f"by noise.", "",
-             "| trial | noise (mV) | fit error | draws | area (um2) | meets every corner |", "|---|---|---|---|---|---|"]
-    for entry in edge:
+def _front_table(line, best):
+    lines = ["| trial | noise (mV) | fit error | draws | area (um2) | meets every corner |", "|---|---|---|---|---|---|"]
+    for entry in line:
         mark = " (chosen)" if best is not None and entry.number == best.number else ""
         draws_text = ", ".join(f"{value:.3f}" for value in entry.fits)
         lines.append(f"| {entry.number}{mark} | {entry.objective:.4g} | {entry.fit:.4f} | {draws_text} | "
                      f"{entry.area:.2f} | {'yes' if entry.meets_every_corner else 'no'} |")
-    lines.append("")
+    return lines + [""]
+
+
+def _front_lines(edge, everywhere, best, reference, draws):
+    if not edge:
+        return ["No feasible trial has a fit error, so the front is empty.", ""]
+    lines = [f"The front of the feasible trials holds {len(edge)} of them. Each fit error is the mean over the "
+             f"population's mismatch draws 1 to {draws} at tt on the schematic, with the sign-off's seeds. The front is "
+             f"listed below by noise.", "", *_front_table(edge, best)]
+    if everywhere:
+        lines += [f"The point is chosen from the front of the trials that also meet every row at the crossings, which "
+                  f"holds {len(everywhere)} of them, listed below.", "", *_front_table(everywhere, best)]
+    else:
+        lines += ["No feasible trial meets every row at the crossings, so the point is chosen from the front of the "
+                  "feasible trials.", ""]
     if reference is not None and reference.state == "complete":
         lines += [f"The hand-sized schematic gives a noise of {reference.objective:.4g} mV and a fit error of "
                   f"{reference.fit:.4f} ({', '.join(f'{value:.3f}' for value in reference.fits)}).", ""]
@@ -440,7 +460,8 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
     trial_table(records, out / "trials.csv", command)
     _plot(records, best, reference, area_row.high, out / "noise_area.png")
     edge = front(records)
-    _front_plot(records, edge, best, reference, out / "front.png")
+    edge_everywhere = front(records, everywhere=True)
+    _front_plot(records, edge, edge_everywhere, best, reference, out / "front.png")
     if best is not None:
         (out / "chosen.json").write_text(json.dumps({"generated_by": command, "kit": kit_name, "trial": best.number, "sizes": best.sizes},
                                                     indent=2, sort_keys=True) + "\n")
@@ -465,14 +486,15 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
         f"Every binding row is a constraint, held with the study's margin at the sign-off corners of the limits file "
         f"({', '.join(signoff)}), and a trial that meets them all is feasible. "
         + (f"The crossings ({', '.join(crossings)}) are judged by the same rows and margins but do not bind. "
-           f"Feasible trials on the front of noise and fit error rank first. On the front and among the other "
-           f"feasible trials, one that also meets every row at the crossings ranks ahead of one that does not, and the "
-           f"fit error, then the noise, orders the rest." if crossings else
-           "No crossing was simulated in this run, so feasible trials on the front rank first, each set ordered by "
-           "the fit error, then the noise."),
+           f"A feasible trial that also meets every row at the crossings ranks ahead of one that does not. The front "
+           f"of noise and fit error is taken over the first of those two sets that is not empty, and its trials rank "
+           f"first. The fit error, then the noise, orders the rest." if crossings else
+           "No crossing was simulated in this run, so the front is taken over the feasible trials, and its trials "
+           "rank first, each set ordered by the fit error, then the noise."),
         "",
-        "The chosen point is therefore the point of the front with the least fit error among those that meet the "
-        "crossings, where any does. Its noise is already held by its row with margin, and the neuron is sized to learn.",
+        "The chosen point is therefore the point of least fit error on the front of the trials that meet every row "
+        "at every corner, where any does. Its noise is already held by its row with margin, and the neuron is sized "
+        "to learn.",
         "",
         "The run is summarised in the following table.",
         "",
@@ -483,6 +505,7 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
         f"| feasible trials, every row met with margin at the sign-off corners | {feasible} |",
         f"| feasible trials that also meet every row at the crossings | {everywhere} |",
         f"| trials on the front of noise and fit error | {len(edge)} |",
+        f"| trials on that front among those that meet every corner | {len(edge_everywhere)} |",
         f"| workers | {workers} |",
         f"| batch | {settings['batch']} trials |",
         f"| seed | {settings['seed']} |",
@@ -523,7 +546,7 @@ def write_report(kit_name, records, reference, wall, workers, settings, out):
         elif reference is not None:
             lines += [f"The hand-sized schematic failed to simulate: {reference.error}", ""]
         lines += [f"## {next(section)} Crossings", "", *_crossing_lines(best, table, signoff, crossings)]
-    lines += [f"## {next(section)} Fit error against noise", "", *_front_lines(edge, best, reference, settings["draws"])]
+    lines += [f"## {next(section)} Fit error against noise", "", *_front_lines(edge, edge_everywhere, best, reference, settings["draws"])]
     lines += [f"## {next(section)} Noise against area", "", "The plot shows every completed trial.", "",
               "![noise against area](noise_area.png)", ""]
     if failed:
