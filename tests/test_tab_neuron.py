@@ -414,7 +414,7 @@ def test_schematic_with_part_of_the_cascode_is_refused(sg13g2, root, tmp_path):
 def test_wider_mirror_output_still_builds(sg13g2, root, tmp_path):
     """The planted tail_mirror_x4 fault: xmtx four times wider."""
     original = (root / CASCODED).read_text()
-    text = re.sub(r"^(xmtx\s.*\bw=)0\.15u", r"\g<1>0.6u", original, flags=re.M)
+    text = re.sub(r"^(xmtx\s.*\bw=)([\d.]+)u", lambda match: f"{match[1]}{4 * float(match[2]):g}u", original, flags=re.M)
     assert text != original
     path = tmp_path / "tab_neuron.spice"
     path.write_text(text)
@@ -451,8 +451,10 @@ def test_tail_nets_join_across_the_level(sg13g2, root):
         assert found[net] == {probe(*labels[net])}, net
 
 
-def test_cascoded_schematic_carries_the_largest_mim_that_fits(sg13g2, root, tmp_path):
+def test_cascoded_schematic_carries_a_mim_that_fits_over_its_groups(sg13g2, root, tmp_path):
+    # The study chooses the MIM within what fits, so it costs the cell no area.
     _, bare = tab_neuron.build(sg13g2, without_mim(root, tmp_path, "sg13g2", root / CASCODED))
     w, l = largest_fit(sg13g2, group_box(bare))
-    assert mim_words((root / CASCODED).read_text()) == sized_words("sg13g2", w, l)
+    drawn = netlist.read(root / CASCODED, "tab_neuron", sg13g2.models.values(), sg13g2.capacitors.values())[0]["cavg"]
+    assert drawn.w <= w + 1e-9 and drawn.l <= l + 1e-9
     assert box_of(sg13g2, root / CASCODED) == bare.dbbox()

@@ -5,26 +5,26 @@
 .subckt tab_neuron vdd vss vx vy vsysoff ibias ihid ihidb avg
 
 * tail mirror
-xmb   ibias ibias   vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.68 m=2
-xmtx  sx    ibias   vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.68 m=2
-xmty  sy    ibias   vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.68 m=2
-xmts  ss    ibias   vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.68 m=2
+xmb   ibias ibias   vss vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.54 m=2
+xmtx  sx    ibias   vss vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.54 m=2
+xmty  sy    ibias   vss vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.54 m=2
+xmts  ss    ibias   vss vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.54 m=2
 
 * buffer pairs of the averaging circuit
-xm1x  n1    vx      sx  vss sky130_fd_pr__nfet_01v8 w=1.87 l=1.97 m=2
-xm2x  avg   avg     sx  vss sky130_fd_pr__nfet_01v8 w=1.87 l=1.97 m=2
-xm1y  n1    vy      sy  vss sky130_fd_pr__nfet_01v8 w=1.87 l=1.97 m=2
-xm2y  avg   avg     sy  vss sky130_fd_pr__nfet_01v8 w=1.87 l=1.97 m=2
+xm1x  n1    vx      sx  vss sky130_fd_pr__nfet_01v8 w=0.56 l=1.16 m=2
+xm2x  avg   avg     sx  vss sky130_fd_pr__nfet_01v8 w=0.56 l=1.16 m=2
+xm1y  n1    vy      sy  vss sky130_fd_pr__nfet_01v8 w=0.56 l=1.16 m=2
+xm2y  avg   avg     sy  vss sky130_fd_pr__nfet_01v8 w=0.56 l=1.16 m=2
 
 * shared load
-xmp1  n1    n1      vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.53 m=2
-xmp2  avg   n1      vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.53 m=2
+xmp1  n1    n1      vdd vdd sky130_fd_pr__pfet_01v8 w=0.52 l=0.59 m=2
+xmp2  avg   n1      vdd vdd sky130_fd_pr__pfet_01v8 w=0.52 l=0.59 m=2
 
 * sigmoid pair
-xm3a  ihid  avg     ss  vss sky130_fd_pr__nfet_01v8 w=2.35 l=0.49 m=2
-xm3b  ihidb vsysoff ss  vss sky130_fd_pr__nfet_01v8 w=2.35 l=0.49 m=2
+xm3a  ihid  avg     ss  vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2
+xm3b  ihidb vsysoff ss  vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2
 
 * averaging capacitor
-xcavg avg   vss     sky130_fd_pr__cap_mim_m3_1 w=18.4 l=24.8 m=1
+xcavg avg   vss     sky130_fd_pr__cap_mim_m3_1 w=15.7 l=22.2 m=1
 
 .ends

@@ -8,9 +8,9 @@ The schematic `schematics/sg13g2/tab_neuron.spice` was simulated at tt, 27 °C a
 
 | comparison | measured | expected | unit | ratio | result |
 |---|---|---|---|---|---|
-| gm_m1x | 80.43 | 80.64 | nS | 0.997 | ok |
-| gm_m1y | 80.43 | 80.64 | nS | 0.997 | ok |
-| tau_avg | 4.07 | 4.159 | us | 0.979 | ok |
+| gm_m1x | 81.28 | 81.47 | nS | 0.998 | ok |
+| gm_m1y | 81.28 | 81.47 | nS | 0.998 | ok |
+| tau_avg | 2.963 | 3.011 | us | 0.984 | ok |
 
 ## 2 Operating point
 
@@ -18,10 +18,10 @@ The figures behind the comparisons are listed below.
 
 | figure | value |
 |---|---|
-| n m1x m1y | 1.2000 1.2000 |
-| I_b m1x m1y, nA | 5.006 5.006 |
-| g_m1 + g_m2, nS | 160.9 |
-| C_avg, fF | 669 (devices 4.367) |
-| capacitors at avg | xcavg 664.6 fF, from the operating point of c1 inside the kit subcircuit |
-| tau, us | 4.07 |
-| worst g_m | m1x at ratio 0.997 |
+| n m1x m1y | 1.1889 1.1889 |
+| I_b m1x m1y, nA | 5.01 5.01 |
+| g_m1 + g_m2, nS | 162.6 |
+| C_avg, fF | 489.5 (devices 3.565) |
+| capacitors at avg | xcavg 485.9 fF, from the operating point of c1 inside the kit subcircuit |
+| tau, us | 2.963 |
+| worst g_m | m1x at ratio 0.998 |

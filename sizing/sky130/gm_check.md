@@ -8,9 +8,9 @@ The schematic `schematics/sky130/tab_neuron.spice` was simulated at tt, 27 °C a
 
 | comparison | measured | expected | unit | ratio | result |
 |---|---|---|---|---|---|
-| gm_m1x | 69.73 | 69.88 | nS | 0.998 | ok |
-| gm_m1y | 69.73 | 69.88 | nS | 0.998 | ok |
-| tau_avg | 6.793 | 6.939 | us | 0.979 | ok |
+| gm_m1x | 65.5 | 66.22 | nS | 0.989 | ok |
+| gm_m1y | 65.5 | 66.22 | nS | 0.989 | ok |
+| tau_avg | 5.301 | 5.465 | us | 0.970 | ok |
 
 ## 2 Operating point
 
@@ -18,10 +18,10 @@ The figures behind the comparisons are listed below.
 
 | figure | value |
 |---|---|
-| n m1x m1y | 1.3983 1.3983 |
-| I_b m1x m1y, nA | 5.055 5.055 |
-| g_m1 + g_m2, nS | 139.5 |
-| C_avg, fF | 967.7 (devices 42.07) |
-| capacitors at avg | xcavg 925.6 fF, from the operating point of c1 inside the kit subcircuit |
-| tau, us | 6.793 |
-| worst g_m | m1y at ratio 0.998 |
+| n m1x m1y | 1.4614 1.4614 |
+| I_b m1x m1y, nA | 5.006 5.006 |
+| g_m1 + g_m2, nS | 131 |
+| C_avg, fF | 716 (devices 7.501) |
+| capacitors at avg | xcavg 708.5 fF, from the operating point of c1 inside the kit subcircuit |
+| tau, us | 5.301 |
+| worst g_m | m1x at ratio 0.989 |
