@@ -22,6 +22,11 @@ def schematic(kit_name):
     return ROOT / "schematics" / kit_name / "tab_neuron.spice"
 
 
+def earlier(kit_name):
+    """The schematic as signed off before the population study, whose sizes stay as they are."""
+    return ROOT / "sizing" / kit_name / "earlier.spice"
+
+
 def fake_ngspice(tmp_path, monkeypatch, script):
     folder = tmp_path / "bin"
     folder.mkdir()
@@ -132,7 +137,7 @@ def test_bad_setting_is_refused(word, words):
 
 
 def test_resize_changes_the_set_group_alone():
-    text = schematic("sg13g2").read_text()
+    text = earlier("sg13g2").read_text()
     resized = diversity.resize(text, "sg13g2", {"pair": {"w": 0.15}})
     changed = [(old, new) for old, new in zip(text.splitlines(), resized.splitlines()) if old != new]
     assert [new.split()[0] for _, new in changed] == ["xm1x", "xm2x", "xm1y", "xm2y"]
@@ -141,12 +146,12 @@ def test_resize_changes_the_set_group_alone():
 
 
 def test_resize_below_the_study_space_is_written():
-    resized = diversity.resize(schematic("sky130").read_text(), "sky130", {"tail": {"w": 0.42, "l": 0.15}})
+    resized = diversity.resize(earlier("sky130").read_text(), "sky130", {"tail": {"w": 0.42, "l": 0.15}})
     assert "xmtx  sx    ibias   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2" in resized.splitlines()
 
 
 def test_metered_schematic_has_an_ammeter_in_each_tail_drain():
-    lines = diversity.metered(schematic("sky130").read_text()).splitlines()
+    lines = diversity.metered(earlier("sky130").read_text()).splitlines()
     assert "xmtx sx_mtx ibias vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.68 m=2" in lines
     assert "vmeter_mtx sx sx_mtx 0" in lines and "vmeter_mty sy sy_mty 0" in lines
 
