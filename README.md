@@ -48,14 +48,17 @@ The locked specification under `signoff/*.limits.toml` is a copy of the shared l
 
 ## 4 Sizing study
 
-The neuron's sizes are chosen by a study under Optuna, run outside CI, one kit at a time.
+The neuron's sizes are chosen by a study under Optuna, run outside CI, one kit at a time. It minimises two objectives, the worst-corner noise at `avg` and the fit error of x² + y² from a population of 16 neurons in three mismatch draws, with every binding row as a constraint, and chooses its point from the front of the two.
 
 ```
 make study STUDY_KIT=sky130                                  # full study, report under sizing/sky130
 .venv/bin/python -m goplin.sizing.apply --kit sky130         # the chosen sizes as a diff of the schematic
 .venv/bin/python -m goplin.sizing.apply --kit sky130 --write # and written into it
 .venv/bin/python -m goplin.sizing.gm_check --kit sky130 --report sizing/sky130/gm_check.md
+.venv/bin/python -m goplin.sizing.diversity --kit sky130 --schematic schematics/sky130/tab_neuron.spice --label chosen
 ```
+
+The diversity measurement gives, for one sizing on its schematic, the spread of the weights and of the midpoints over 30 mismatch samples, both fit errors of the population for three draws and the binding rows at the sign-off corners.
 
 The study keeps its trials in SQLite under `build/sizing/KIT` by default. `--storage` takes any URL that Optuna accepts, such as a PostgreSQL database shared by drivers on several machines, which then needs the database driver package in `.venv`. Each driver asks its own batches, so a seeded study repeats its trial table only when one driver runs it.
 

@@ -4,7 +4,7 @@
 
 The neuron is a weighted average circuit followed by a sigmoid pair. Two NMOS follower pairs (m1x/m2x on tail `sx`, m1y/m2y on tail `sy`) share the PMOS mirror mp1/mp2 and drive `avg`, which settles at the transconductance-weighted average of `vx` and `vy`. The sigmoid pair m3a/m3b on tail `ss` compares `avg` with `vsysoff` and sinks its two branch currents at `ihid` and `ihidb`. The fixed 5 nA reference at `ibias` flows through the diode-connected cascode mcb into the diode mb, and the three tails are copied 1:1 by the bottom devices mtx, mty and mts, each under its own cascode (mcx, mcy, mcs) whose gate sits on `ibias`. The cascodes hold the drains of the bottom copies at the diode voltage, which the plain mirror of the SKY130 schematic does not need.
 
-Sections 2 to 9 record the hand-sized schematic with the plain four-device mirror that this note began with, and why its tails could not meet the tail_current row at ff_high and fs. Section 10 gives the sizing study that added a MIM at `avg` to that schematic, and section 11 the cascoded tail mirror that the schematic carries now, with its figures at every corner. Apart from the four cascodes and the nets `nb`, `cx`, `cy` and `cs` below them, the circuit, devices and nets are those of the SKY130 schematic. The plain-mirror schematic stands in the project history before the cascode, and `sizing/sg13g2/hand_sized.spice` holds the cascoded one.
+Sections 2 to 9 record the hand-sized schematic with the plain four-device mirror that this note began with, and why its tails could not meet the tail_current row at ff_high and fs. Section 10 gives the sizing study that added a MIM at `avg` to that schematic, section 11 the cascoded tail mirror, with its figures at every corner, and section 13 the population study, whose sizes the schematic carries now. Apart from the four cascodes and the nets `nb`, `cx`, `cy` and `cs` below them, the circuit, devices and nets are those of the SKY130 schematic. The plain-mirror schematic stands in the project history before the cascode, and `sizing/sg13g2/hand_sized.spice` holds the cascoded one.
 
 All numbers below are for the schematic at tt, 27 °C and 1.2 V, with `vx`, `vy` and `vsysoff` at V_cm = 0.6 V and `ihid`, `ihidb` held at 1.2 V, unless a corner is named. The bench figures come from `signoff sim signoff/tab_neuron_sg13g2.toml BENCH --schematic`, run from the project root, with BENCH one of `dc`, `noise` and `step`. The operating-point values, gate sweeps, capacitances and noise breakdowns of sections 3 to 7 and the mirror probes of section 9 come from probe decks built from the bench decks and run as `ngspice -b DECK` beside the kit's `.spiceinit`, with `cornerMOSlv.lib` at the named corner, one thread a run. The cell areas come from `.venv/bin/python -m goplin.build --kit sg13g2` on copies of the project that carry the sizes of each case in the schematic. The probe decks and the copies are not part of the project.
 
@@ -421,11 +421,11 @@ The figures of this note are those of the schematic and the cell builds. The dra
 
 ## 10 Sizing study
 
-The study (`python -m goplin.sizing.study --kit sg13g2`, report `sizing/sg13g2/report.md`) was run on the cascoded neuron of section 11, with the cascode's finger width and length among its sizes and its constraints held at the five sign-off corners alone (design review, section 5, finding R21). It ran 160 trials in batches of 8 on 4 workers in 24.3 min, 6.6 trials per minute, with no failed trial. Its first trial was the hand-sized cascoded point with the largest MIM that fits over its groups (22.0 × 19.9 um, `sizing/sg13g2/start.json`). The ranges stay near that point, because its cell is already within 6 percent of the area row: finger widths 0.15 to 0.8 um for the pairs, 0.15 to 1.5 um for the load and 0.15 to 0.4 um for the tail mirror and the cascodes, lengths from 0.45 um up to 1.2, 2.5, 3.5 and 3.0 um, and 2 or 4 fingers a device.
+The noise-only study (`python -m goplin.sizing.study --kit sg13g2` as it stood then) was run on the cascoded neuron of section 11, with the cascode's finger width and length among its sizes and its constraints held at the five sign-off corners alone (design review, section 5, finding R21). It ran 160 trials in batches of 8 on 4 workers in 24.3 min, 6.6 trials per minute, with no failed trial. Its first trial was the hand-sized cascoded point with the largest MIM that fits over its groups (22.0 × 19.9 um, `sizing/sg13g2/start.json`). The ranges stay near that point, because its cell is already within 6 percent of the area row: finger widths 0.15 to 0.8 um for the pairs, 0.15 to 1.5 um for the load and 0.15 to 0.4 um for the tail mirror and the cascodes, lengths from 0.45 um up to 1.2, 2.5, 3.5 and 3.0 um, and 2 or 4 fingers a device.
 
-80 trials meet every row with margin at the sign-off corners, and none of them meets the supply and tail rows at ff, 85 °C and 1.08 V as well. The study chose trial 54, the feasible trial of least worst-corner noise (0.1705 mV, at that crossing), with a cell of 592.74 um². Its tail mirror is 0.24/0.97 um and its cascodes 0.22/0.64 um, and it reads 5.163 nA at ff_high on the schematic, and 7.569 nA and 27.71 nA on the tail and supply rows at the fast and hot crossing, against 8.485 nA and 30.46 nA for the hand-sized point. The report lists both crossing misses as open. The chosen sizes stand in `sizing/sg13g2/chosen.json` and were not written into `tab_neuron.spice`: the TAB population study adds the fit error as a second objective and chooses its point from the front of the two, so the schematic keeps the hand-sized cascoded point of section 11.
+80 trials meet every row with margin at the sign-off corners, and none of them meets the supply and tail rows at ff, 85 °C and 1.08 V as well. The study chose trial 54, the feasible trial of least worst-corner noise (0.1705 mV, at that crossing), with a cell of 592.74 um². Its tail mirror is 0.24/0.97 um and its cascodes 0.22/0.64 um, and it reads 5.163 nA at ff_high on the schematic, and 7.569 nA and 27.71 nA on the tail and supply rows at the fast and hot crossing, against 8.485 nA and 30.46 nA for the hand-sized point. The report lists both crossing misses as open. Those sizes were not written into `tab_neuron.spice`, and the study's report has since been replaced by that of the population study of section 13, which added the fit error as a second objective and whose point the schematic now carries.
 
-The earlier run of the study, on the plain mirror with the crossings held as constraints, had no feasible trial and chose its first trial, whose MIM of 20.4 × 20.7 um was written into the schematic then. With the cascode and the largest MIM that fits, `python -m goplin.sizing.gm_check --kit sg13g2` (report `sizing/sg13g2/gm_check.md`) reads g_m = 80.43 nS for both input devices against I_b/(2nU_T) = 80.64 nS, a ratio of 0.997, with n = 1.200 and I_b = 5.006 nA, and a time constant of 4.07 us against C_avg/(g_m1 + g_m2) = 669 fF/160.9 nS = 4.159 us, a ratio of 0.979.
+The earlier run of the study, on the plain mirror with the crossings held as constraints, had no feasible trial and chose its first trial, whose MIM of 20.4 × 20.7 um was written into the schematic then. With the cascode and the largest MIM that fits, `python -m goplin.sizing.gm_check --kit sg13g2` read g_m = 80.43 nS for both input devices against I_b/(2nU_T) = 80.64 nS, a ratio of 0.997, with n = 1.200 and I_b = 5.006 nA, and a time constant of 4.07 us against C_avg/(g_m1 + g_m2) = 669 fF/160.9 nS = 4.159 us, a ratio of 0.979.
 
 The plain-mirror cell with the MIM of the earlier run was signed off by `signoff run signoff/tab_neuron_sg13g2.toml` with SIGNOFF OPEN on the tail row alone, and its extracted netlist gave the following figures. Section 11.5 gives those of the cascoded cell.
 
@@ -488,11 +488,11 @@ Every attempt meets tail_current at all five corners on the schematic (4.986 to 
 
 On the schematic, dc reads a tail current of 8.49 nA and a supply current of 30.46 nA at ff, 85 °C and 1.08 V, and 4.99 nA and 19.98 nA at ss, −40 °C and 1.32 V (`--corner ff_high --at temp=85 --at vdd=1.08` and `--corner ss_low --at temp=-40 --at vdd=1.32`). The fast and hot crossing is missed.
 
-The same two runs on the extracted cell, without `--schematic`, read 8.485 nA and 30.456 nA at ff, 85 °C and 1.08 V, and 4.993 nA and 19.978 nA at ss, −40 °C and 1.32 V. Both rows miss at the fast and hot crossing on the extracted cell as on the schematic: the bottom diode sits below one thermal voltage there, where no copy of a weak-inversion mirror holds its ratio (design review, section 5, finding R21). The crossing stays an open item of the TAB study, and the other rows were not run at the crossings.
+The same two runs on the extracted cell, without `--schematic`, read 8.485 nA and 30.456 nA at ff, 85 °C and 1.08 V, and 4.993 nA and 19.978 nA at ss, −40 °C and 1.32 V. Both rows miss at the fast and hot crossing on the extracted cell as on the schematic: the bottom diode sits below one thermal voltage there, where no copy of a weak-inversion mirror holds its ratio (design review, section 5, finding R21). Section 13 gives every row at the four crossings for the sizes of the population study.
 
 ### 11.5 Extracted cell
 
-`signoff run signoff/tab_neuron_sg13g2.toml` on the cascoded cell passes drc, lvs and pex, its seven spec items and its three planted faults, and ends with SIGNOFF PASS. The figures of the extracted netlist are given below.
+`signoff run signoff/tab_neuron_sg13g2.toml` on the hand-sized cascoded cell (kept as `sizing/sg13g2/earlier.spice`) passed drc, lvs and pex, its seven spec items and its three planted faults, and ended with SIGNOFF PASS. The figures of its extracted netlist are given below.
 
 | figure | tt | ss_low | ff_high | sf | fs | limit |
 |---|---|---|---|---|---|---|
@@ -504,3 +504,91 @@ The same two runs on the extracted cell, without `--schematic`, read 8.485 nA an
 
 The cell measures 26.775 × 21.165 um (566.69 um²), the widest sigmoid reads 140.88 mV at ff_high, and the midpoint spread is 13.15 mV (sigma of 30 samples at tt). The fault tail_mirror_x4, a bottom device four times wider in the x tail, is caught by the supply row at ss_low (37.79 nA against 30); at the other corners the supply current stays under its limit (29.46 nA at sf, 24.17 nA at tt, 20.80 nA at fs and 19.20 nA at ff_high). Runs of `signoff sim signoff/tab_neuron_sg13g2.toml dc` on a faulted copy give the tail row, the mean of the three copies, outside its limit at tt, ss_low and sf (6.39, 10.93 and 8.15 nA) and inside it at ff_high and fs (4.73 and 5.27 nA). At ff_high the faulted cell meets both rows, and its supply current falls below the clean cell's; the node voltages of that corner were not probed, so the cause is not given here.
 
+
+## 12 Diversity
+
+The fit of x² + y² needs tuning curves whose midpoints spread across the input range, because the target is even about the centre of the grid and a sigmoid centred there adds only a constant and an odd part, so a spread of the weights alone does not help it.
+
+Each row below was measured by `.venv/bin/python -m goplin.sizing.diversity --kit sg13g2 --schematic FILE --label NAME`, run from the project root, with the settings given below the table. Every run works on the schematic netlist, three ngspice processes at a time. The weight ratio is the drain current of the bottom device mtx over that of mty at the operating point with `vx`, `vy` and `vsysoff` at V_cm, read from the PSP instance inside each kit subcircuit. The ratio and the sigmoid midpoint of the dc bench's sweep are taken at tt over 30 mismatch samples with the sign-off's seeds 1 to 30, and both sigmas use n − 1. The fit errors are those of the whole population bench at tt for mismatch draws 1 to 3. The binding rows are simulated at the five sign-off corners by the sizing study's trial evaluation, and the least-margin row is the one whose worst value lies closest to its bound less the study's margin, or furthest past it. The area is that row's only value and is marked (layout).
+
+The figures of each sizing are given in the following table. Sizes are finger widths and lengths in um, with two fingers a device, and every variant starts from the schematic as signed off before the population study (`sizing/sg13g2/earlier.spice`), labelled earlier. The cascodes stay at 0.15/1.0 in every row.
+
+| sizing | pair W/L | tail W/L | weight-ratio sigma | midpoint sigma (mV) | square fit error, draws 1 to 3 | ladder fit error, draws 1 to 3 | worst-corner noise (mV) | least-margin binding row, worst value |
+|---|---|---|---|---|---|---|---|---|
+| hand-sized | 0.3/0.45 | 0.15/1 | 0.385 | 15.1 | 0.536, 0.563, 0.558 | 0.136, 0.230, 0.150 | 0.621 | cell_area, 566.7 um² (layout) |
+| earlier | 0.3/0.45 | 0.15/1 | 0.385 | 15.1 | 0.549, 0.524, 0.529 | 0.177, 0.209, 0.211 | 0.166 | cell_area, 566.7 um² (layout) |
+| pairs 0.25/0.5 | 0.25/0.5 | 0.15/1 | 0.385 | 15.3 | 0.551, 0.524, 0.529 | 0.181, 0.212, 0.215 | 0.167 | cell_area, 566.7 um² (layout) |
+| pairs 0.15/0.45 | 0.15/0.45 | 0.15/1 | 0.385 | 18.0 | 0.535, 0.524, 0.531 | 0.190, 0.224, 0.222 | 0.179 | cell_area, 567.1 um² (layout) |
+| tails 0.15/0.6 | 0.3/0.45 | 0.15/0.6 | 0.514 | 15.1 | 0.557, 0.527, 0.617 | 0.187, 0.196, 0.226 | 0.166 | cell_area, 566.7 um² (layout) |
+| tails 0.15/0.45 | 0.3/0.45 | 0.15/0.45 | 0.609 | 15.2 | 0.571, 0.526, 0.625 | 0.186, 0.189, 0.226 | 0.166 | cell_area, 566.7 um² (layout) |
+| pairs and sigmoid pair 0.15/0.45 | 0.15/0.45 | 0.15/1 | 0.385 | 21.4 | 0.537, 0.523, 0.528 | 0.204, 0.219, 0.223 | 0.179 | cell_area, 567.1 um² (layout) |
+| chosen | 0.23/0.51 | 0.25/0.56 | 0.392 | 19.0 | 0.524, 0.518, 0.526 | 0.200, 0.196, 0.208 | 0.191 | cell_area, 544.0 um² (layout) |
+
+The chosen row is the point of the population study of section 13, measured the same way on the schematic that the sign-off now holds. The settings of each row are listed below.
+
+| sizing | FILE | settings |
+|---|---|---|
+| hand-sized | sizing/sg13g2/hand_sized.spice | none |
+| earlier | sizing/sg13g2/earlier.spice | none |
+| chosen | schematics/sg13g2/tab_neuron.spice | none |
+| pairs 0.25/0.5 | sizing/sg13g2/earlier.spice | `--set pair_w=0.25 --set pair_l=0.5` |
+| pairs 0.15/0.45 | sizing/sg13g2/earlier.spice | `--set pair_w=0.15 --set pair_l=0.45` |
+| tails 0.15/0.6 | sizing/sg13g2/earlier.spice | `--set tail_w=0.15 --set tail_l=0.6` |
+| tails 0.15/0.45 | sizing/sg13g2/earlier.spice | `--set tail_w=0.15 --set tail_l=0.45` |
+| pairs and sigmoid pair 0.15/0.45 | sizing/sg13g2/earlier.spice | `--set pair_w=0.15 --set pair_l=0.45 --set sigmoid_w=0.15 --set sigmoid_l=0.45` |
+
+The pair settings resize m1x, m2x, m1y and m2y, the tail settings resize the bottom devices mb, mtx, mty and mts, and the sigmoid settings resize m3a and m3b. The tails already sit at the kit's least width, so only their length shrinks, and no length in these rows goes under the 0.45 um that a finger row allows. The seven runs took 129 s together on a machine shared with two sizing studies, 16 to 22 s each.
+
+The weights follow the tail mirror alone. Shortening the bottom devices from 1.0 to 0.6 and 0.45 um raises the ratio sigma from 0.385 to 0.514 and 0.609, and the pair sizes leave it at 0.385. The kit gives each device a threshold deviation of 3.9 mV/√(m·W·L) and a mobility factor deviation of 0.005/√(m·W·L), with W and L in um, and a width deviation of 4 nm. For a tail device of 2 × 0.15/1.0 these are 7.12 mV, 0.9 percent and 2.7 percent. With g_m/I_D = 31.9 V⁻¹ of mtx at tt, read as `@n.xdut.xmtx.nsg13_lv_nmos[gm]` and `[ids]` in a probe copy of the dc bench, each tail spreads by 0.229 in the logarithm of its current, and the ratio of two independent tails by 0.323. The same command with `--samples 200` on the earlier schematic reads 0.318 in the logarithm of the ratio and a ratio sigma of 0.327, within 2 percent of the estimate. The 30 samples of the table read 0.377 in the logarithm, 17 percent high by the spread of 30 samples, and the 0.6 and 0.45 um tails read 0.487 and 0.560 against estimates of 0.417 and 0.479, high by the same 17 percent, because all rows share those draws.
+
+The midpoints spread little on this kit. Pairs at 0.25/0.5 leave the sigma at 15.3 mV, pairs at 0.15/0.45 raise it to 18.0 mV, and with the sigmoid pair at 0.15/0.45 as well it reaches 21.4 mV. The tails move it by 0.13 mV at most. Over 200 samples the earlier schematic reads 13.9 mV.
+
+The square fit error stays at 0.523 to 0.625 in every row, against 0.532 for the best constant, so no size of the pairs, the sigmoid pair or the tails drawn here lets the offset-free case learn the target. The ladder fit error lies at 0.136 to 0.230 in every row.
+
+The noise rises from 0.166 mV to 0.167 mV with pairs at 0.25/0.5 and to 0.179 mV at 0.15/0.45, and the tails leave it as it is. The hand-sized schematic, without its MIM, reads 0.621 mV.
+
+Every sizing meets every binding row with the study's margins, and the cell area is the least margin in each, at 566.7 to 567.1 um² against 600. The time constant falls from 4.44 us to 4.41 us at ss_low with the smallest pairs, and the shorter tails lower the tail current at ff_high from 5.177 nA to 5.141 nA (0.6 um) and 5.105 nA (0.45 um).
+
+The kit draws one deviation of each kind a device instance, and scales the threshold and mobility deviations by the device's area. The variants change sizes only, so every sample and draw uses the same random numbers as the earlier schematic, and the differences between the variants are paired. The hand-sized schematic holds the same devices as the earlier one, and its sample decks read the same figures. Its population draws are other draws, because the MIM of the earlier schematic draws a mismatch of its own, which moves the random numbers of every later neuron in the population deck. The midpoint sigma of the earlier schematic (15.05 mV) equals the midpoint_spread that `signoff sim signoff/tab_neuron_sg13g2.toml dc --schematic --samples 30` printed while that schematic was committed. The device probes were compared with 0 V ammeters in the drains of mtx and mty by the same command with `--ammeters` on the earlier schematic, and the 30 ratios agree within 10⁻⁶.
+
+## 13 Population study
+
+The sizing study (`python -m goplin.sizing.study --kit sg13g2`, report `sizing/sg13g2/report.md`) now minimises two objectives, the worst-corner noise at `avg` and the square fit error of the population bench, the mean over mismatch draws 1 to 3 at tt on the schematic. Every binding row stays a constraint at the five sign-off corners, and device widths and lengths are drawn on a log scale. It ran 160 trials in batches of 8 on 3 workers in 45.1 min, with no failed trial. 92 trials are feasible, none of them meets the tail row at ff and 85 °C as well, and the front of the feasible trials holds 8 points.
+
+The front is flat in fit error, 0.5230 to 0.5245, against 0.5323 for the best constant, because no size in the study's ranges spreads the midpoints by more than about 20 mV (section 12). Trial 120 was chosen, the point of least fit error on that front, and `python -m goplin.sizing.apply --kit sg13g2 --write` wrote it into the schematic. Its sizes are listed below against the hand-sized cascoded point of section 11, with widths per finger and 2 fingers a device.
+
+| group | devices | earlier W/L (um) | chosen W/L (um) |
+|---|---|---|---|
+| input pairs | m1x, m2x, m1y, m2y | 0.3 / 0.45 | 0.23 / 0.51 |
+| load | mp1, mp2 | 1.0 / 2.0 | 1.01 / 2.14 |
+| tail mirror | mb, mtx, mty, mts | 0.15 / 1.0 | 0.25 / 0.56 |
+| cascodes | mcb, mcx, mcy, mcs | 0.15 / 1.0 | 0.16 / 1.26 |
+| sigmoid pair | m3a, m3b | 0.3 / 0.45 | 0.15 / 0.48 |
+| MIM at `avg` | xcavg | 22.08 × 19.965 | 20.0 × 16.1 |
+
+On the schematic the chosen point reads a worst-corner noise of 0.2032 mV, at ff and 85 °C, and a fit error of 0.5230 (0.524, 0.518 and 0.526), against 0.6212 mV and 0.5526 for the hand-sized point. The cell is 25.695 × 21.17 um (543.96 um²).
+
+`python -m goplin.sizing.gm_check --kit sg13g2` checks the chosen point at tt (report `sizing/sg13g2/gm_check.md`). Both input devices read g_m = 81.28 nS against I_b/(2nU_T) = 81.47 nS, a ratio of 0.998, with n = 1.189 and I_b = 5.01 nA. The step bench reads 2.963 us against C_avg/(g_m1 + g_m2) = 489.5 fF/162.6 nS = 3.011 us, a ratio of 0.984.
+
+The extracted netlist, signed off by `signoff run signoff/tab_neuron_sg13g2.toml -j 3` with SIGNOFF PASS, gives the following figures.
+
+| figure | tt | ss_low | ff_high | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| dc.supply_current_na | 20.03 | 19.96 | 20.29 | 20.01 | 20.07 | at most 30 |
+| dc.tail_current_na | 5.010 | 4.988 | 5.095 | 5.002 | 5.023 | 4.5 to 5.5 |
+| dc.ihid_swing_ratio | 1.003 | 1.004 | 1.005 | 1.003 | 1.003 | at least 0.9 |
+| dc.sigmoid_width_mv | 136.5 | 136.1 | 136.4 | 135.7 | 136.8 | at most 250 |
+| noise.avg_noise_mv | 0.181 | 0.175 | 0.187 | 0.181 | 0.181 | at most 5 |
+| step.avg_tau_us | 3.16 | 3.45 | 2.81 | 3.15 | 3.16 | at most 10 |
+
+The midpoint spread on the extracted netlist is 18.66 mV (sigma of 30 samples at tt). The population bench on the extracted netlist gives the fit errors below for the three draws of the sign-off.
+
+| draw | square_fit_error | normalised | largest weight | ladder_fit_error | normalised | largest weight |
+|---|---|---|---|---|---|---|
+| 1 | 0.5363 | 1.008 | 19.1 | 0.1631 | 0.306 | 15.8 |
+| 2 | 0.5257 | 0.988 | 12.7 | 0.1062 | 0.199 | 8.0 |
+| 3 | 0.5404 | 1.015 | 17.4 | 0.1671 | 0.314 | 4.8 |
+
+The offset-free case reads the constant's 0.5323 within 0.01 on every draw, so it learns the mean alone, and only the offset ladder lets the population fit the target. The fault tail_mirror_x4, the bottom device of the x tail four times wider, is caught by the supply row at ss_low (40.79 nA) and sf (34.50 nA); at tt it reads 29.74 nA, at fs 26.05 nA and at ff_high 23.46 nA.
+
+The crossings (`make crossings CROSSINGS_KIT=sg13g2`, report `sizing/sg13g2/crossings.md`) meet every row at ss and -40 °C and with the passives crossed against the transistors. At ff, 85 °C and 1.08 V the tail reads 7.387 nA on the extracted netlist, against 8.485 nA at the earlier point, and the supply 27.16 nA, which now meets its row. An operating point of the schematic there puts the reference diode `nb` at 22.4 mV, below one thermal voltage (30.9 mV), and the drains of the copies at 42.3 mV, so each copy follows its own drain voltage (design review, section 5, finding R21). The tail row at that crossing stays open.

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The neuron is a weighted average circuit followed by a sigmoid pair. Two NMOS follower pairs (m1x/m2x on tail `sx`, m1y/m2y on tail `sy`) share the PMOS mirror mp1/mp2 and drive `avg`, which settles at the transconductance-weighted average of `vx` and `vy`. The sigmoid pair m3a/m3b on tail `ss` compares `avg` with `vsysoff` and sinks its two branch currents at `ihid` and `ihidb`. The diode mb takes the 5 nA reference at `ibias`, and mtx, mty and mts copy it 1:1 into the three tails. Sections 1 to 8 describe the hand-sized schematic, which carries no capacitor at `avg`, so its averaging node holds device capacitance only. The sizing study of section 9 replaced its sizes and added a MIM at `avg`, and the hand-sized schematic is kept as `sizing/sky130/hand_sized.spice`.
+The neuron is a weighted average circuit followed by a sigmoid pair. Two NMOS follower pairs (m1x/m2x on tail `sx`, m1y/m2y on tail `sy`) share the PMOS mirror mp1/mp2 and drive `avg`, which settles at the transconductance-weighted average of `vx` and `vy`. The sigmoid pair m3a/m3b on tail `ss` compares `avg` with `vsysoff` and sinks its two branch currents at `ihid` and `ihidb`. The diode mb takes the 5 nA reference at `ibias`, and mtx, mty and mts copy it 1:1 into the three tails. Sections 1 to 8 describe the hand-sized schematic, which carries no capacitor at `avg`, so its averaging node holds device capacitance only. The noise-only sizing study of section 9 replaced its sizes and added a MIM at `avg`, the population study of section 11 replaced them again, and the hand-sized schematic is kept as `sizing/sky130/hand_sized.spice`.
 
 All numbers below are for the schematic at tt, 27 °C and 1.8 V, with `vx`, `vy` and `vsysoff` at V_cm = 0.9 V and `ihid`, `ihidb` held at 1.8 V, unless a corner is named.
 
@@ -108,9 +108,9 @@ The comparisons of sections 4 to 6 are made by `python -m goplin.analysis.crossc
 
 The one-pole comparison misses on the hand-sized schematic because of the mirror pole of section 5. On the sized schematic of section 9 the MIM makes the averaging pole dominant, and the same comparison holds. The other bounds allow for what each hand calculation leaves out, and each is well inside a factor of two. The tails may differ from the reference by the mirror's 10 percent. A device deep in weak inversion follows I_b/(2nU_T) to about a percent. The two-pole model holds `sx`, `ss` and the far side of each coupling capacitance still, which costs it under 10 percent here. The width carries the 5 percent rise of the sigmoid tail over the sweep and the 1 percent loss of the followers.
 
-## 9 Sizing study
+## 9 Noise-only sizing study
 
-The sizes in `tab_neuron.spice` come from the sizing study (`python -m goplin.sizing.study --kit sky130`), whose report is `sizing/sky130/report.md`. It ran 160 trials in batches of 8 on 4 workers in 10.6 min, 15.1 trials per minute, with no failed trial and 96 trials meeting every row with margin at all seven corners. The first trial was the hand-sized point with the largest MIM that fits over its groups (15.9 × 22.5 um). Trial 140 was chosen, and `python -m goplin.sizing.apply --kit sky130 --write` wrote it into the schematic. The study was run again with its constraints held at the five sign-off corners alone and the crossings ranked but not binding (design review, section 5, finding R21), in 11.8 min on 4 workers. It drew the same 160 trials, found 97 feasible and 96 of them meeting every row at the crossings too, and chose trial 140 again, so the schematic and its sign-off are unchanged; `sizing/sky130/report.md` is that run's report.
+The earlier sizes of `tab_neuron.spice`, kept in `sizing/sky130/earlier.spice`, came from the sizing study with the noise as its only objective (`python -m goplin.sizing.study --kit sky130` as it stood then). Its report has since been replaced by that of the population study of section 11. It ran 160 trials in batches of 8 on 4 workers in 10.6 min, 15.1 trials per minute, with no failed trial and 96 trials meeting every row with margin at all seven corners. The first trial was the hand-sized point with the largest MIM that fits over its groups (15.9 × 22.5 um). Trial 140 was chosen, and `python -m goplin.sizing.apply --kit sky130 --write` wrote it into the schematic. The study was run again with its constraints held at the five sign-off corners alone and the crossings ranked but not binding (design review, section 5, finding R21), in 11.8 min on 4 workers. It drew the same 160 trials, found 97 feasible and 96 of them meeting every row at the crossings too, and chose trial 140 again, so the schematic and its sign-off were unchanged.
 
 The chosen sizes are listed below, against the hand-sized ones. Widths are per finger, and every device keeps 2 fingers.
 
@@ -124,9 +124,9 @@ The chosen sizes are listed below, against the hand-sized ones. Widths are per f
 
 The MIM sets the noise. At 925.6 fF (2 fF/um² × 18.55 × 24.95 um) it lowers the worst-corner noise on the schematic from 0.907 to 0.151 mV, and the time constant row bounds it, 7.92 us at ss_low on the schematic against the study's 8 us. The MIM is wider than the groups, so the cell grows from 463.68 to 579.84 um² (22.69 × 25.555 um). The short tail mirror raises the tails' mismatch, a sigma of 1.32 nA over 30 samples at tt on the schematic against 0.62 nA before, which widens the spread of the weights. The midpoint spread is 7.61 mV on the schematic.
 
-`python -m goplin.sizing.gm_check --kit sky130` checks the chosen point at tt (report `sizing/sky130/gm_check.md`). Both input devices read g_m = 69.73 nS against I_b/(2nU_T) = 69.88 nS, a ratio of 0.998, with n = 1.398 and I_b = 5.055 nA. The step bench reads 6.793 us against C_avg/(g_m1 + g_m2) = 967.7 fF/139.5 nS = 6.939 us, a ratio of 0.979.
+`python -m goplin.sizing.gm_check --kit sky130` checked that point at tt. Both input devices read g_m = 69.73 nS against I_b/(2nU_T) = 69.88 nS, a ratio of 0.998, with n = 1.398 and I_b = 5.055 nA. The step bench reads 6.793 us against C_avg/(g_m1 + g_m2) = 967.7 fF/139.5 nS = 6.939 us, a ratio of 0.979.
 
-The extracted netlist, signed off by `signoff run signoff/tab_neuron_sky130.toml` with SIGNOFF PASS, gives the following figures.
+The extracted netlist of that point, signed off by `signoff run signoff/tab_neuron_sky130.toml` with SIGNOFF PASS, gave the following figures.
 
 | figure | tt | ss_low | ff_high | sf | fs | limit |
 |---|---|---|---|---|---|---|
@@ -138,3 +138,92 @@ The extracted netlist, signed off by `signoff run signoff/tab_neuron_sky130.toml
 | step.avg_tau_us | 7.34 | 8.49 | 6.33 | 7.22 | 7.47 | at most 10 |
 
 The cell area is 579.84 um² against 600, and the midpoint spread on the extracted netlist is 6.43 mV (sigma of 30 samples at tt). Extraction adds 7 percent to the time constant at ss_low (8.49 against 7.92 us), inside the study's 20 percent margin.
+
+## 10 Diversity
+
+The fit of x² + y² needs tuning curves whose midpoints spread across the input range, because the target is even about the centre of the grid and a sigmoid centred there adds only a constant and an odd part, so a spread of the weights alone does not help it.
+
+Each row below was measured by `.venv/bin/python -m goplin.sizing.diversity --kit sky130 --schematic FILE --label NAME`, run from the project root, with the settings given below the table. Every run works on the schematic netlist, three ngspice processes at a time. The weight ratio is the drain current of mtx over that of mty at the operating point with `vx`, `vy` and `vsysoff` at V_cm, read from the BSIM4 instance inside each kit subcircuit. The ratio and the sigmoid midpoint of the dc bench's sweep are taken at tt over 30 mismatch samples with the sign-off's seeds 1 to 30, and both sigmas use n − 1. The fit errors are those of the whole population bench at tt for mismatch draws 1 to 3. The binding rows are simulated at the five sign-off corners by the sizing study's trial evaluation, and the least-margin row is the one whose worst value lies closest to its bound less the study's margin, or furthest past it. The area is that row's only value and is marked (layout).
+
+The figures of each sizing are given in the following table. Sizes are finger widths and lengths in um, with two fingers a device, and every variant starts from the schematic as signed off before the population study (`sizing/sky130/earlier.spice`), labelled earlier.
+
+| sizing | pair W/L | tail W/L | weight-ratio sigma | midpoint sigma (mV) | square fit error, draws 1 to 3 | ladder fit error, draws 1 to 3 | worst-corner noise (mV) | least-margin binding row, worst value |
+|---|---|---|---|---|---|---|---|---|
+| hand-sized | 1/1 | 1/2 | 0.124 | 7.9 | 0.561, 0.561, 0.560 | 0.228, 0.160, 0.146 | 0.779 | ihid_swing, 1.045 at ff_high |
+| earlier | 1.87/1.97 | 0.94/0.68 | 0.259 | 7.6 | 0.542, 0.526, 0.544 | 0.169, 0.119, 0.152 | 0.135 | avg_tau, 7.92 us at ss_low |
+| pairs 1/1 | 1/1 | 0.94/0.68 | 0.259 | 8.1 | 0.537, 0.529, 0.546 | 0.165, 0.118, 0.154 | 0.147 | cell_area, 569.1 um² (layout) |
+| pairs 0.42/0.15 | 0.42/0.15 | 0.94/0.68 | 0.254 | 51.5 | 0.488, 0.487, 0.486 | 0.132, 0.109, 0.239 | 0.176 | cell_area, 569.1 um² (layout) |
+| tails 0.42/0.5 | 1.87/1.97 | 0.42/0.5 | 0.736 | 7.6 | 0.539, 0.609, 0.537 | 0.173, 0.140, 0.160 | 0.135 | avg_tau, 8.035 us at ss_low |
+| tails 0.42/0.15 | 1.87/1.97 | 0.42/0.15 | 15.411 | 7.4 | 0.539, 0.650, 0.549 | 0.371, 0.368, 0.289 | 0.135 | tail_current, 6.249 nA at ff_high, missed |
+| pairs and sigmoid pair 0.42/0.15 | 0.42/0.15 | 0.94/0.68 | 0.254 | 93.4 | 0.362, 0.341, 0.507 | 0.176, 0.105, 0.207 | 0.176 | cell_area, 569.1 um² (layout) |
+| chosen | 0.56/1.16 | 0.57/0.54 | 0.486 | 71.6 | 0.454, 0.395, 0.491 | 0.105, 0.122, 0.129 | 0.172 | ihid_swing, 1.038 at sf |
+
+The chosen row is the point of the population study of section 11, measured the same way on the schematic that the sign-off now holds. The settings of each row are listed below.
+
+| sizing | FILE | settings |
+|---|---|---|
+| hand-sized | sizing/sky130/hand_sized.spice | none |
+| earlier | sizing/sky130/earlier.spice | none |
+| chosen | schematics/sky130/tab_neuron.spice | none |
+| pairs 1/1 | sizing/sky130/earlier.spice | `--set pair_w=1.0 --set pair_l=1.0` |
+| pairs 0.42/0.15 | sizing/sky130/earlier.spice | `--set pair_w=0.42 --set pair_l=0.15` |
+| tails 0.42/0.5 | sizing/sky130/earlier.spice | `--set tail_w=0.42 --set tail_l=0.5` |
+| tails 0.42/0.15 | sizing/sky130/earlier.spice | `--set tail_w=0.42 --set tail_l=0.15` |
+| pairs and sigmoid pair 0.42/0.15 | sizing/sky130/earlier.spice | `--set pair_w=0.42 --set pair_l=0.15 --set sigmoid_w=0.42 --set sigmoid_l=0.15` |
+
+The pair settings resize m1x, m2x, m1y and m2y, the tail settings resize mb, mtx, mty and mts, and the sigmoid settings resize m3a and m3b. Tail lengths under 0.5 um lie outside the study's range, so the tool writes w and l into the device lines itself rather than through the study's rendering. The seven runs took 353 s together on a machine shared with two sizing studies, 39 to 61 s each.
+
+The weights follow the tail mirror alone. The earlier mirror (0.94/0.68) doubles the ratio sigma of the hand-sized one, and tails at 0.42/0.5 raise it to 0.736, with a sigma of 0.58 in the logarithm of the ratio. At the kit's least length, 0.42/0.15, single tails range from 0.04 to 329 nA and the ratios from 0.01 to 57, so the sigma of 15.4 is set by a few samples (2.22 in the logarithm). The pair sizes leave the ratio sigma at 0.254 to 0.259.
+
+The midpoints follow the pairs. Pairs at 1/1 leave the sigma at 8.1 mV, and pairs at the kit minimum raise it to 51.5 mV. With the sigmoid pair at the minimum as well, it reaches 93.4 mV. The tails move it by 0.21 mV at most.
+
+The square fit error stays at 0.526 to 0.650 for every sizing with a midpoint sigma under 10 mV, against 0.532 for the best constant, however much the weights spread. Pairs at the minimum lower it to 0.486 to 0.488, and pairs with the sigmoid pair at the minimum to 0.341 to 0.507. The ladder fit error lies at 0.105 to 0.239 for every sizing but the shortest tails, where it rises to 0.289 to 0.371.
+
+The noise rises as the pairs shrink, from 0.135 mV to 0.147 mV at 1/1 and 0.176 mV at the minimum, and the tails leave it as it is. Every sizing meets the noise row by a wide margin.
+
+The earlier point's least margin is the time constant, 7.92 us at ss_low against the study's 8 us. Smaller pairs lower it to 7.44 us (1/1) and 7.09 us (minimum), and the cell shrinks to 569.07 um², which leaves the area as the least margin, with every row met with the study's margins. Tails at 0.42/0.5 raise the time constant to 8.035 us at ss_low, past the study's margin and inside the 10 us limit. Tails at 0.42/0.15 miss the tail_current row at ff_high (6.249 nA against 5.5 nA), reach 9.98 us at ss_low and widen the sigmoid to 261 to 268 mV, past the 250 mV of the sigmoid_width stretch row. Pairs and sigmoid pair at the minimum meet every binding row with the study's margins, and their widest sigmoid reads 186 mV at ff_high.
+
+The kit draws one threshold deviation a device instance and scales it by the device's area. The variants change sizes only, so every sample and draw uses the same random numbers as the earlier schematic, and the differences between the variants are paired. A sigma of 30 samples still carries about 13 percent of statistical spread. The midpoint sigma of the earlier schematic (7.607 mV) equals the midpoint_spread that `signoff sim signoff/tab_neuron_sky130.toml dc --schematic --samples 30` printed while that schematic was committed, with the same smallest and largest sample, so the samples are the sign-off's. The device probes were compared with 0 V ammeters in the drains of mtx and mty by the same command with `--ammeters` on the earlier schematic. The 30 ratios agree within 1.1 × 10⁻⁴, and the sigma reads 0.2590 both ways.
+
+## 11 Population study
+
+The sizing study (`python -m goplin.sizing.study --kit sky130`, report `sizing/sky130/report.md`) now minimises two objectives, the worst-corner noise at `avg` and the square fit error of the population bench, the mean over mismatch draws 1 to 3 at tt on the schematic. Every binding row stays a constraint at the five sign-off corners. Device widths and lengths are drawn on a log scale, so sizes near the kit minimum, which spread the midpoints, get their share of trials. It ran 160 trials in batches of 8 on 5 workers in 55.2 min, with no failed trial. 131 trials are feasible and 98 of them meet every row at the two crossings as well. The front of the feasible trials holds 4 points, and the front of those that meet every corner holds 6.
+
+Trial 104 was chosen, the point of least fit error on the front of the trials that meet every corner, and `python -m goplin.sizing.apply --kit sky130 --write` wrote it into the schematic. The feasible front reaches a lower fit error in trials 152 and 157 (0.443 and 0.472), but both miss the tail row with the study's margin at ss_cold (4.555 and 4.576 nA against 4.6 nA). The chosen sizes are listed below against the earlier ones, with widths per finger and 2 fingers a device.
+
+| group | devices | earlier W/L (um) | chosen W/L (um) |
+|---|---|---|---|
+| input pairs | m1x, m2x, m1y, m2y | 1.87 / 1.97 | 0.56 / 1.16 |
+| load | mp1, mp2 | 0.42 / 1.53 | 0.52 / 0.59 |
+| tail mirror | mb, mtx, mty, mts | 0.94 / 0.68 | 0.57 / 0.54 |
+| sigmoid pair | m3a, m3b | 2.35 / 0.49 | 0.44 / 0.15 |
+| MIM at `avg` | xcavg | 18.4 × 24.8 | 15.7 × 22.2 |
+
+On the schematic the chosen point reads a worst-corner noise of 0.1927 mV and a fit error of 0.4466 (0.454, 0.395 and 0.491), against 0.9067 mV and 0.5606 for the hand-sized point. The sigmoid pair at the kit's least length gives most of the midpoint spread, as the diversity study of section 10 predicts. The cell shrinks to 19.99 × 22.48 um (449.38 um²). The groups alone take 14.67 × 21.685 um, so the MIM reaches past them and adds 131 um² to the cell.
+
+`python -m goplin.sizing.gm_check --kit sky130` checks the chosen point at tt (report `sizing/sky130/gm_check.md`). Both input devices read g_m = 65.5 nS against I_b/(2nU_T) = 66.22 nS, a ratio of 0.989, with n = 1.461 and I_b = 5.006 nA. The step bench reads 5.301 us against C_avg/(g_m1 + g_m2) = 716 fF/131 nS = 5.465 us, a ratio of 0.970.
+
+The extracted netlist, signed off by `signoff run signoff/tab_neuron_sky130.toml -j 4` with SIGNOFF PASS, gives the following figures.
+
+| figure | tt | ss_low | ff_high | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| dc.supply_current_na | 20.06 | 19.62 | 20.49 | 20.37 | 19.75 | at most 30 |
+| dc.tail_current_na | 5.019 | 4.875 | 5.165 | 5.122 | 4.917 | 4.5 to 5.5 |
+| dc.ihid_swing_ratio | 1.039 | 1.044 | 1.038 | 1.036 | 1.042 | at least 0.9 |
+| dc.sigmoid_width_mv | 171.3 | 159.6 | 175.9 | 169.3 | 173.7 | at most 250 |
+| noise.avg_noise_mv | 0.161 | 0.156 | 0.168 | 0.161 | 0.161 | at most 5 |
+| step.avg_tau_us | 5.70 | 6.75 | 4.81 | 5.61 | 5.80 | at most 10 |
+
+The midpoint spread on the extracted netlist is 65.42 mV (sigma of 30 samples at tt), against 6.43 mV at the earlier point. The population bench on the extracted netlist gives the fit errors below for the three draws of the sign-off.
+
+| draw | square_fit_error | normalised | largest weight | ladder_fit_error | normalised | largest weight |
+|---|---|---|---|---|---|---|
+| 1 | 0.4626 | 0.869 | 20.9 | 0.1065 | 0.200 | 7.5 |
+| 2 | 0.4759 | 0.894 | 10.5 | 0.1070 | 0.201 | 19.8 |
+| 3 | 0.4721 | 0.887 | 23.1 | 0.0814 | 0.153 | 3.3 |
+
+The constant prediction reads 0.5323 on every draw. Normalised by the target's spread about its mean, the offset-free case reads 0.87 to 0.89 and the offset ladder 0.15 to 0.20, so the offset-free population learns a little more than the mean.
+
+The schematic draws the mismatch of one finger for each device, because its two-finger devices are one instance with m = 2, while the extracted netlist holds each finger as its own device with its own draw. The kit scales the deviation by the instance's area, so the schematic's spread is about 1.4 times too large, and the study's fit errors are optimistic against the extracted ones (0.454, 0.395 and 0.491 on the schematic against 0.463, 0.476 and 0.472). This stays open, as the datasheet says (TAB hidden neuron, SKY130, section 5).
+
+The crossings (`make crossings CROSSINGS_KIT=sky130`, report `sizing/sky130/crossings.md`) meet every row at ss and -40 °C, ff and 85 °C, and with the passives crossed against the transistors, on the extracted netlist and the schematic. The least margin is the tail at ss_cold, 4.686 nA on the extracted netlist.
