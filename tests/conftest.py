@@ -2,6 +2,7 @@
 # conftest.py  Shared fixtures of the unit tests
 # ----------------------------------------------------------------------------
 
+import os
 import pathlib
 
 import klayout.db as db
@@ -32,6 +33,16 @@ def layout():
 @pytest.fixture
 def root():
     return ROOT
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    """A shell script named ngspice, first on the path."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
 
 
 def printed(text):

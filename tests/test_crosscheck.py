@@ -2,9 +2,9 @@
 # test_crosscheck.py  Neuron benches against hand calculations at tt
 # ----------------------------------------------------------------------------
 
-import os
-
 import pytest
+
+from conftest import fake_ngspice
 
 from goplin.analysis import crosscheck
 from goplin.netlist import Mos
@@ -90,11 +90,7 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
 
 
 def test_hung_run_fails_with_its_deck(tmp_path, monkeypatch, capsys):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "ngspice").write_text("#!/bin/sh\nsleep 5\n")
-    (folder / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    fake_ngspice(tmp_path, monkeypatch, "sleep 5\n")
     monkeypatch.setattr(crosscheck, "RUN_LIMIT", 1)
     with pytest.raises(crosscheck.CrosscheckError, match=r"dc/dc\.sp ran past its limit of 1 s"):
         crosscheck.compare(tmp_path / "run")

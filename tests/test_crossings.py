@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import pathlib
 import re
 
 import pytest
+
+from conftest import fake_ngspice
 
 from goplin.sizing import corners, crossings, space, trial
 
@@ -160,15 +161,6 @@ def test_report_of_a_failed_run_judges_nothing_there():
 # ----------------------------------------------------------------------------
 # Runs that fail
 # ----------------------------------------------------------------------------
-
-def fake_ngspice(tmp_path, monkeypatch, script):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-
 
 def test_garbled_run_fails_and_is_reported_failed(tmp_path, monkeypatch, capsys):
     fake_ngspice(tmp_path, monkeypatch, "echo 'supply_current_na = 2.0e+01'\necho 'tail_current_na = junk'\n")

@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import pathlib
 import shutil
 
 import pytest
+
+from conftest import fake_ngspice
 
 from goplin.analysis import tab_fit
 from goplin.analysis.post import dc_figures
@@ -25,15 +26,6 @@ def schematic(kit_name):
 def earlier(kit_name):
     """The schematic as signed off before the population study, whose sizes stay as they are."""
     return ROOT / "sizing" / kit_name / "earlier.spice"
-
-
-def fake_ngspice(tmp_path, monkeypatch, script):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
 
 
 # ----------------------------------------------------------------------------

@@ -11,6 +11,8 @@ import subprocess
 import optuna
 import pytest
 
+from conftest import fake_ngspice
+
 from goplin import netlist
 from goplin.analysis.post import dc_figures, step_figures
 from goplin.sizing import apply, corners, space, study, trial
@@ -320,15 +322,6 @@ def test_objective_is_the_worst_corner_noise():
 # ----------------------------------------------------------------------------
 # Runs that fail
 # ----------------------------------------------------------------------------
-
-def fake_ngspice(tmp_path, monkeypatch, script):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-
 
 def tt(kit_name="sky130"):
     return study.study_corners(kit_name, ["tt"])[0]

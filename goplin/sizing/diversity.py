@@ -16,7 +16,6 @@ import time
 import numpy as np
 
 from ..analysis import tab_fit
-from ..analysis.crosscheck import VALUE
 from ..analysis.post import dc_figures
 from ..analysis.waveform import AnalysisError
 from ..kits import KitError
@@ -258,18 +257,10 @@ def population_deck(kit_name, corner, schematic, sample):
 
 def printed(output, names, where):
     """The named 'name = value' lines of an ngspice output."""
-    found = {}
-    for line in output.splitlines():
-        match = VALUE.fullmatch(line)
-        if match and match[1] in names:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise DiversityError(f"{where}: '{line.strip()}' is not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise DiversityError(f"{where}: no {', '.join(missing)} printed")
-    return found
+    try:
+        return trial.printed(output, names, where)
+    except trial.TrialError as error:
+        raise DiversityError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------

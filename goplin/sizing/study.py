@@ -295,26 +295,37 @@ def read_table(path):
     return rows
 
 
-def _plot(records, best, reference, limit, path):
+CLASSES = (
+    ("x", "misses a row at a sign-off corner", lambda entry: not entry.feasible),
+    ("^", "feasible, open at a crossing",      lambda entry: entry.feasible and not entry.meets_every_corner),
+    ("o", "meets every row at every corner",   lambda entry: entry.meets_every_corner),
+)
+
+
+def _pyplot():
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
+    return pyplot
 
-    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
-    done = [entry for entry in records if entry.state == "complete"]
-    classes = (
-        ("x", "misses a row at a sign-off corner", lambda entry: not entry.feasible),
-        ("^", "feasible, open at a crossing",      lambda entry: entry.feasible and not entry.meets_every_corner),
-        ("o", "meets every row at every corner",   lambda entry: entry.meets_every_corner),
-    )
-    for style, name, member in classes:
+
+def _scatter(axes, records, best, reference, x, y):
+    """Every completed trial by class, the chosen point and the hand-sized one, at (x(entry), y(entry))."""
+    done = [entry for entry in records if entry.state == "complete" and math.isfinite(y(entry))]
+    for style, name, member in CLASSES:
         chosen = [entry for entry in done if member(entry)]
-        axes.scatter([entry.area for entry in chosen], [entry.objective for entry in chosen], marker=style, s=18,
+        axes.scatter([x(entry) for entry in chosen], [y(entry) for entry in chosen], marker=style, s=18,
                      label=f"{name} ({len(chosen)})")
     if best is not None:
-        axes.scatter([best.area], [best.objective], marker="*", s=160, color="black", label=f"chosen, trial {best.number}")
+        axes.scatter([x(best)], [y(best)], marker="*", s=160, color="black", label=f"chosen, trial {best.number}")
     if reference is not None and reference.state == "complete":
-        axes.scatter([reference.area], [reference.objective], marker="s", s=50, color="red", label="hand-sized")
+        axes.scatter([x(reference)], [y(reference)], marker="s", s=50, color="red", label="hand-sized")
+
+
+def _plot(records, best, reference, limit, path):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    _scatter(axes, records, best, reference, lambda entry: entry.area, lambda entry: entry.objective)
     axes.axvline(limit, color="grey", linestyle="--", linewidth=1)
     axes.set_xlabel("cell area (um2)")
     axes.set_ylabel("worst-corner noise at avg (mV rms)")
@@ -326,30 +337,14 @@ def _plot(records, best, reference, limit, path):
 
 
 def _front_plot(records, edge, everywhere, best, reference, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
+    pyplot = _pyplot()
     figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
-    scored = [entry for entry in records if entry.state == "complete" and math.isfinite(entry.fit)]
-    classes = (
-        ("x", "misses a row at a sign-off corner", lambda entry: not entry.feasible),
-        ("^", "feasible, open at a crossing",      lambda entry: entry.feasible and not entry.meets_every_corner),
-        ("o", "meets every row at every corner",   lambda entry: entry.meets_every_corner),
-    )
-    for style, name, member in classes:
-        chosen = [entry for entry in scored if member(entry)]
-        axes.scatter([entry.objective for entry in chosen], [entry.fit for entry in chosen], marker=style, s=18,
-                     label=f"{name} ({len(chosen)})")
+    _scatter(axes, records, best, reference, lambda entry: entry.objective, lambda entry: entry.fit)
     for line, style, name in ((edge, "-", "front of the feasible trials"),
                               (everywhere, "--", "front of the trials that meet every corner")):
         if line:
             axes.plot([entry.objective for entry in line], [entry.fit for entry in line], color="black", linewidth=1,
                       linestyle=style, drawstyle="steps-post", label=f"{name} ({len(line)})")
-    if best is not None:
-        axes.scatter([best.objective], [best.fit], marker="*", s=160, color="black", label=f"chosen, trial {best.number}")
-    if reference is not None and reference.state == "complete":
-        axes.scatter([reference.objective], [reference.fit], marker="s", s=50, color="red", label="hand-sized")
     axes.set_xlabel("worst-corner noise at avg (mV rms)")
     axes.set_ylabel("square fit error, mean of the draws")
     axes.set_xscale("log")

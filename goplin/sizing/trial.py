@@ -157,21 +157,26 @@ def _run(kit_name, text, folder, limit):
     return output
 
 
-def simulate(kit_name, corner, schematic, folder, limit=RUN_LIMIT):
-    """Figures of one corner, from one ngspice process that runs every analysis."""
-    output = _run(kit_name, deck(kit_name, corner, schematic.resolve()), folder, limit)
-
+def printed(output, names, where):
+    """The named 'name = value' lines of an ngspice output; each must be there and be a number."""
     figures = {}
     for line in output.splitlines():
         match = VALUE.fullmatch(line)
-        if match and match[1] in PRINTED:
+        if match and match[1] in names:
             try:
                 figures[match[1]] = float(match[2])
             except ValueError:
-                raise TrialError(f"{folder / 'run.log'}: '{line.strip()}' is not a number") from None
-    missing = [name for name in PRINTED if name not in figures]
+                raise TrialError(f"{where}: '{line.strip()}' is not a number") from None
+    missing = [name for name in names if name not in figures]
     if missing:
-        raise TrialError(f"{folder / 'run.log'}: no {', '.join(missing)} printed")
+        raise TrialError(f"{where}: no {', '.join(missing)} printed")
+    return figures
+
+
+def simulate(kit_name, corner, schematic, folder, limit=RUN_LIMIT):
+    """Figures of one corner, from one ngspice process that runs every analysis."""
+    output = _run(kit_name, deck(kit_name, corner, schematic.resolve()), folder, limit)
+    figures = printed(output, PRINTED, folder / "run.log")
     try:
         figures |= dc_figures(folder) | step_figures(folder)
     except AnalysisError as error:
