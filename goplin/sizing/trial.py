@@ -20,8 +20,8 @@ from .paths import ROOT
 
 DECK       = ROOT / "benches" / "tab_neuron" / "study.sp"
 POPULATION = ROOT / "benches" / "tab_neuron" / "population.sp"
-CELL   = "tab_neuron"
-LIMITS = "signoff/tab_neuron_{kit}.limits.toml"
+CELL       = "tab_neuron"
+LIMITS     = "signoff/tab_neuron_{kit}.limits.toml"
 
 # A corner's run takes 1.5 to 3 s; a run still going after this has hung.
 RUN_LIMIT = 300
