@@ -47,9 +47,9 @@ Before the weight store, no case was listed as a miss. The one-pole time-constan
 
 ## 3 Runs
 
-The CI times below were taken on this project's machine with `.ci/run` on a clean clone of commit 9090865 and an empty HOME, including the creation of the Python environment from the pip cache that `.ci/run` keeps under TMPDIR. Each run took six configurations through sign-off. primitives_sky130, tab_neuron_sky130, primitives_sg13g2 and tab_neuron_sg13g2 ended with SIGNOFF PASS, and weight_sram_sky130 and weight_sram_sg13g2 with SIGNOFF OPEN, each on its one open fault, access_stronger. The unit tests (659 passed, 1 listed miss) took 103 s of the 8-core run and 93 s of the 2-core run.
+The CI times below were taken on this project's machine with `.ci/run` on a clean clone of commit 3736610 and an empty HOME, including the creation of the Python environment from the pip cache that `.ci/run` keeps under TMPDIR. Each run took six configurations through sign-off. primitives_sky130, tab_neuron_sky130, primitives_sg13g2 and tab_neuron_sg13g2 ended with SIGNOFF PASS, and weight_sram_sky130 and weight_sram_sg13g2 with SIGNOFF OPEN, each on its one open fault, access_stronger. The unit tests (785 passed, 1 listed miss) took 241 s of the 8-core run and 263 s of the 2-core run. The spec check of tab_neuron_sky130, with three population draws on the extracted netlist, took 337 s of the 2-core run.
 
 | run | cores | wall time |
 |---|---|---|
-| `.ci/run` | 8 | 6 min 37 s |
-| `taskset -c 0,1 .ci/run` | 2 | 16 min 8 s |
+| `.ci/run` | 8 | 10 min 47 s |
+| `taskset -c 0,1 .ci/run` | 2 | 22 min 6 s |
