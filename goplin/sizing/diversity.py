@@ -149,30 +149,14 @@ def parse_settings(kit_name, words):
 
 
 def resize(text, kit_name, settings):
-    """The schematic text with the set groups' w and l changed and every other line kept.
+    """The schematic text with the set groups' w and l as given and every other line kept.
 
     space.render is not used, because it rounds the SG13G2 capacitor to the study's 0.1 um step
     and refuses the sizes under the study's ranges that this probe needs."""
-    wanted = {device: group for group in settings for device in space.groups(kit_name)[group]}
-    seen, lines = set(), []
-    for line in text.splitlines():
-        match = space.DEVICE.match(line)
-        if match and match[2].lower() in wanted:
-            name = match[2].lower()
-            setting = settings[wanted[name]]
-            if {"w", "l"} - {key.lower() for key, _ in space.PARAMETER.findall(line)}:
-                raise DiversityError(f"the device line '{line.strip()}' has no w and l to resize")
-
-            def replace(found):
-                side = found[1].lower()
-                return f"{found[1]}={space._number(kit_name, setting[side])}" if side in setting else found[0]
-            line = space.PARAMETER.sub(replace, line)
-            seen.add(name)
-        lines.append(line)
-    missing = sorted(set(wanted) - seen)
-    if missing:
-        raise DiversityError(f"the schematic has no devices {', '.join(missing)}")
-    return "\n".join(lines) + "\n"
+    try:
+        return space.resize(text, kit_name, settings)
+    except space.SpaceError as error:
+        raise DiversityError(str(error)) from None
 
 
 def metered(text, devices=TAILS):
@@ -230,10 +214,10 @@ def sizes_of(kit_name, schematic):
 # ----------------------------------------------------------------------------
 
 def _bench(path):
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].lstrip().startswith(("*", ".")):
-        raise DiversityError(f"{path} has no title line")
-    return lines
+    try:
+        return trial.bench_lines(path)
+    except trial.TrialError as error:
+        raise DiversityError(str(error)) from None
 
 
 def sample_deck(kit_name, corner, schematic, sample, expressions):
@@ -245,14 +229,13 @@ def sample_deck(kit_name, corner, schematic, sample, expressions):
     tails = []
     for name, expression in zip(("tail_x_na", "tail_y_na"), expressions):
         tails += [f"let {name} = {expression} * 1e9", f"print {name}"]
-    body = [*lines[1:places[0] + 1], *tails, *lines[places[0] + 1:]]
-    return "\n".join([lines[0], *corners.header(kit_name, corner, sample), f".include {schematic}", *body]) + "\n"
+    return trial.bench_deck([*lines[:places[0] + 1], *tails, *lines[places[0] + 1:]], kit_name, corner, schematic,
+                            sample)
 
 
 def population_deck(kit_name, corner, schematic, sample):
     """The whole population bench, both cases, with mismatch drawn as the sign-off's sample."""
-    lines = _bench(POPULATION)
-    return "\n".join([lines[0], *corners.header(kit_name, corner, sample), f".include {schematic}", *lines[1:]]) + "\n"
+    return trial.bench_deck(_bench(POPULATION), kit_name, corner, schematic, sample)
 
 
 def printed(output, names, where):
@@ -278,7 +261,7 @@ def run_sample(kit_name, corner, schematic, folder, sample, expressions, limit=R
     folder = _fresh(pathlib.Path(folder))
     text = sample_deck(kit_name, corner, pathlib.Path(schematic).resolve(), sample, expressions)
     try:
-        output = trial._run(kit_name, text, folder, limit)
+        output = trial.run_deck(kit_name, text, folder, limit)
     except trial.TrialError as error:
         raise DiversityError(str(error)) from None
     tails = printed(output, ("tail_x_na", "tail_y_na"), folder / "run.log")
@@ -295,7 +278,7 @@ def run_population(kit_name, corner, schematic, folder, sample, limit=RUN_LIMIT)
     folder = _fresh(pathlib.Path(folder))
     text = population_deck(kit_name, corner, pathlib.Path(schematic).resolve(), sample)
     try:
-        trial._run(kit_name, text, folder, limit)
+        trial.run_deck(kit_name, text, folder, limit)
         figures = tab_fit.figures(folder)
     except trial.TrialError as error:
         raise DiversityError(str(error)) from None

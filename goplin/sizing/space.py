@@ -131,7 +131,7 @@ def _number(kit_name, value):
 def _resize(line, kit_name, sizes):
     def replace(match):
         key = match[1].lower()
-        if key == "m" and "m" not in sizes:
+        if key not in sizes:
             return match[0]
         value = sizes[key]
         return f"{match[1]}={value}" if key == "m" else f"{match[1]}={_number(kit_name, value)}"
@@ -153,27 +153,37 @@ def capacitor_line(kit_name, w, l):
     return f"x{CAPACITOR:<5}{top:<6}{bottom:<8}{model} w={_number(kit_name, w)} l={_number(kit_name, l)}{tail}"
 
 
-def render(text, kit_name, sizes):
-    """The schematic text with every group's devices and the averaging capacitor at sizes."""
-    sizes = normalise(kit_name, sizes)
-    wanted = {device: group for group, devices in groups(kit_name).items() for device in devices}
-    seen, lines, capacitor = set(), [], False
+def resize(text, kit_name, settings):
+    """The schematic text with the devices of each group named in settings, {group: {'w': um, 'l': um,
+    'm': fingers}}, at those values as given, and every other line and parameter kept."""
+    wanted = {device: group for group in settings for device in groups(kit_name)[group]}
+    seen, lines = set(), []
     for line in text.splitlines():
         match = DEVICE.match(line)
         if match and match[2].lower() in wanted:
-            group = wanted[match[2].lower()]
             seen.add(match[2].lower())
-            line = _resize(line, kit_name, {"w": sizes[f"{group}_w"], "l": sizes[f"{group}_l"],
-                                            "m": sizes[f"{group}_fingers"]})
-        elif match and match[2].lower() == CAPACITOR:
+            line = _resize(line, kit_name, settings[wanted[match[2].lower()]])
+        lines.append(line)
+    missing = sorted(set(wanted) - seen)
+    if missing:
+        raise SpaceError(f"the schematic has no devices {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def render(text, kit_name, sizes):
+    """The schematic text with every group's devices and the averaging capacitor at sizes."""
+    sizes = normalise(kit_name, sizes)
+    text = resize(text, kit_name, {group: {"w": sizes[f"{group}_w"], "l": sizes[f"{group}_l"],
+                                           "m": sizes[f"{group}_fingers"]} for group in groups(kit_name)})
+    lines, capacitor = [], False
+    for line in text.splitlines():
+        match = DEVICE.match(line)
+        if match and match[2].lower() == CAPACITOR:
             line, capacitor = capacitor_line(kit_name, sizes["cap_w"], sizes["cap_l"]), True
         elif line.strip().lower().startswith(".ends") and not capacitor:
             lines += ["* averaging capacitor", capacitor_line(kit_name, sizes["cap_w"], sizes["cap_l"]), ""]
             capacitor = True
         lines.append(line)
-    missing = sorted(set(wanted) - seen)
-    if missing:
-        raise SpaceError(f"the schematic has no devices {', '.join(missing)}")
     return "\n".join(lines) + "\n"
 
 

@@ -131,14 +131,24 @@ def judge(result, table):
 # Runs
 # ----------------------------------------------------------------------------
 
-def deck(kit_name, corner, schematic):
-    lines = DECK.read_text().splitlines()
+def bench_lines(path):
+    """The lines of a bench deck, whose first line must be its title."""
+    lines = pathlib.Path(path).read_text().splitlines()
     if not lines or lines[0].lstrip().startswith(("*", ".")):
-        raise TrialError(f"{DECK} has no title line")
-    return "\n".join([lines[0], *corners.header(kit_name, corner), f".include {schematic}", *lines[1:]]) + "\n"
+        raise TrialError(f"{path} has no title line")
+    return lines
 
 
-def _run(kit_name, text, folder, limit):
+def bench_deck(lines, kit_name, corner, schematic, sample=0):
+    """A bench's lines with the model header of corner and sample and the schematic after its title."""
+    return "\n".join([lines[0], *corners.header(kit_name, corner, sample), f".include {schematic}", *lines[1:]]) + "\n"
+
+
+def deck(kit_name, corner, schematic):
+    return bench_deck(bench_lines(DECK), kit_name, corner, schematic)
+
+
+def run_deck(kit_name, text, folder, limit):
     """ngspice's output of a deck run in folder; a failed or hung run raises."""
     if shutil.which("ngspice") is None:
         raise TrialError("ngspice is not on the path")
@@ -175,7 +185,7 @@ def printed(output, names, where):
 
 def simulate(kit_name, corner, schematic, folder, limit=RUN_LIMIT):
     """Figures of one corner, from one ngspice process that runs every analysis."""
-    output = _run(kit_name, deck(kit_name, corner, schematic.resolve()), folder, limit)
+    output = run_deck(kit_name, deck(kit_name, corner, schematic.resolve()), folder, limit)
     figures = printed(output, PRINTED, folder / "run.log")
     try:
         figures |= dc_figures(folder) | step_figures(folder)
@@ -189,19 +199,16 @@ def simulate(kit_name, corner, schematic, folder, limit=RUN_LIMIT):
 
 def population_deck(kit_name, corner, schematic, sample):
     """The population bench up to its first case, with mismatch drawn as the sign-off's sample."""
-    lines = POPULATION.read_text().splitlines()
-    if not lines or lines[0].lstrip().startswith(("*", ".")):
-        raise TrialError(f"{POPULATION} has no title line")
+    lines = bench_lines(POPULATION)
     first = [k for k, line in enumerate(lines) if line.split()[:2] == ["wrdata", tab_fit.CASES["square"]]]
     if len(first) != 1:
         raise TrialError(f"{POPULATION} writes {tab_fit.CASES['square']} {len(first)} times, once is needed")
-    body = [*lines[1:first[0] + 1], ".endc", "", ".end"]
-    return "\n".join([lines[0], *corners.header(kit_name, corner, sample), f".include {schematic}", *body]) + "\n"
+    return bench_deck([*lines[:first[0] + 1], ".endc", "", ".end"], kit_name, corner, schematic, sample)
 
 
 def simulate_population(kit_name, corner, schematic, folder, sample, limit=RUN_LIMIT):
     """The square fit error of one mismatch draw of the population."""
-    _run(kit_name, population_deck(kit_name, corner, schematic.resolve(), sample), folder, limit)
+    run_deck(kit_name, population_deck(kit_name, corner, schematic.resolve(), sample), folder, limit)
     try:
         hidden, x, y, i, j = tab_fit.population(folder / tab_fit.CASES["square"])
         return tab_fit.fit(hidden, x, y, tab_fit.split(i, j)).error
