@@ -123,11 +123,13 @@ def test_narrow_third_crossing_keeps_a_small_margin(mirrored):
     assert found.crossings == 3
     assert found.margin == pytest.approx(4.654e-3, abs=1e-6)
     assert (found.upper if mirrored else found.lower).side == pytest.approx(4.654e-3, abs=1e-6)
+    assert (found.lower if mirrored else found.upper).side > 0.5
 
 
 @pytest.mark.parametrize("mirrored", [False, True])
-def test_single_crossing_reads_no_margin(mirrored):
-    """f's low level at 0.150 V closes the lower-right lobe, and the curves cross once."""
+def test_single_crossing_reads_no_margin_and_no_lobe(mirrored):
+    """f's low level at 0.150 V closes the lower-right lobe, and the curves cross once. The open region past the
+    one stable point, over 0.5 V across, is no lobe."""
     force = sweep()
     first, second = inverter(force, 1.75, 0.150, 0.70, 0.74), inverter(force, *NARROW_G)
     if mirrored:
@@ -135,7 +137,8 @@ def test_single_crossing_reads_no_margin(mirrored):
     found = butterfly(force, first, force, second)
     assert found.crossings == 1
     assert found.margin <= 0
-    assert max(found.upper.side, found.lower.side) > 0.5
+    assert found.upper.side <= 0
+    assert found.lower.side <= 0
 
 
 def test_tails_past_the_stable_points_are_no_lobe():
@@ -688,6 +691,35 @@ def test_post_snm_of_a_lost_lobe_prints_no_margin(tmp_path, monkeypatch, capsys)
     values = printed(capsys.readouterr().out)
     assert values["read_snm_mv"] <= 0
     assert values["hold_snm_mv"] == pytest.approx(UPPER * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_post_snm_of_a_lost_lobe_prints_every_lobe_at_zero_or_less(tmp_path, monkeypatch, capsys, mirrored):
+    """A read butterfly that crosses once prints both lobes at zero or less, beside a hold butterfly whose lobes
+    are printed as they are."""
+    first, second = (1.75, 0.150, 0.70, 0.74), NARROW_G
+    if mirrored:
+        first, second = second, first
+    write_butterfly(tmp_path, "hold", F_CURVE, G_CURVE)
+    write_butterfly(tmp_path, "read", first, second)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["snm"]) == 0
+    values = printed(capsys.readouterr().out)
+    assert values["read_snm_mv"] <= 0
+    assert values["read_lobe_upper_mv"] <= 0
+    assert values["read_lobe_lower_mv"] <= 0
+    assert values["hold_lobe_upper_mv"] == pytest.approx(UPPER * 1e3, abs=1e-3)
+    assert values["hold_lobe_lower_mv"] == pytest.approx(LOWER * 1e3, abs=1e-3)
+
+
+def test_snm_command_of_a_lost_lobe_prints_every_lobe_at_zero_or_less(tmp_path, capsys):
+    write_butterfly(tmp_path, "hold", (1.75, 0.150, 0.70, 0.74), NARROW_G)
+    write_butterfly(tmp_path, "read", F_CURVE, G_CURVE)
+    assert snm.main([str(tmp_path)]) == 0
+    values = printed(capsys.readouterr().out)
+    assert values["hold_crossings"] == 1
+    assert max(values["hold_snm_mv"], values["hold_lobe_upper_mv"], values["hold_lobe_lower_mv"]) <= 0
+    assert values["read_snm_mv"] == pytest.approx(UPPER * 1e3, abs=1e-3)
 
 
 def test_post_module_exits_non_zero_on_a_garbled_curve(tmp_path):

@@ -153,16 +153,18 @@ def butterfly(q_forced, qb_sensed, qb_forced, q_sensed, names=("curve qb = f(q)"
     upper, lower = int(np.argmax(gap)), int(np.argmin(gap))
     upper_corner = _point(places[upper], back, beside)
     lower_corner = _point(places[lower], away, along)
-    margin = min(gap[upper], -gap[lower]) / 2
+    upper_side, lower_side = gap[upper] / 2, -gap[lower] / 2
 
-    # A stable point beyond the end of a sweep hides a crossing and reads as a lost lobe, so the sweeps must reach
-    # both rails.
+    # Curves that meet once leave one stable point and an open region past it, which is no lobe, so every figure
+    # of such a butterfly reads zero or less. A stable point beyond the end of a sweep hides a crossing and reads
+    # as a lost lobe, so the sweeps must reach both rails.
     if len(found) < BOTH_LOBES:
-        margin = min(margin, 0.0)
+        upper_side, lower_side = min(upper_side, 0.0), min(lower_side, 0.0)
+    margin = min(upper_side, lower_side)
 
     q_first, qb_first = np.asarray(q_forced, float), np.asarray(qb_sensed, float)
     q_second, qb_second = np.asarray(q_sensed, float), np.asarray(qb_forced, float)
-    return Butterfly(Lobe(float(gap[upper] / 2), upper_corner), Lobe(float(-gap[lower] / 2), lower_corner),
+    return Butterfly(Lobe(float(upper_side), upper_corner), Lobe(float(lower_side), lower_corner),
                      len(found), float(margin), (q_first, qb_first), (q_second, qb_second))
 
 
