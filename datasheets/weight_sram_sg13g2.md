@@ -71,7 +71,7 @@ The smallest bit-line difference of any read is given below for each corner.
 |---|---|---|---|---|---|
 | smallest difference (mV) | 1022.6 | 884.3 | 1126.1 | 912.8 | 903.3 |
 
-The whole configuration, faults included, ran in 6 min 7 s with `taskset -c 0,1` against the 12 minutes allowed. Its spec check, the three benches at the five corners and the 30 mismatch samples on the clean cells, took 130 s of it, and the fault runs 237 s.
+With its four planted faults, the whole configuration ran in 7 min 52 s on two cores (`taskset -c 2,3 signoff run signoff/weight_sram_sg13g2.toml -j 2` on the working tree that became commit 6b36c2c) against the 12 minutes allowed. Its spec check, the three benches at the five corners and the 30 mismatch samples on the clean cells, took 106 s of it, and the fault runs 365 s.
 
 ## 7 Corner crossings
 
@@ -95,11 +95,22 @@ The SG13G2 cell is 38 percent larger in pitch area, although its devices are sho
 
 ## 9 Planted faults
 
-The configuration plants two faults, as the table below gives.
+The configuration plants four faults, as the table below gives.
 
 | fault | change | must fail | result |
 |---|---|---|---|
 | bitcell_tie_deleted | the n-well tie under the `vdd` rail removed from the bitcell generator | drc | caught by LU.a on both cells (64 places on the array) |
 | access_stronger | both access devices 2.4 um wide, four times the pull-downs, in the schematic and the rebuilt layout | spec:pattern_errors | not caught |
+| cell_stuck | the bitcell of row 2, column 5 with its left gate line on `vdd` in place of `qb`, in the schematic and the array generator | spec:pattern_errors | caught, 4 bits wrong at every corner |
+| wordline_bridge | the access devices of row 4 on word line 3 and the port `wl4` on a stub that joins nothing, in the schematic and the array generator | spec:pattern_errors | caught, 64 bits wrong at every corner |
 
-The faulted array read back every bit at the five corners, with a smallest bit-line difference of 926.1 to 1130.7 mV. With its bit lines held at the supply the faulted cell has no read noise margin at ff_hot and 43 to 129 mV at the other corners, so the cell is read-unstable at ff_hot in DC, but the pattern test's floating bit lines do not flip it. The analysis is in sections 7 and 8 of the bitcell sizing note, and the fault stands as an open item in `signoff/pending`.
+Under access_stronger the faulted array read back every bit at the five corners, with a smallest bit-line difference of 926.1 to 1130.7 mV. With its bit lines held at the supply the faulted cell has no read noise margin at ff_hot and 43 to 129 mV at the other corners, so the cell is read-unstable at ff_hot in DC, but the pattern test's floating bit lines do not flip it. The analysis is in sections 7 and 8 of the bitcell sizing note, and the fault stands as an open item in `signoff/pending`.
+
+The stuck cell and the bridged word line break storage without breaking lvs, so only the pattern test can see them. The stuck cell holds `q` at 0, so its two reads in the all-ones pattern and in the checkerboard that writes it a 1 read 0. Word line 3 writes rows 3 and 4 together and word line 4 opens no cell, so every read of row 4 finds no difference between the bit lines (0.0 mV at sf_cold), which counts as an error in all 8 columns, twice in each of the four patterns. Row 3 reads correctly, because both rows hold its word. The bit errors of the faulted arrays below were read with `signoff sim signoff/weight_sram_sg13g2.toml pattern --corner C -j 1` on the extracted arrays, one run a corner.
+
+| fault | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| cell_stuck | 4 | 4 | 4 | 4 | 4 |
+| wordline_bridge | 64 | 64 | 64 | 64 | 64 |
+
+Every run checked 512 bits. On SG13G2 the cell's left pull-up is gated by `vdd` with its pull-down, because the fault is planted as on SKY130, whose cell has no room for a contact on the pull-down's gate alone.

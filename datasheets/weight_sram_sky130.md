@@ -91,11 +91,22 @@ The areas below are the drawn bounding boxes that the sign-off reads. The bitcel
 
 ## 9 Planted faults
 
-The configuration plants two faults, as the table below gives.
+The configuration plants four faults, as the table below gives.
 
 | fault | change | must fail | result |
 |---|---|---|---|
 | bitcell_tie_deleted | the n-well tie under the `vdd` rail removed from the bitcell generator | drc | caught by Magic's nwell.4 on sram_array_8x8 |
 | access_stronger | both access devices 3.36 um wide, four times the pull-downs, in the schematic and the rebuilt layout | spec:pattern_errors | not caught |
+| cell_stuck | the bitcell of row 2, column 5 with its left gate line on `vdd` in place of `qb`, in the schematic and the array generator | spec:pattern_errors | caught, 4 bits wrong at every corner |
+| wordline_bridge | the access devices of row 4 on word line 3 and the port `wl4` on a stub that joins nothing, in the schematic and the array generator | spec:pattern_errors | caught, 64 bits wrong at every corner |
 
-The faulted cell keeps a read noise margin of 69 to 155 mV at the five corners, so its reads are correct and no pattern error can appear. The analysis and the attempts are in section 6 of the bitcell sizing note. The fault stands as an open item in `signoff/pending`.
+Under access_stronger the faulted cell keeps a read noise margin of 69 to 155 mV at the five corners, so its reads are correct and no pattern error can appear. The analysis and the attempts are in section 6 of the bitcell sizing note. The fault stands as an open item in `signoff/pending`.
+
+The stuck cell and the bridged word line break storage without breaking lvs, so only the pattern test can see them. The stuck cell holds `q` at 0, so its two reads in the all-ones pattern and in the checkerboard that writes it a 1 read 0. Word line 3 writes rows 3 and 4 together and word line 4 opens no cell, so every read of row 4 finds no difference between the bit lines (0.0 mV at sf_cold), which counts as an error in all 8 columns, twice in each of the four patterns. Row 3 reads correctly, because both rows hold its word. The bit errors of the faulted arrays below were read with `signoff sim signoff/weight_sram_sky130.toml pattern --corner C -j 1` on the extracted arrays, one run a corner.
+
+| fault | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| cell_stuck | 4 | 4 | 4 | 4 | 4 |
+| wordline_bridge | 64 | 64 | 64 | 64 | 64 |
+
+Every run checked 512 bits. On SKY130 the cell's left pull-up is gated by `vdd` with its pull-down, because the pull-down's gate has no room for a contact of its own within the cell's pitch.
