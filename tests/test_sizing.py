@@ -129,7 +129,7 @@ def test_missing_and_unknown_sizes_are_refused():
 def test_cascode_group_is_sg13g2_only(kit_name):
     assert ("cascode" in space.groups(kit_name)) is (kit_name == "sg13g2")
     assert space.groups("sg13g2")["cascode"] == ("mcb", "mcx", "mcy", "mcs")
-    assert space.groups("sky130")["tail"] == space.groups("sg13g2")["tail"] == ("mb", "mtx", "mty", "mts")
+    assert space.groups("sky130")["tail"] == space.groups("sg13g2")["tail"] == ("mb1", "mb2", "mb3", "mb4", "mtx", "mty", "mts")
 
 
 def test_sky130_sizes_naming_the_cascode_are_refused():

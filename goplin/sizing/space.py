@@ -25,7 +25,7 @@ class Range:
 SHARED = {
     "pair":    ("m1x", "m2x", "m1y", "m2y"),
     "load":    ("mp1", "mp2"),
-    "tail":    ("mb", "mtx", "mty", "mts"),
+    "tail":    ("mb1", "mb2", "mb3", "mb4", "mtx", "mty", "mts"),
     "sigmoid": ("m3a", "m3b"),
 }
 GROUPS = {

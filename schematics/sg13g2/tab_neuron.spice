@@ -4,8 +4,13 @@
 
 .subckt tab_neuron vdd vss vx vy vsysoff ibias ihid ihidb avg
 
-* tail mirror, bottom devices
-xmb   nb    nb      vss vss sg13_lv_nmos w=0.25u l=0.56u m=2
+* tail mirror, bottom diode of two units over two
+xmb1  nb    nb      nbm vss sg13_lv_nmos w=0.25u l=0.56u m=2
+xmb2  nb    nb      nbm vss sg13_lv_nmos w=0.25u l=0.56u m=2
+xmb3  nbm   nb      vss vss sg13_lv_nmos w=0.25u l=0.56u m=2
+xmb4  nbm   nb      vss vss sg13_lv_nmos w=0.25u l=0.56u m=2
+
+* tail mirror, bottom copies
 xmtx  cx    nb      vss vss sg13_lv_nmos w=0.25u l=0.56u m=2
 xmty  cy    nb      vss vss sg13_lv_nmos w=0.25u l=0.56u m=2
 xmts  cs    nb      vss vss sg13_lv_nmos w=0.25u l=0.56u m=2
