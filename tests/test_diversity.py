@@ -255,12 +255,28 @@ def test_population_run_without_its_ladder_fails(tmp_path, monkeypatch):
         diversity.run_population("sky130", trial.typical("sky130"), schematic("sky130"), tmp_path / "population_1", 1)
 
 
+def supply_file(path):
+    """The supply currents of 16 neurons, 19 to 20.5 nA."""
+    names = [f"i_vss{k}" for k in range(tab_fit.NEURONS)]
+    path.write_text(f"vdd {' '.join(names)}\n1.8 " + " ".join(f"{(19 + 0.1 * k) * 1e-9:.6e}" for k in range(16)) + "\n")
+    return path
+
+
 def test_population_run_gives_both_fit_errors(tmp_path, monkeypatch):
     square = population_file(tmp_path / "made.dat")
-    fake_ngspice(tmp_path, monkeypatch, f"cp {square} square.dat\ncp {square} ladder.dat\n")
+    supply = supply_file(tmp_path / "supply_made.dat")
+    fake_ngspice(tmp_path, monkeypatch, f"cp {square} square.dat\ncp {square} ladder.dat\ncp {supply} supply.dat\n")
     found = diversity.run_population("sky130", trial.typical("sky130"), schematic("sky130"), tmp_path / "population_1", 1)
     assert found["square_fit_error"] == found["ladder_fit_error"]
     assert found["constant_fit_error"] == pytest.approx(0.532, abs=1e-3)
+    assert found["supply_current_max_na"] == pytest.approx(20.5)
+
+
+def test_population_run_without_its_supplies_fails(tmp_path, monkeypatch):
+    square = population_file(tmp_path / "made.dat")
+    fake_ngspice(tmp_path, monkeypatch, f"cp {square} square.dat\ncp {square} ladder.dat\n")
+    with pytest.raises(diversity.DiversityError, match="population_1/run.sp: .*supply.dat: no such file"):
+        diversity.run_population("sky130", trial.typical("sky130"), schematic("sky130"), tmp_path / "population_1", 1)
 
 
 def test_unknown_kit_is_refused(tmp_path, capsys):

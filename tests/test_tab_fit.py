@@ -39,11 +39,20 @@ def write_population(path, currents, x, y, volts=tab_fit.SPAN):
     return path
 
 
-def write_run(folder, seed=3):
+def write_supply(path, currents_na, names=None):
+    """A supply file as the population's op writes it, with the supply as its scale column."""
+    names = names or [f"i_vss{k}" for k in range(len(currents_na))]
+    words = [f"{value * 1e-9: .10e}" if isinstance(value, float) else value for value in currents_na]
+    path.write_text(" vdd " + " ".join(names) + "\n" + " 1.8000000000e+00 " + " ".join(words) + "\n")
+    return path
+
+
+def write_run(folder, seed=3, supplies=None):
     folder.mkdir(parents=True, exist_ok=True)
     x, y, _, _ = grid()
     for case in tab_fit.CASES.values():
         write_population(folder / case, sigmoids(x, y, seed=seed), x, y)
+    write_supply(folder / tab_fit.SUPPLY, supplies or [19.5] * 16)
     return folder
 
 
@@ -201,6 +210,65 @@ def test_a_population_without_current_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Supply currents
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(18.0, 26.5), (26.5, 18.0)])
+def test_the_supplies_are_read_in_na(tmp_path, first, second):
+    values = [20.0] * 16
+    values[3], values[12] = first, second
+    found = tab_fit.supplies(write_supply(tmp_path / "supply.dat", values))
+    assert list(found) == pytest.approx(values, rel=1e-9)
+    assert max(found) == pytest.approx(26.5)
+
+
+@pytest.mark.parametrize("names, words", [
+    ([f"i_vss{k}" for k in range(15)], "no column i_vss15"),
+    ([f"i_vss{k}" for k in range(17)], "also names i_vss16"),
+    ([f"i_vss{k}" for k in range(15)] + ["i_vss16"], "no column i_vss15"),
+], ids=["missing_neuron", "extra_neuron", "misnamed_neuron"])
+def test_a_supply_file_without_exactly_its_neurons_fails(tmp_path, names, words):
+    path = write_supply(tmp_path / "supply.dat", [20.0] * len(names), names)
+    with pytest.raises(AnalysisError, match=words):
+        tab_fit.supplies(path)
+
+
+@pytest.mark.parametrize("word, words", [
+    ("2.0x-08", "line 2: not a row of numbers"),
+    ("nan", "line 2: a value is not finite"),
+    ("inf", "line 2: a value is not finite"),
+    ("0.0", "neuron 7 draws 0 nA"),
+    ("-2.0e-08", "neuron 7 draws -20 nA"),
+], ids=["garbled", "nan", "infinite", "zero", "negative"])
+def test_a_bad_supply_value_fails(tmp_path, word, words):
+    values = [20.0] * 16
+    values[7] = word
+    with pytest.raises(AnalysisError, match=words):
+        tab_fit.supplies(write_supply(tmp_path / "supply.dat", values))
+
+
+def test_a_supply_file_with_a_short_line_fails(tmp_path):
+    path = write_supply(tmp_path / "supply.dat", [20.0] * 16)
+    header, row = path.read_text().splitlines()
+    path.write_text(f"{header}\n{' '.join(row.split()[:-1])}\n")
+    with pytest.raises(AnalysisError, match="line 2: 16 fields under a header of 17"):
+        tab_fit.supplies(path)
+
+
+def test_a_missing_supply_file_fails(tmp_path):
+    with pytest.raises(AnalysisError, match="supply.dat: no such file"):
+        tab_fit.supplies(tmp_path / "supply.dat")
+
+
+def test_a_supply_file_of_two_points_fails(tmp_path):
+    path = write_supply(tmp_path / "supply.dat", [20.0] * 16)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([*lines, lines[1]]) + "\n")
+    with pytest.raises(AnalysisError, match="2 rows, the one operating point is needed"):
+        tab_fit.supplies(path)
+
+
+# ----------------------------------------------------------------------------
 # Post script
 # ----------------------------------------------------------------------------
 
@@ -213,6 +281,25 @@ def test_post_prints_both_cases(tmp_path, monkeypatch, capsys):
         assert name in values
     assert values["constant_fit_error"] == pytest.approx(0.5323, abs=5e-4)
     assert 0 < values["square_fit_error"] < values["constant_fit_error"]
+    assert values["supply_current_max_na"] == pytest.approx(19.5)
+
+
+@pytest.mark.parametrize("place", [0, 15])
+def test_post_prints_the_largest_supply(tmp_path, monkeypatch, capsys, place):
+    supplies = [19.5 + 0.1 * k for k in range(16)]
+    supplies[place] = 31.25
+    monkeypatch.setenv("SIGNOFF_DIR", str(write_run(tmp_path, supplies=supplies)))
+    assert post.main(["population"]) == 0
+    assert printed(capsys.readouterr().out)["supply_current_max_na"] == pytest.approx(31.25)
+
+
+def test_post_fails_without_the_supply_file(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    (tmp_path / tab_fit.SUPPLY).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["population"]) == 1
+    captured = capsys.readouterr()
+    assert "supply.dat: no such file" in captured.err and "supply_current_max_na" not in captured.out
 
 
 def test_post_fails_without_the_ladder_case(tmp_path, monkeypatch, capsys):

@@ -4,6 +4,7 @@
 
 import dataclasses
 import pathlib
+import re
 
 import numpy as np
 
@@ -16,8 +17,10 @@ STEP      = 0.04        # V between grid points
 RCOND     = 1e-3        # singular values below this share of the largest are dropped
 PLACE_TOL = 2e-3        # V, how far a swept input may sit from its grid point
 
-CASES = {"square": "square.dat", "ladder": "ladder.dat"}
-INPUTS = ("x_in", "y_in")
+CASES         = {"square": "square.dat", "ladder": "ladder.dat"}
+INPUTS        = ("x_in", "y_in")
+SUPPLY        = "supply.dat"    # each neuron's current in its vss pin at the mid-supply point
+SUPPLY_COLUMN = re.compile(r"i_vss\d+")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -127,8 +130,27 @@ def population(path, neurons=NEURONS):
     return hidden / largest, i / scale - 1, j / scale - 1, i, j
 
 
+def supplies(path, neurons=NEURONS):
+    """Supply current of each neuron of a population run in nA, from its one operating point."""
+    path = pathlib.Path(path)
+    names = [f"i_vss{k}" for k in range(neurons)]
+    columns = read_columns(path, names, 1)
+    header = next(line.split() for line in path.read_text(errors="replace").splitlines() if line.strip())
+    extra = [name for name in header if SUPPLY_COLUMN.fullmatch(name) and name not in names]
+    if extra:
+        raise AnalysisError(f"{path}: {neurons} neurons are expected, and the header also names {', '.join(extra)}")
+    table = np.column_stack([columns[name] for name in names])
+    if table.shape[0] != 1:
+        raise AnalysisError(f"{path}: {table.shape[0]} rows, the one operating point is needed")
+    currents = table[0] * 1e9
+    if np.any(currents <= 0):
+        bad = int(np.argmax(currents <= 0))
+        raise AnalysisError(f"{path}: neuron {bad} draws {currents[bad]:.6g} nA, a supply current must be positive")
+    return currents
+
+
 def figures(folder):
-    """The fit figures of both cases of a population run."""
+    """The fit figures of both cases of a population run and its largest supply current."""
     found = {}
     for case, name in CASES.items():
         hidden, x, y, i, j = population(pathlib.Path(folder) / name)
@@ -138,4 +160,5 @@ def figures(folder):
         found[f"{case}_largest_weight"] = result.largest_weight
         found[f"{case}_rank"] = result.rank
         found["constant_fit_error"] = result.constant
+    found["supply_current_max_na"] = float(np.max(supplies(pathlib.Path(folder) / SUPPLY)))
     return found
