@@ -2,10 +2,12 @@
 # test_sizing.py  Sizing study: corners, space, rows, runs and trial table
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import json
 import math
 import os
 import pathlib
+import re
 import subprocess
 
 import optuna
@@ -262,12 +264,14 @@ def test_bad_chosen_sizes_are_refused(tmp_path, text, words):
 # ----------------------------------------------------------------------------
 
 def table(kit_name="sky130"):
-    return {row.name: row for row in trial.rows(kit_name)}
+    return {row.name: row for row in trial.study_rows(kit_name)}
 
 
 def test_rows_take_the_margins():
+    assert [row.name for row in trial.rows("sky130")] == ["supply_current", "tail_current", "avg_noise", "avg_tau",
+                                                           "ihid_swing", "cell_area"]
     rows = table()
-    assert list(rows) == ["supply_current", "tail_current", "avg_noise", "avg_tau", "ihid_swing", "cell_area"]
+    assert list(rows) == [*(row.name for row in trial.rows("sky130")), "supply_current_mismatch"]
     assert (rows["supply_current"].low, rows["supply_current"].high) == (-math.inf, pytest.approx(27.0))
     assert (rows["tail_current"].low, rows["tail_current"].high) == (pytest.approx(4.6), pytest.approx(5.4))
     assert rows["avg_tau"].high == pytest.approx(8.0)
@@ -275,11 +279,37 @@ def test_rows_take_the_margins():
     assert rows["cell_area"].high == pytest.approx(600.0)
 
 
+@pytest.mark.parametrize("kit_name", KITS)
+def test_supply_over_the_draws_takes_the_supply_rows_margin(kit_name):
+    row, corner_row = table(kit_name)["supply_current_mismatch"], table(kit_name)["supply_current"]
+    assert (row.figure, row.low, row.maximum) == (trial.DRAWN, -math.inf, 30)
+    assert row.high == pytest.approx(27.0) == pytest.approx(corner_row.high)
+    assert row.scale == corner_row.scale and not trial.at_corners(row)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "holds 0 rows named supply_current_mismatch"),
+    ('[[spec]]\nname = "supply_current_mismatch"\nfigure = "dc.tail_current_na"\nmax = 30\nstretch = true\n',
+     "must bound dc.supply_current_na by a max alone"),
+    ('[[spec]]\nname = "supply_current_mismatch"\nfigure = "dc.supply_current_na"\nmin = 1\nstretch = true\n',
+     "must bound dc.supply_current_na by a max alone"),
+], ids=["missing", "other_figure", "no_max"])
+def test_bad_supply_mismatch_row_is_refused(tmp_path, text, words):
+    (tmp_path / "signoff").mkdir()
+    kept = limits("sky130").read_text().split("[[spec]]\nname    = \"supply_current_mismatch\"")
+    assert len(kept) == 2
+    rest = kept[1].split("[[spec]]", 1)[1]
+    (tmp_path / "signoff" / "tab_neuron_sky130.limits.toml").write_text(kept[0] + text + "\n[[spec]]" + rest)
+    with pytest.raises(trial.TrialError, match=words):
+        trial.study_rows("sky130", tmp_path)
+
+
 @pytest.mark.parametrize("name, inside, past", [
     ("supply_current", 26.99, 27.01),
     ("avg_tau", 7.99, 8.01),
     ("ihid_swing", 0.9181, 0.9179),
     ("cell_area", 600.0, 600.01),
+    ("supply_current_mismatch", 26.99, 27.01),
 ])
 def test_value_just_past_a_margin_violates(name, inside, past):
     row = table()[name]
@@ -313,7 +343,8 @@ def test_unmeasured_binding_row_is_refused(tmp_path):
 
 def test_objective_is_the_worst_corner_noise():
     figures = {"supply_current_na": 20, "tail_current_na": 5, "avg_tau_us": 1, "ihid_swing_ratio": 1}
-    result = trial.Result(0, {}, 400.0, {"tt": figures | {"avg_noise_mv": 0.5}, "ss": figures | {"avg_noise_mv": 0.7}})
+    result = trial.Result(0, {}, 400.0, {"tt": figures | {"avg_noise_mv": 0.5}, "ss": figures | {"avg_noise_mv": 0.7}},
+                          fits=[0.5], supplies=[[20.0] * 16])
     objective, violations, worst = trial.judge(result, list(table().values()))
     assert objective == 0.7 and worst["avg_noise"] == 0.7
     assert all(value <= 0 for value in violations)
@@ -375,18 +406,26 @@ def test_ranking_puts_the_sign_off_corners_before_the_crossings():
         assert [entry.number for entry in study.ranking(records)] == [0, 2, 1]
 
 
-def stored_trial(kit_name, figures, area=500.0, crossing=None):
+def supplies(largest=20.0, draw=1, neuron=0):
+    """Supply currents of three draws of 16 neurons, 19 to 20.5 nA, with one of them set to largest."""
+    found = [[19.0 + 0.1 * k for k in range(16)] for _ in range(3)]
+    found[draw][neuron] = largest
+    return found
+
+
+def stored_trial(kit_name, figures, area=500.0, crossing=None, drawn=None):
     """A study of one told trial, with the figures given at every corner of the study.
 
-    crossing, a dict of figures, is laid over those of ff_hot."""
+    crossing, a dict of figures, is laid over those of ff_hot. drawn gives the supply currents of the draws."""
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     run = optuna.create_study(sampler=study._sampler(1, 4), directions=["minimize", "minimize"])
     asked = run.ask()
     sizes = space.suggest(asked, kit_name)
     names = [corner.name for corner in study.study_corners(kit_name)]
-    result = trial.Result(asked.number, sizes, area, {name: dict(figures) for name in names}, fits=[0.4, 0.5, 0.6])
+    result = trial.Result(asked.number, sizes, area, {name: dict(figures) for name in names}, fits=[0.4, 0.5, 0.6],
+                          supplies=supplies() if drawn is None else drawn)
     result.figures["ff_hot"] |= crossing or {}
-    study._tell(run, asked, result, trial.rows(kit_name), study.signoff_names(kit_name))
+    study._tell(run, asked, result, trial.study_rows(kit_name), study.signoff_names(kit_name))
     return run
 
 
@@ -397,7 +436,8 @@ FIGURES = {"supply_current_na": 20.0, "tail_current_na": 5.0, "avg_noise_mv": 0.
 def test_violations_follow_the_rows_whatever_the_storage_order():
     run = stored_trial("sky130", FIGURES | {"tail_current_na": 5.6})
     entry = study.records(run, "sky130")[0]
-    names = [row.name for row in trial.rows("sky130")]
+    names = [row.name for row in trial.study_rows("sky130")]
+    assert len(entry.violations) == len(names)
     assert [name for name, value in zip(names, entry.violations) if value > 0] == ["tail_current"]
     assert entry.signoff == entry.violations and entry.missed == 1
 
@@ -445,7 +485,7 @@ def test_feasible_just_past_a_sign_off_margin(value, feasible):
 def test_constraints_are_the_sign_off_violations():
     run = stored_trial("sky130", FIGURES, crossing={"supply_current_na": 31.0})
     frozen = run.trials[0]
-    names = [row.name for row in trial.rows("sky130")]
+    names = [row.name for row in trial.study_rows("sky130")]
     constraints = {name: frozen.system_attrs[f"constraints:{name}"] for name in names}
     assert all(value <= 0 for value in constraints.values())
     entry = study.records(run, "sky130")[0]
@@ -475,7 +515,7 @@ def report_of(tmp_path, crossing):
 def test_report_names_a_crossing_miss(tmp_path):
     best, text = report_of(tmp_path, {"supply_current_na": 31.0, "ihid_swing_ratio": 0.91})
     assert best.feasible
-    assert "| feasible trials, every row met with margin at the sign-off corners | 1 |" in text
+    assert "| feasible trials, every row met with margin at the sign-off corners and over the draws | 1 |" in text
     assert "| feasible trials that also meet every row at the crossings | 0 |" in text
     assert "| supply_current | ff_hot | 31 | max 27 | max 30 |" in text
     assert "| ihid_swing | ff_hot | 0.91 | min 0.918 | min 0.9 |" in text
@@ -546,6 +586,19 @@ def test_study_deck_gives_the_benches_figures(tmp_path, kit_name):
             assert together[name] == pytest.approx(value, rel=2e-3), name
 
 
+# Without mismatch every neuron of the population is the dc bench's neuron, so a supply that parts
+# from the dc bench's would be an ammeter in the wrong pin or a neuron on another node.
+@pytest.mark.parametrize("kit_name", KITS)
+def test_population_supplies_are_the_dc_benchs_supply(tmp_path, kit_name):
+    schematic = ROOT / "schematics" / kit_name / "tab_neuron.spice"
+    dc = trial.bench_deck(trial.bench_lines(ROOT / "benches" / "tab_neuron" / "dc.sp"), kit_name, tt(kit_name), schematic)
+    output = trial.run_deck(kit_name, dc, tmp_path / "dc", trial.RUN_LIMIT)
+    wanted = trial.printed(output, ["supply_current_na"], tmp_path / "dc" / "run.log")["supply_current_na"]
+    _, found = trial.simulate_population(kit_name, tt(kit_name), schematic, tmp_path / "population", 0)
+    assert len(found) == 16 and wanted > 15
+    assert found == pytest.approx([wanted] * 16, rel=1e-3)
+
+
 # ----------------------------------------------------------------------------
 # Short study against the committed trial table
 # ----------------------------------------------------------------------------
@@ -560,12 +613,13 @@ def test_short_study_repeats_the_trial_table(tmp_path, kit_name):
     expected = study.read_table(TABLES / f"{kit_name}_trials.csv")
     assert f"--seed {seed} " in (TABLES / f"{kit_name}_trials.csv").read_text().splitlines()[0]
     assert [row["rank"] for row in expected] != ["1", "2", "3"]
-    sized = [name for name in expected[0] if name not in ("rank", "area_um2", "noise_mv", "fit_error", "violation")]
+    scored = ["noise_mv", "fit_error", *([trial.DRAWN] if trial.DRAWN in expected[0] else [])]
+    sized = [name for name in expected[0] if name not in ("rank", "area_um2", "violation", *scored)]
     assert [[row[name] for name in sized] for row in found] == [[row[name] for name in sized] for row in expected]
     assert [row["rank"] for row in found] == [row["rank"] for row in expected]
     for row, wanted in zip(found, expected):
-        assert float(row["noise_mv"]) == pytest.approx(float(wanted["noise_mv"]), rel=0.01)
-        assert float(row["fit_error"]) == pytest.approx(float(wanted["fit_error"]), rel=0.01)
+        for name in scored:
+            assert float(row[name]) == pytest.approx(float(wanted[name]), rel=0.01), name
 
 
 def test_missing_trial_table_is_refused(tmp_path):
@@ -607,6 +661,52 @@ def test_population_deck_stops_after_its_first_case():
     assert ".param MC_MM_SWITCH=1" in lines and ".option seed=2" in lines
     assert "wrdata square.dat" in text and "ladder.dat" not in text and "alter" not in text
     assert lines[-2:] == ["", ".end"] and lines[-3] == ".endc"
+    commands = [line.split()[0] for line in lines if line.split() and line.split()[0] in ("op", "dc", "wrdata")]
+    assert commands == ["op", "wrdata", "dc", "wrdata"]
+    written = next(line for line in lines if line.startswith("wrdata supply.dat")).split()[2:]
+    assert written == [f"i_vss{k}" for k in range(16)]
+    for k in range(16):
+        assert f"let i_vss{k} = i(vmss{k})" in lines
+        assert any(line.split()[:3] == [f"x{k}", "vdd", f"vss{k}"] for line in lines if line.strip())
+        assert any(line.split() == [f"vmss{k}", f"vss{k}", "0", "0"] for line in lines)
+
+
+def population_files(folder, supplies):
+    """square.dat of 16 sigmoids with spread midpoints and supply.dat of the given currents in nA."""
+    folder.mkdir(parents=True, exist_ok=True)
+    steps = [k * 0.04 - 0.3 for k in range(16)]
+    lines = ["x_in y_in " + " ".join(f"i_hid{k}" for k in range(16))]
+    for y in steps:
+        for x in steps:
+            currents = [5e-9 / (1 + math.exp(-(x + y - 0.04 * (k - 7.5)) / 0.05)) for k in range(16)]
+            lines.append(" ".join(f"{value:.6e}" for value in (x, y, *currents)))
+    (folder / "square.dat").write_text("\n".join(lines) + "\n")
+    names = [f"i_vss{k}" for k in range(len(supplies))]
+    (folder / "supply.dat").write_text(f"vdd {' '.join(names)}\n1.8 " + " ".join(f"{value * 1e-9:.8e}" for value in supplies)
+                                       + "\n")
+    return folder
+
+
+def test_population_run_gives_its_fit_error_and_supplies(tmp_path, monkeypatch):
+    made = population_files(tmp_path / "made", [19.0 + 0.25 * k for k in range(16)])
+    fake_ngspice(tmp_path, monkeypatch, f"cp {made}/square.dat {made}/supply.dat .\n")
+    fit, found = trial.simulate_population("sky130", tt(), ROOT / "schematics" / "sky130" / "tab_neuron.spice",
+                                           tmp_path / "population_1", 1)
+    assert 0 < fit < 1
+    assert found == pytest.approx([19.0 + 0.25 * k for k in range(16)], rel=1e-6)
+
+
+@pytest.mark.parametrize("script, words", [
+    ("cp {made}/square.dat .\n", "supply.dat: no such file"),
+    ("cp {made}/square.dat {made}/supply.dat .\nsed -i 's/ [^ ]*$//; 1s/ i_vss15$//' supply.dat\n", "no column i_vss15"),
+    ("cp {made}/square.dat {made}/supply.dat .\nsed -i '2s/ [^ ]*$/ nan/' supply.dat\n", "not finite"),
+], ids=["missing_file", "missing_neuron", "not_finite"])
+def test_population_run_without_its_supplies_fails(tmp_path, monkeypatch, script, words):
+    made = population_files(tmp_path / "made", [20.0] * 16)
+    fake_ngspice(tmp_path, monkeypatch, script.format(made=made))
+    with pytest.raises(trial.TrialError, match=f"population_1: .*{words}"):
+        trial.simulate_population("sky130", tt(), ROOT / "schematics" / "sky130" / "tab_neuron.spice",
+                                  tmp_path / "population_1", 1)
 
 
 def test_population_run_past_its_limit_fails_with_the_deck(tmp_path, monkeypatch):
@@ -629,9 +729,95 @@ def test_trial_without_a_draw_is_failed():
     asked = run.ask()
     names = [corner.name for corner in study.study_corners("sky130")]
     result = trial.Result(asked.number, space.suggest(asked, "sky130"), 500.0, {name: dict(FIGURES) for name in names})
-    study._tell(run, asked, result, trial.rows("sky130"), study.signoff_names("sky130"))
+    study._tell(run, asked, result, trial.study_rows("sky130"), study.signoff_names("sky130"))
     entry = study.records(run, "sky130")[0]
     assert entry.state == "failed" and "no draw" in entry.error
+
+
+def drawn_trial(kit_name="sky130", fits=(0.4, 0.5, 0.6), drawn=None):
+    """A Result with the figures of FIGURES at every corner of the study and the given draws."""
+    names = [corner.name for corner in study.study_corners(kit_name)]
+    return trial.Result(0, {}, 500.0, {name: dict(FIGURES) for name in names}, fits=list(fits),
+                        supplies=supplies() if drawn is None else drawn)
+
+
+@pytest.mark.parametrize("largest, feasible", [(26.99, True), (27.01, False)])
+def test_supply_just_past_its_margin_in_one_draw(largest, feasible):
+    run = stored_trial("sky130", FIGURES, drawn=supplies(largest, draw=1, neuron=9))
+    constraint = run.trials[0].system_attrs["constraints:supply_current_mismatch"]
+    entry = study.records(run, "sky130")[0]
+    assert (constraint <= 0) is feasible
+    assert entry.feasible is feasible and entry.meets_every_corner is feasible
+    assert entry.worst["supply_current_mismatch"] == largest and entry.supply_mismatch == largest
+    assert entry.signoff_missed == int(not feasible)
+
+
+@pytest.mark.parametrize("first, last", [(21.5, 26.5), (26.5, 21.5)])
+def test_largest_supply_is_found_over_the_draws_in_either_order(first, last):
+    drawn = supplies()
+    drawn[0][3], drawn[2][14] = first, last
+    entry = study.judged(drawn_trial(drawn=drawn), trial.study_rows("sky130"), study.signoff_names("sky130"))
+    assert entry.worst["supply_current_mismatch"] == 26.5 and entry.supply_mismatch == 26.5
+    assert entry.feasible
+
+
+@pytest.mark.parametrize("drawn, words", [
+    ([], "no draw of the population with its supply currents"),
+    (supplies()[:2], "3 draws and supply currents of 2"),
+    ([supplies()[0], supplies()[1][:15], supplies()[2]], "draw 2 holds 15 supply currents"),
+    ([supplies()[0], supplies()[1], [*supplies()[2][:15], math.nan]], "not finite"),
+], ids=["no_supplies", "draw_without_supplies", "missing_neuron", "not_finite"])
+def test_trial_without_every_supply_of_its_draws_is_failed(drawn, words):
+    with pytest.raises(trial.TrialError, match=words):
+        study.judged(drawn_trial(drawn=drawn), trial.study_rows("sky130"), study.signoff_names("sky130"))
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    run = optuna.create_study(sampler=study._sampler(1, 4), directions=["minimize", "minimize"])
+    asked = run.ask()
+    result = dataclasses.replace(drawn_trial(drawn=drawn), number=asked.number, sizes=space.suggest(asked, "sky130"))
+    study._tell(run, asked, result, trial.study_rows("sky130"), study.signoff_names("sky130"))
+    entry = study.records(run, "sky130")[0]
+    assert entry.state == "failed" and not entry.feasible and re.search(words, entry.error)
+
+
+def test_stored_trial_without_supplies_is_failed():
+    run = stored_trial("sky130", FIGURES)
+    frozen = run.trials[0]
+    attrs = {name: value for name, value in frozen.user_attrs.items() if name != "supplies"}
+    earlier = optuna.trial.create_trial(params=frozen.params, distributions=frozen.distributions, values=frozen.values,
+                                        user_attrs=attrs)
+    entry = study.record(earlier, "sky130", trial.study_rows("sky130"), study.signoff_names("sky130"))
+    assert entry.state == "failed" and not entry.feasible and "no draw" in entry.error
+
+
+def test_trial_table_and_report_hold_the_largest_supply(tmp_path):
+    records = study.records(stored_trial("sky130", FIGURES, drawn=supplies(27.01, draw=2, neuron=4)), "sky130")
+    study.trial_table(records, tmp_path / "trials.csv")
+    row = study.read_table(tmp_path / "trials.csv")[0]
+    assert float(row["supply_mismatch_na"]) == pytest.approx(27.01)
+    settings = {"trials": 1, "batch": 1, "seed": 1, "corners": None, "hand_sizes": {}, "draws": 3,
+                "hand": ROOT / "sizing" / "sky130" / "hand_sized.spice"}
+    best = study.write_report("sky130", records, None, 60.0, 1, settings, tmp_path)
+    text = (tmp_path / "report.md").read_text()
+    assert not best.feasible and best.signoff_missed == 1
+    assert "misses supply_current_mismatch with margin" in text
+    assert "| 3 | 19 | 27.01 | +10.0% |" in text and "| 1 | 19 | 20.5 | +31.7% |" in text
+    assert "supply_current_mismatch row is a constraint too" in text and "at most 27 nA" in text
+
+
+def test_evaluation_keeps_the_supplies_of_each_draw(tmp_path, monkeypatch):
+    calls = []
+
+    def population(kit_name, corner, schematic, folder, sample, limit=trial.RUN_LIMIT):
+        calls.append((corner.name, sample))
+        return 0.1 * sample, [20.0 + sample] * 16
+
+    monkeypatch.setattr(trial, "area", lambda kit_name, schematic: 450.0)
+    monkeypatch.setattr(trial, "simulate", lambda kit_name, corner, schematic, folder: dict(FIGURES))
+    monkeypatch.setattr(trial, "simulate_population", population)
+    result = trial.evaluate(("sky130", 0, None, str(tmp_path / "trial"), [tt()], 3))
+    assert result.error == ""
+    assert calls == [("tt", 1), ("tt", 2), ("tt", 3)]
+    assert result.fits == pytest.approx([0.1, 0.2, 0.3]) and result.supplies == [[21.0] * 16, [22.0] * 16, [23.0] * 16]
 
 
 def test_study_without_draws_is_refused():

@@ -43,6 +43,11 @@ OBJECTIVE = "avg_noise_mv"
 # Mismatch draws of the population at the typical corner, the seeds of the sign-off's samples 1 to 3
 DRAWS = 3
 
+# The corners carry no mismatch, so the supply is also held on every neuron of every draw, where a
+# mismatch sample can carry it past its limit while every corner meets it.
+MISMATCH_ROW = "supply_current_mismatch"
+DRAWN        = "supply_mismatch_na"     # largest supply current over the draws
+
 
 class TrialError(RuntimeError):
     pass
@@ -67,6 +72,7 @@ class Result:
     figures: dict = dataclasses.field(default_factory=dict)     # corner: {figure: value}
     error: str = ""
     fits: list = dataclasses.field(default_factory=list)        # square fit error of each draw
+    supplies: list = dataclasses.field(default_factory=list)    # each draw's supply current of every neuron, nA
 
 
 # ----------------------------------------------------------------------------
@@ -97,6 +103,29 @@ def rows(kit_name, root=ROOT):
     return found
 
 
+def mismatch_row(kit_name, root=ROOT):
+    """The stretch row of the supply in every mismatch sample, held on the draws with the supply row's margin."""
+    path = pathlib.Path(root) / LIMITS.format(kit=kit_name)
+    found = [spec for spec in corners.read_limits(path).get("spec", []) if spec.get("name") == MISMATCH_ROW]
+    if len(found) != 1:
+        raise TrialError(f"{path} holds {len(found)} rows named {MISMATCH_ROW}, one is needed")
+    spec = found[0]
+    if spec.get("figure") != "dc.supply_current_na" or "max" not in spec or "min" in spec:
+        raise TrialError(f"{path}: row {MISMATCH_ROW} must bound dc.supply_current_na by a max alone")
+    high = float(spec["max"])
+    return Row(MISMATCH_ROW, DRAWN, -math.inf, high - MARGINS["supply_current_na"] * high, high, -math.inf, high)
+
+
+def study_rows(kit_name, root=ROOT):
+    """The rows that the study holds: every binding row at the corners and the supply over the draws."""
+    return [*rows(kit_name, root), mismatch_row(kit_name, root)]
+
+
+def at_corners(row):
+    """Whether a row is judged on the figures of each corner, rather than on the layout or the draws."""
+    return row.figure not in ("area_um2", DRAWN)
+
+
 def excess(row, value):
     """How far value lies past the row's bound with margin, in units of the row's scale."""
     return max(value - row.high, row.low - value) / row.scale
@@ -112,6 +141,20 @@ def worst(row, values):
     return picked, excess(row, picked)
 
 
+def drawn_supplies(result):
+    """The supply current of every neuron of every draw of a trial, in nA."""
+    if not result.supplies:
+        raise TrialError(f"trial {result.number} has no draw of the population with its supply currents")
+    if len(result.supplies) != len(result.fits):
+        raise TrialError(f"trial {result.number} has {len(result.fits)} draws and supply currents of "
+                         f"{len(result.supplies)}")
+    short = [k for k, draw in enumerate(result.supplies, 1) if len(draw) != tab_fit.NEURONS]
+    if short:
+        raise TrialError(f"trial {result.number}: draw {short[0]} holds {len(result.supplies[short[0] - 1])} supply "
+                         f"currents, one for each of the {tab_fit.NEURONS} neurons is needed")
+    return [float(value) for draw in result.supplies for value in draw]
+
+
 def judge(result, table):
     """Objective, constraint violations (positive where a row is missed) and worst values of a trial."""
     if result.error:
@@ -120,6 +163,8 @@ def judge(result, table):
     for row in table:
         if row.figure == "area_um2":
             values[row.name] = [result.area]
+        elif row.figure == DRAWN:
+            values[row.name] = drawn_supplies(result)
         else:
             values[row.name] = [figures[row.figure] for figures in result.figures.values()]
     judged = {row.name: worst(row, values[row.name]) for row in table}
@@ -207,13 +252,15 @@ def population_deck(kit_name, corner, schematic, sample):
 
 
 def simulate_population(kit_name, corner, schematic, folder, sample, limit=RUN_LIMIT):
-    """The square fit error of one mismatch draw of the population."""
+    """The square fit error of one mismatch draw of the population and each neuron's supply current in nA."""
     run_deck(kit_name, population_deck(kit_name, corner, schematic.resolve(), sample), folder, limit)
     try:
         hidden, x, y, i, j = tab_fit.population(folder / tab_fit.CASES["square"])
-        return tab_fit.fit(hidden, x, y, tab_fit.split(i, j)).error
+        fit_error = tab_fit.fit(hidden, x, y, tab_fit.split(i, j)).error
+        supplies = [float(value) for value in tab_fit.supplies(folder / tab_fit.SUPPLY)]
     except AnalysisError as error:
         raise TrialError(f"{folder}: {error}") from None
+    return fit_error, supplies
 
 
 def typical(kit_name, root=ROOT):
@@ -249,8 +296,10 @@ def evaluate(job):
             result.figures[corner.name] = simulate(kit_name, corner, schematic, folder / corner.name)
         if draws:
             base_corner = typical(kit_name)
-            result.fits = [simulate_population(kit_name, base_corner, schematic, folder / f"population_{sample}", sample)
-                           for sample in range(1, draws + 1)]
+            drawn = [simulate_population(kit_name, base_corner, schematic, folder / f"population_{sample}", sample)
+                     for sample in range(1, draws + 1)]
+            result.fits = [fit for fit, _ in drawn]
+            result.supplies = [supplies for _, supplies in drawn]
     except (TrialError, KitError, SchematicError, space.SpaceError, corners.CornerError, OSError) as error:
         result.error = str(error)
     return result
