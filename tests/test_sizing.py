@@ -104,6 +104,22 @@ def test_render_sets_every_group_and_the_capacitor(tmp_path, kit_name):
     assert (capacitor.top, capacitor.bottom, capacitor.w, capacitor.l) == ("avg", "vss", sizes["cap_w"], sizes["cap_l"])
 
 
+@pytest.mark.parametrize("kit_name", KITS)
+def test_earlier_schematic_with_one_diode_is_resized(kit_name):
+    base = (ROOT / "sizing" / kit_name / "earlier.spice").read_text()
+    assert "xmb " in base and "xmb1" not in base
+    text = space.resize(base, kit_name, {"tail": {"w": 0.33, "l": 0.77, "m": 2}})
+    resized = [line for line in text.splitlines() if line.startswith(("xmb", "xmt"))]
+    assert len(resized) == 4 and all("w=0.33" in line and "l=0.77" in line for line in resized)
+
+
+def test_schematic_with_part_of_the_diode_group_is_refused():
+    base = (ROOT / "schematics" / "sky130" / "tab_neuron.spice").read_text()
+    text = "\n".join(line for line in base.splitlines() if not line.startswith(("xmb3", "xmb4")))
+    with pytest.raises(space.SpaceError, match="mb3, mb4"):
+        space.resize(text, "sky130", {"tail": {"w": 0.33, "l": 0.77, "m": 2}})
+
+
 @pytest.mark.parametrize("edge", ["low", "high"])
 def test_size_just_past_the_range_is_refused(edge):
     sizes = middle("sky130")

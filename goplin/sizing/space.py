@@ -32,6 +32,9 @@ GROUPS = {
     "sky130": SHARED,
     "sg13g2": {**SHARED, "cascode": ("mcb", "mcx", "mcy", "mcs")},
 }
+# The schematics of earlier points under sizing/KIT hold the reference diode as the one device mb.
+EARLIER_DIODE = ("tail", ("mb1", "mb2", "mb3", "mb4"), "mb")
+
 CAPACITOR = "cavg"
 CAPACITOR_NETS = ("avg", "vss")
 
@@ -153,10 +156,20 @@ def capacitor_line(kit_name, w, l):
     return f"x{CAPACITOR:<5}{top:<6}{bottom:<8}{model} w={_number(kit_name, w)} l={_number(kit_name, l)}{tail}"
 
 
+def members(kit_name, group, names):
+    """The devices of group as a schematic holding the device names names has them."""
+    found = groups(kit_name)[group]
+    kept, units, single = EARLIER_DIODE
+    if group == kept and single in names and not any(unit in names for unit in units):
+        return tuple(single if name == units[0] else name for name in found if name not in units[1:])
+    return found
+
+
 def resize(text, kit_name, settings):
     """The schematic text with the devices of each group named in settings, {group: {'w': um, 'l': um,
     'm': fingers}}, at those values as given, and every other line and parameter kept."""
-    wanted = {device: group for group in settings for device in groups(kit_name)[group]}
+    names = {match[2].lower() for match in map(DEVICE.match, text.splitlines()) if match}
+    wanted = {device: group for group in settings for device in members(kit_name, group, names)}
     seen, lines = set(), []
     for line in text.splitlines():
         match = DEVICE.match(line)

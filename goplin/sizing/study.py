@@ -589,7 +589,8 @@ def hand_sizes(kit_name, schematic):
     kit = space.kit(kit_name)
     devices, _ = read(schematic, trial.CELL, kit.models.values(), kit.capacitors.values())
     found = {}
-    for group, names in space.groups(kit_name).items():
+    for group in space.groups(kit_name):
+        names = space.members(kit_name, group, devices)
         if names[0] not in devices:
             raise space.SpaceError(f"{schematic}: no device {names[0]} of the {group} group")
         device = devices[names[0]]
