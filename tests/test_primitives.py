@@ -13,7 +13,7 @@ from goplin.cells import groups, primitive_cells
 from goplin.kits import Device, KitError, Port
 from goplin.primitives import rows
 from goplin.primitives.cascode import cascode
-from goplin.primitives.current_mirror import current_mirror, pattern as mirror_pattern
+from goplin.primitives.current_mirror import current_mirror, pattern as mirror_pattern, stacked_pattern
 from goplin.primitives.diff_pair import diff_pair, pattern as pair_pattern
 from goplin.primitives.guard_ring import enclose, guard_ring
 from goplin.primitives.tiled_array import tiled_array
@@ -114,6 +114,16 @@ def test_mirror_ratio_by_width(sky130, layout):
     heights = sorted(round(polygon.bbox().height() * layout.dbu, 3) for polygon in gates.each())
     assert heights.count(4.0) == 2
     assert heights.count(1.0) == 4  # the reference and the two dummies beside it
+
+
+def test_mirror_with_one_diode_keeps_alternating_flips(sky130, layout):
+    drains = ["d0", "d1", "d2"]
+    mirror = current_mirror(sky130, layout, "nfet", 1.0, 1.0, 2, "vss", "bias", drains, rows=2)
+    nets = {"ref": ("vss", "bias", "bias")} | {f"out{k}": ("vss", "bias", drain) for k, drain in enumerate(drains)}
+    widths = {device: 1.0 for device in nets}
+    sequence = mirror_pattern(3, 2)
+    for half, part in zip(mirror.rows, (sequence[:4], sequence[4:])):
+        assert list(half.plan) == rows.plan(rows.alternating(part), nets, widths)
 
 
 def test_mirror_refuses_a_shared_output(sky130, layout):
@@ -246,6 +256,188 @@ def test_cascode_group_refuses_unequal_sizes(sg13g2, layout, changes):
 def test_group_of_an_unknown_primitive_is_refused(sg13g2, layout):
     with pytest.raises(KitError, match="primitive cascade is none of pair, mirror, cascode"):
         groups.matched_group(sg13g2, layout, "cascode", "cascade", cascode_devices())
+
+
+# ----------------------------------------------------------------------------
+# Mirror on a stacked diode
+# ----------------------------------------------------------------------------
+
+STACK_SIZE = {"sky130": (0.57, 0.54), "sg13g2": (0.25, 0.56)}
+STACK_DRAINS = {"top0": "ibias", "top1": "ibias", "bottom0": "nbm", "bottom1": "nbm",
+                "out0": "sx", "out1": "sy", "out2": "ss"}
+DIODE = (("mb1", "mb2"), ("mb3", "mb4"))
+
+
+def stacked_mirror(kit_name, layout, rows_drawn=2):
+    kit = kits.load(kit_name)
+    w, l = STACK_SIZE[kit_name]
+    return kit, current_mirror(kit, layout, "nfet", w, l, 2, "vss", "ibias", ["sx", "sy", "ss"], rows=rows_drawn,
+                               stack=(2, "nbm"))
+
+
+def finger_places(mirror):
+    """(x, y) of each finger's gate over the rows of a folded group, by device, dummies left out."""
+    shifts = {instance.cell_index: instance.dcplx_trans.disp.y for instance in mirror.cell.each_inst()}
+    places = collections.defaultdict(list)
+    for row in mirror.rows:
+        y = shifts[row.cell.cell_index()] + row.diffusion.center().y
+        for x, (_, device) in zip(row.gates, row.gate_nets):
+            if device != rows.DUMMY:
+                places[device].append((x, y))
+    return places
+
+
+def tail_devices(**changes):
+    """The SKY130 neuron's tail as read from its schematic; changes maps a device to fields to replace."""
+    wired = {"mb1": ("ibias", "nbm"), "mb2": ("ibias", "nbm"), "mb3": ("nbm", "vss"), "mb4": ("nbm", "vss"),
+             "mtx": ("sx", "vss"), "mty": ("sy", "vss"), "mts": ("ss", "vss")}
+    devices = {}
+    for name, (drain, source) in wired.items():
+        device = netlist.Mos(name=name, model="sky130_fd_pr__nfet_01v8", drain=drain, gate="ibias", source=source,
+                             bulk="vss", w=0.57, l=0.54, m=2)
+        devices[name] = dataclasses.replace(device, **changes.get(name, {}))
+    return devices
+
+
+def tail_group(sky130, layout, diode=DIODE, primitive="mirror", **changes):
+    entry = groups.devices_of((diode, "mtx", "mty", "mts"), tail_devices(**changes))
+    return groups.matched_group(sky130, layout, "tail", primitive, entry)
+
+
+def test_chained_flips_share_where_alternating_flips_break():
+    nets = {"top": ("nbm", "ibias", "ibias"), "bottom": ("vss", "ibias", "nbm")}
+    assert rows.alternating(["top", "bottom"]) == [("top", True), ("bottom", False)]
+    assert rows.chained(["top", "bottom"], nets) == [("top", True), ("bottom", True)]
+    assert rows.mirrored([("top", True), ("bottom", True)]) == [("bottom", False), ("top", False)]
+
+
+def test_stacked_pattern_places_the_stack_among_the_outputs():
+    row = ["out0", "bottom0", "top0", "top1", "bottom1", "out1", "out2"]
+    assert stacked_pattern(2, 3, 2) == row + row[::-1]
+    assert stacked_pattern(2, 3, 4) == row + row[::-1] + row + row[::-1]
+    assert stacked_pattern(1, 1, 2) == ["out0", "bottom0", "top0", "top0", "bottom0", "out0"]
+    with pytest.raises(KitError, match="0 units over the middle net"):
+        stacked_pattern(0, 3, 2)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_stacked_mirror_centroids_lie_at_the_group_centre(kit_name, layout):
+    _, mirror = stacked_mirror(kit_name, layout)
+    upper, lower = mirror.rows
+    assert (lower.diffusion.left, lower.diffusion.right) == pytest.approx((upper.diffusion.left, upper.diffusion.right))
+    places = finger_places(mirror)
+    assert sorted(places) == sorted(STACK_DRAINS)
+    rows_y = sorted({y for found in places.values() for _, y in found})
+    assert len(rows_y) == 2
+    centre = ((upper.diffusion.left + upper.diffusion.right) / 2, sum(rows_y) / 2)
+    for device, found in places.items():
+        assert sum(x for x, _ in found) / len(found) == pytest.approx(centre[0], abs=1e-6), device
+        assert sum(y for _, y in found) / len(found) == pytest.approx(centre[1], abs=1e-6), device
+
+
+def test_stacked_mirror_in_one_row_keeps_the_centroid(layout):
+    _, mirror = stacked_mirror("sky130", layout, rows_drawn=1)
+    middle = (mirror.diffusion.left + mirror.diffusion.right) / 2
+    assert all(x == pytest.approx(middle, abs=1e-6) for x in centroids(mirror).values())
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_stacked_mirror_turns_each_device_both_ways_equally(kit_name, layout):
+    _, mirror = stacked_mirror(kit_name, layout)
+    turns = collections.defaultdict(collections.Counter)
+    for half in mirror.rows:
+        for finger in half.plan:
+            if finger.device != rows.DUMMY:
+                turns[finger.device][finger.left == STACK_DRAINS[finger.device]] += 1
+    assert sorted(turns) == sorted(STACK_DRAINS)
+    for device, counted in turns.items():
+        assert counted[True] == counted[False] == 1, device
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_stacked_mirror_shares_diffusion_along_the_stack(kit_name, layout):
+    kit, mirror = stacked_mirror(kit_name, layout)
+    upper, lower = mirror.rows
+    assert upper.region_nets == ("sx", "sx", "vss", "nbm", "ibias", "nbm", "vss", "sy", "ss", "vss", "vss")
+    assert lower.region_nets == upper.region_nets[::-1]
+    for half in mirror.rows:
+        plan = list(half.plan)
+        starts = rows.islands(plan)
+        for k in range(1, len(plan)):
+            kinds = {plan[k - 1].device.rstrip("0123456789"), plan[k].device.rstrip("0123456789")}
+            if kinds in ({"top", "bottom"}, {"bottom", "out"}):
+                assert k not in starts, (plan[k - 1].device, plan[k].device)
+                assert plan[k].left == ("nbm" if "top" in kinds else "vss")
+        # the one break stands between two outputs
+        assert len(starts) == 2 and {plan[starts[1] - 1].device, plan[starts[1]].device} == {"out1", "out2"}
+        assert region(layout, half.cell, kit, "diff").count() == 2
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_stacked_mirror_rows_end_in_dummies(kit_name, layout):
+    _, mirror = stacked_mirror(kit_name, layout)
+    for half in mirror.rows:
+        devices = [finger.device for finger in half.plan]
+        assert devices[0] == devices[-1] == rows.DUMMY and devices.count(rows.DUMMY) == 2
+        first, last = half.plan[0], half.plan[-1]
+        assert first.gate == first.left == first.right == half.plan[1].left
+        assert last.gate == last.left == last.right == half.plan[-2].right
+
+
+def test_stacked_mirror_refuses_a_middle_net_of_its_own(sky130, layout):
+    with pytest.raises(KitError, match="middle net vss is not distinct"):
+        current_mirror(sky130, layout, "nfet", 1.0, 1.0, 2, "vss", "ibias", ["sx"], stack=(1, "vss"))
+
+
+def test_fold_with_chain_refuses_a_second_half_out_of_order(sky130, layout):
+    nets = {"a": ("s", "g", "d1"), "b": ("s", "g", "d2")}
+    with pytest.raises(KitError, match="is not the first reversed"):
+        rows.folded(sky130, layout, "nfet", 1.0, 1.0, ["a", "b", "a", "b"], nets, {"g": "top"}, None, "row", 2,
+                    chain=True)
+
+
+def test_tail_group_holds_the_diode_and_its_copies_in_one_ring(sky130, layout):
+    group = tail_group(sky130, layout)
+    nets = {groups.net_of(name) for name in group.ports}
+    assert nets == {"ibias", "nbm", "sx", "sy", "ss", "vss"}
+    assert "nbm@row1" in group.ports and "vss@ring" in group.ports
+    assert group.row.diffusion.inside(group.ring.diffusion)
+    drawn = [finger.device for half in group.row.rows for finger in half.plan if finger.device != rows.DUMMY]
+    assert collections.Counter(drawn) == {device: 2 for device in STACK_DRAINS}
+
+
+def test_tail_group_takes_a_wider_copy(sky130, layout):
+    group = tail_group(sky130, layout, mtx={"w": 2.28})
+    diffusion = region(layout, group.cell, sky130, "diff")
+    assert sorted({round(polygon.bbox().height() * layout.dbu, 3) for polygon in diffusion.each()}) == [0.57, 2.28]
+
+
+@pytest.mark.parametrize("changes, diode, words", [
+    ({"mb3": {"w": 0.58}},                   DIODE, "tail: devices mb1, mb2, mb3, mb4 differ in size"),
+    ({"mb2": {"l": 0.55}},                   DIODE, "tail: devices mb1, mb2, mb3, mb4 differ in size"),
+    ({"mb4": {"m": 4}},                      DIODE, "tail: devices mb1, mb2, mb3, mb4 differ in size"),
+    ({"mb2": {"source": "nbx"}},             DIODE, "top units mb1, mb2 have sources nbm, nbx; they must share one"),
+    ({"mb4": {"drain": "nbx"}},              DIODE, "bottom unit mb4 drains into nbx, not into the middle net nbm"),
+    ({},                                     (("mb1", "mb2"), ("mb3",)),
+     r"2 units over the middle net \(mb1, mb2\) and 1 under it \(mb3\)"),
+    ({"mb3": {"drain": "ibias", "source": "nbm"}}, (("mb1", "mb2", "mb3"), ("mb4",)),
+     r"3 units over the middle net \(mb1, mb2, mb3\) and 1 under it \(mb4\)"),
+    ({"mb1": {"drain": "sx"}},               DIODE, "top unit mb1 is not diode-connected; its drain is sx"),
+    ({"mb3": {"gate": "nbm"}},               DIODE, "devices mb1, mb2, mb3, mb4, mtx, mty, mts do not share one gate"),
+    ({"mb4": {"source": "ss"}},              DIODE, "bottom units mb3, mb4 and outputs mtx, mty, mts do not share"),
+    ({"mb1": {"source": "vss"}, "mb2": {"source": "vss"}, "mb3": {"drain": "vss"}, "mb4": {"drain": "vss"}},
+     DIODE, "middle net vss of mb1, mb2, mb3, mb4 is also the gate, the source or an output"),
+    ({},                                     ("mb1", "mb2", "mb3", "mb4"), "a stacked reference is a pair"),
+], ids=["wider_unit", "longer_unit", "more_fingers", "top_source", "bottom_drain", "fewer_under", "more_over",
+        "top_not_diode", "gate", "bottom_source", "middle_on_source", "flat_stack"])
+def test_tail_group_refuses_a_diode_that_is_no_stack(sky130, layout, changes, diode, words):
+    with pytest.raises(KitError, match=words):
+        tail_group(sky130, layout, diode, **changes)
+
+
+def test_stack_outside_a_mirror_reference_is_refused(sky130, layout):
+    with pytest.raises(KitError, match="only a mirror's reference may be a stack"):
+        tail_group(sky130, layout, primitive="cascode")
 
 
 # ----------------------------------------------------------------------------

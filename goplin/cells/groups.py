@@ -39,10 +39,67 @@ def net_of(port_name):
     return port_name.split("@")[0]
 
 
+def stacked_reference(name, stack, outputs):
+    """Check a reference diode drawn as top units over bottom units; return the top units, bottom units and middle net.
+
+    Every unit has one size, and the units and outputs share one gate, which is the drain of each
+    top unit. The top units' sources are one middle net, which is the drain of each bottom unit,
+    the bottom units' sources are the outputs' source, and as many units stand under as over.
+    """
+    if len(stack) != 2 or not all(isinstance(part, tuple) and part for part in stack):
+        raise KitError(f"{name}: a stacked reference is a pair (top units, bottom units), not {stack}")
+    top, bottom = list(stack[0]), list(stack[1])
+    units = top + bottom
+
+    def names(devices):
+        return ", ".join(device.name for device in devices)
+
+    if len(top) != len(bottom):
+        raise KitError(f"{name}: {len(top)} units over the middle net ({names(top)}) and {len(bottom)} under it "
+                       f"({names(bottom)}); the counts must be equal")
+    same_size(units, name)
+    gates = sorted({device.gate for device in units + outputs})
+    if len(gates) != 1:
+        raise KitError(f"{name}: devices {names(units + outputs)} do not share one gate ({', '.join(gates)})")
+    gate = gates[0]
+    for unit in top:
+        if unit.drain != gate:
+            raise KitError(f"{name}: top unit {unit.name} is not diode-connected; its drain is {unit.drain} "
+                           f"and its gate {gate}")
+    middles = sorted({unit.source for unit in top})
+    if len(middles) != 1:
+        raise KitError(f"{name}: top units {names(top)} have sources {', '.join(middles)}; they must share one "
+                       f"middle net")
+    middle = middles[0]
+    for unit in bottom:
+        if unit.drain != middle:
+            raise KitError(f"{name}: bottom unit {unit.name} drains into {unit.drain}, not into the middle net "
+                           f"{middle} of {names(top)}")
+    sources = sorted({device.source for device in bottom + outputs})
+    if len(sources) != 1:
+        raise KitError(f"{name}: bottom units {names(bottom)} and outputs {names(outputs)} do not share one "
+                       f"source ({', '.join(sources)})")
+    if middle in (gate, sources[0]) or middle in (device.drain for device in outputs):
+        raise KitError(f"{name}: the middle net {middle} of {names(units)} is also the gate, the source or an "
+                       f"output of the mirror")
+    return top, bottom, middle
+
+
 def matched_group(kit, layout, name, primitive, devices):
-    """A common-centroid pair, mirror or cascode of devices, in a ring of the tap that ties their body."""
+    """A common-centroid pair, mirror or cascode of devices, in a ring of the tap that ties their body.
+
+    A mirror's reference may be a stacked diode, a pair (top units, bottom units) in the place of
+    its one device (see stacked_reference).
+    """
     if primitive not in PRIMITIVES:
         raise KitError(f"{name}: primitive {primitive} is none of {', '.join(PRIMITIVES)}")
+    stacked = primitive == "mirror" and isinstance(devices[0], tuple)
+    if stacked:
+        reference, *outputs = devices
+        top, bottom, middle = stacked_reference(name, reference, outputs)
+        devices = [*top, *bottom, *outputs]
+    if any(isinstance(device, tuple) for device in devices):
+        raise KitError(f"{name}: only a mirror's reference may be a stack of devices")
     kind = kind_of(kit, devices[0])
     if any(kind_of(kit, device) != kind for device in devices):
         raise KitError(f"{name}: devices of both polarities")
@@ -67,13 +124,20 @@ def matched_group(kit, layout, name, primitive, devices):
         nets |= {f"out{k}": (device.source, device.gate, device.drain) for k, device in enumerate(outputs)}
         row = cascode(kit, layout, kind, w, l, fingers, nets, name=f"{name}_row", rows=2 if len(outputs) > 1 else 1)
     else:
-        reference, *outputs = devices
-        if reference.gate != reference.drain or any(d.gate != reference.gate or d.source != reference.source for d in outputs):
-            raise KitError(f"{name}: {reference.name} is not a diode that feeds the gates of {', '.join(d.name for d in outputs)}")
+        if stacked:
+            reference, stack = top[0], (len(top), middle)
+            source = bottom[0].source
+        else:
+            reference, *outputs = devices
+            if reference.gate != reference.drain or any(d.gate != reference.gate or d.source != reference.source
+                                                        for d in outputs):
+                raise KitError(f"{name}: {reference.name} is not a diode that feeds the gates of "
+                               f"{', '.join(d.name for d in outputs)}")
+            stack, source = None, reference.source
         rows = 2 if len(outputs) > 1 else 1
         widths = {"ref": reference.w} | {f"out{k}": device.w for k, device in enumerate(outputs)}
-        row = current_mirror(kit, layout, kind, widths, l, fingers, reference.source, reference.drain,
-                             [d.drain for d in outputs], name=f"{name}_row", rows=rows)
+        row = current_mirror(kit, layout, kind, widths, l, fingers, source, reference.drain,
+                             [d.drain for d in outputs], name=f"{name}_row", rows=rows, stack=stack)
     return enclose(kit, layout, row, ring, tie, name)
 
 
@@ -402,11 +466,22 @@ def capacitor_of(kit, schematic, devices, nets):
     return kind, found
 
 
+def names_in(names):
+    """Every device name of a group's entry, the units of a stacked reference included."""
+    return [found for name in names for found in ([name] if isinstance(name, str) else names_in(name))]
+
+
+def devices_of(names, devices):
+    """The devices of a group's entry, in its nesting."""
+    return [devices[name] if isinstance(name, str) else tuple(devices_of(name, devices)) for name in names]
+
+
 def grouped_cell(kit, schematic, cell, ports, groups, layout=None, plates=None):
     """Draw cell from the sizes and nets of schematic, one matched group for each entry (name, primitive, devices).
 
     An entry may also be a list of them, which are placed side by side on one level. plates names
-    the nets of the top and bottom plates of a capacitor that the cell may hold.
+    the nets of the top and bottom plates of a capacitor that the cell may hold. A mirror's
+    reference may be a stacked diode, given as a pair (top units, bottom units) of device names.
     """
     devices, found = netlist.read(schematic, cell, kit.models.values(), kit.capacitors.values())
     if found != ports:
@@ -414,7 +489,7 @@ def grouped_cell(kit, schematic, cell, ports, groups, layout=None, plates=None):
     capacitor = capacitor_of(kit, schematic, devices, plates)
     devices = {name: device for name, device in devices.items() if isinstance(device, netlist.Mos)}
     levels = [level if isinstance(level, list) else [level] for level in groups]
-    wanted = [name for level in levels for _, _, names in level for name in names]
+    wanted = [name for level in levels for _, _, names in level for name in names_in(names)]
     missing = [name for name in wanted if name not in devices]
     extra = [name for name in devices if name not in wanted]
     if missing or extra:
@@ -424,7 +499,7 @@ def grouped_cell(kit, schematic, cell, ports, groups, layout=None, plates=None):
         layout = db.Layout()
         layout.dbu = 0.001
     top = layout.create_cell(cell)
-    drawn = [[(name, matched_group(kit, layout, name, primitive, [devices[d] for d in names]))
+    drawn = [[(name, matched_group(kit, layout, name, primitive, devices_of(names, devices)))
               for name, primitive, names in level] for level in levels]
     if capacitor is not None:
         kind, found = capacitor

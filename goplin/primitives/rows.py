@@ -51,6 +51,27 @@ def alternating(pattern):
     return [(device, k % 2 == 0) for k, device in enumerate(pattern)]
 
 
+def chained(pattern, nets):
+    """Alternating flips, but a finger is turned where that lets its left region share the right region before it."""
+    sequence = []
+    right = None
+    for device, flipped in alternating(pattern):
+        if device not in nets:
+            raise KitError(f"row: device '{device}' has no nets")
+        source, _, drain = nets[device]
+        left = drain if flipped else source
+        if right is not None and left != right and right in (source, drain):
+            flipped = right == drain
+        sequence.append((device, flipped))
+        right = source if flipped else drain
+    return sequence
+
+
+def mirrored(sequence):
+    """The mirror image of a row: the fingers in reverse order, each one turned."""
+    return [(device, not flipped) for device, flipped in reversed(sequence)]
+
+
 def finger_row(kit, layout, kind, w, l, sequence, nets, gate_sides, order=None, name="row"):
     """Draw the row and a track for each net over it; the tracks are the row's ports.
 
@@ -158,15 +179,29 @@ def _diffusion(cell, kit, layout):
     return region.bbox().to_dtype(layout.dbu) if not region.is_empty() else db.DBox()
 
 
-def folded(kit, layout, kind, w, l, sequence, nets, gate_sides, order, name, rows):
-    """The sequence as one row, or with rows = 2 folded in half, the second half drawn below the first."""
+def folded(kit, layout, kind, w, l, sequence, nets, gate_sides, order, name, rows, chain=False):
+    """The sequence as one row, or with rows = 2 folded in half, the second half drawn below the first.
+
+    With chain, the first half takes the flips of chained and the second half, which must be the
+    first reversed, is drawn as its mirror image. Every device then has its centroid at the middle
+    of the drawing whatever the order of the first half, and as many fingers turned each way.
+    """
     if rows not in (1, 2):
         raise KitError(f"{name}: {rows} rows; one or two are drawn")
-    if rows == 1:
-        return finger_row(kit, layout, kind, w, l, alternating(sequence), nets, gate_sides, order, name)
     half = len(sequence) // 2
-    upper = finger_row(kit, layout, kind, w, l, alternating(sequence[:half]), nets, gate_sides, order, f"{name}_a")
-    lower = finger_row(kit, layout, kind, w, l, alternating(sequence[half:]), nets, gate_sides, order, f"{name}_b")
+    if not chain:
+        if rows == 1:
+            return finger_row(kit, layout, kind, w, l, alternating(sequence), nets, gate_sides, order, name)
+        first, second = alternating(sequence[:half]), alternating(sequence[half:])
+    else:
+        if list(sequence[half:]) != list(sequence[:half])[::-1]:
+            raise KitError(f"{name}: the second half of {list(sequence)} is not the first reversed")
+        first = chained(sequence[:half], nets)
+        second = mirrored(first)
+        if rows == 1:
+            return finger_row(kit, layout, kind, w, l, first + second, nets, gate_sides, order, name)
+    upper = finger_row(kit, layout, kind, w, l, first, nets, gate_sides, order, f"{name}_a")
+    lower = finger_row(kit, layout, kind, w, l, second, nets, gate_sides, order, f"{name}_b")
     return stack(kit, layout, [upper, lower], name)
 
 
