@@ -394,8 +394,9 @@ def test_kit_without_tap_layer_fails(kit, tmp_path):
         rule.check(path, kit)
 
 
-# SG13G2 adds four cascodes of two fingers in two more rows.
-FINGERS_AND_ROWS = {"sky130": (24, 6), "sg13g2": (32, 8)}
+# The tail's reference diode is four units of two fingers, and SG13G2 adds four cascodes of two
+# fingers in two more rows.
+FINGERS_AND_ROWS = {"sky130": (30, 6), "sg13g2": (38, 8)}
 
 
 def test_neuron_counts_every_finger_and_dummy(each_kit, tmp_path):

@@ -2,6 +2,7 @@
 # test_tab_neuron.py  Neuron layout from its schematic
 # ----------------------------------------------------------------------------
 
+import collections
 import os
 import re
 import subprocess
@@ -14,6 +15,7 @@ import pytest
 from goplin import build, kits, netlist
 from goplin.cells import groups, tab_neuron
 from goplin.kits import KitError
+from goplin.primitives import rows
 
 from conftest import metal_probe
 
@@ -268,7 +270,8 @@ def test_mim_that_fits_over_the_groups_keeps_the_box(kit_name, schematic, root, 
 def test_larger_mim_grows_the_box_to_the_right(kit_name, root, tmp_path):
     kit = kits.load(kit_name)
     bare_layout, bare = tab_neuron.build(kit, without_mim(root, tmp_path, kit_name))
-    layout, cell = tab_neuron.build(kit, with_mim(root, tmp_path, kit_name, 26, 26))
+    side = round(max(group_box(bare).width(), group_box(bare).height())) + 4
+    layout, cell = tab_neuron.build(kit, with_mim(root, tmp_path, kit_name, side, side))
     mim = [instance for instance in cell.each_inst() if instance.cell.name.startswith("mim_")]
     assert len(mim) == 1
     plates = mim[0].dbbox()
@@ -277,7 +280,7 @@ def test_larger_mim_grows_the_box_to_the_right(kit_name, root, tmp_path):
     assert cell.dbbox().right == pytest.approx(plates.right)
     assert cell.dbbox().height() == pytest.approx(plates.height())
     area = cell.dbbox().width() * cell.dbbox().height()
-    assert area > build.area(bare) + 26 * 26 - group_box(bare).width() * group_box(bare).height()
+    assert area > build.area(bare) + side * side - group_box(bare).width() * group_box(bare).height()
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -377,12 +380,13 @@ def cell_area_limit(root):
 
 def test_sky130_group_list_is_unchanged(sky130, root):
     assert tab_neuron.groups_of(sky130, root / SCHEMATIC) is tab_neuron.GROUPS
+    assert tab_neuron.DIODE == (("mb1", "mb2"), ("mb3", "mb4"))
     assert tab_neuron.GROUPS == [
         ("load",    "mirror", ("mp1", "mp2")),
         ("pair_x",  "pair",   ("m1x", "m2x")),
         ("pair_y",  "pair",   ("m1y", "m2y")),
         ("sigmoid", "pair",   ("m3a", "m3b")),
-        ("tail",    "mirror", ("mb", "mtx", "mty", "mts")),
+        ("tail",    "mirror", ((("mb1", "mb2"), ("mb3", "mb4")), "mtx", "mty", "mts")),
     ]
 
 
@@ -390,7 +394,9 @@ def test_sg13g2_takes_the_cascode_group_beside_the_mirror(sg13g2, root):
     levels = tab_neuron.groups_of(sg13g2, root / CASCODED)
     assert levels is tab_neuron.CASCODED
     assert levels[-1] == [("cascode", "cascode", ("mcb", "mcx", "mcy", "mcs")),
-                          ("tail",    "mirror",  ("mb", "mtx", "mty", "mts"))]
+                          ("tail",    "mirror",  ((("mb1", "mb2"), ("mb3", "mb4")), "mtx", "mty", "mts"))]
+    assert [[name for name, _, _ in level] for level in levels] == [
+        ["load", "sigmoid"], ["pair_x", "pair_y"], ["cascode", "tail"]]
     layout, cell = tab_neuron.build(sg13g2, root / CASCODED)
     placed = {instance.cell.name: instance.dbbox() for instance in cell.each_inst()}
     assert placed["cascode"].top == pytest.approx(placed["tail"].top)
@@ -433,7 +439,7 @@ def test_tail_nets_join_across_the_level(sg13g2, root):
     alone.dbu = layout.dbu
     ports = {}
     for name, primitive, names in tab_neuron.CASCODED[-1]:
-        group = groups.matched_group(sg13g2, alone, name, primitive, [devices[d] for d in names])
+        group = groups.matched_group(sg13g2, alone, name, primitive, groups.devices_of(names, devices))
         ports[name] = {port_name: places[name] * port.box.center() for port_name, port in group.ports.items()}
 
     cell.flatten(True)
@@ -449,6 +455,29 @@ def test_tail_nets_join_across_the_level(sg13g2, root):
     assert len({next(iter(found[net])) for net in JOINED + ("ibias", "sx", "sy", "ss")}) == 9
     for net in ("vss", "ibias"):
         assert found[net] == {probe(*labels[net])}, net
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_tail_draws_the_stacked_diode_among_its_copies(kit_name, root):
+    kit = kits.load(kit_name)
+    schematic = root / f"schematics/{kit_name}/tab_neuron.spice"
+    devices, _ = netlist.read(schematic, "tab_neuron", kit.models.values(), kit.capacitors.values())
+    entry = next(entry for level in tab_neuron.groups_of(kit, schematic)
+                 for entry in (level if isinstance(level, list) else [level]) if entry[0] == "tail")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    group = groups.matched_group(kit, layout, *entry[:2], groups.devices_of(entry[2], devices))
+    upper, lower = group.row.rows
+    assert "nbm" in group.ports and "nbm@row1" in group.ports
+    places = collections.defaultdict(list)
+    for half in (upper, lower):
+        for x, (_, device) in zip(half.gates, half.gate_nets):
+            if device != rows.DUMMY:
+                places[device].append(x)
+    assert sorted(places) == ["bottom0", "bottom1", "out0", "out1", "out2", "top0", "top1"]
+    middle = (upper.diffusion.left + upper.diffusion.right) / 2
+    for device, xs in places.items():
+        assert len(xs) == 2 and sum(xs) / 2 == pytest.approx(middle, abs=1e-6), device
 
 
 def test_cascoded_schematic_carries_a_mim_that_fits_over_its_groups(sg13g2, root, tmp_path):

@@ -10,24 +10,31 @@ PORTS = ["vdd", "vss", "vx", "vy", "vsysoff", "ibias", "ihid", "ihidb", "avg"]
 PLATES = ("avg", "vss")     # nets of a capacitor's top and bottom plates
 CASCODES = "mc"             # name prefix of the tail's cascode devices
 
+# reference diode of the tail, two units over the middle net nbm and two under it
+DIODE = (("mb1", "mb2"), ("mb3", "mb4"))
+
 # groups from the top of the cell down: (name, primitive, devices), or a list of them left to right
 GROUPS = [
     ("load",    "mirror", ("mp1", "mp2")),
     ("pair_x",  "pair",   ("m1x", "m2x")),
     ("pair_y",  "pair",   ("m1y", "m2y")),
     ("sigmoid", "pair",   ("m3a", "m3b")),
-    ("tail",    "mirror", ("mb", "mtx", "mty", "mts")),
+    ("tail",    "mirror", (DIODE, "mtx", "mty", "mts")),
 ]
 
 # The cascode group takes the channel's lines of its outputs, so it stands left of the bottom
-# mirror, whose nets it all holds. The pairs share a level to keep the cell in its area.
+# mirror, whose nets it all holds. That level is the widest, so the sigmoid stands beside the load
+# and the pairs share a level, which keeps the cell in its area. The load stays first on its level
+# because a load drawn without its ring (the fault guard_ring_deleted) has room over its tracks
+# for one joined net only. The groups then stand 0.32 um less high than the MIM, which sets the
+# cell's height.
 CASCODED = [
-    ("load",    "mirror", ("mp1", "mp2")),
+    [("load",    "mirror",  ("mp1", "mp2")),
+     ("sigmoid", "pair",    ("m3a", "m3b"))],
     [("pair_x",  "pair",    ("m1x", "m2x")),
      ("pair_y",  "pair",    ("m1y", "m2y"))],
-    ("sigmoid", "pair",   ("m3a", "m3b")),
     [("cascode", "cascode", ("mcb", "mcx", "mcy", "mcs")),
-     ("tail",    "mirror",  ("mb", "mtx", "mty", "mts"))],
+     ("tail",    "mirror",  (DIODE, "mtx", "mty", "mts"))],
 ]
 
 

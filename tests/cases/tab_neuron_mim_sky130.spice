@@ -4,8 +4,13 @@
 
 .subckt tab_neuron vdd vss vx vy vsysoff ibias ihid ihidb avg
 
-* tail mirror
-xmb   ibias ibias   vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2
+* tail mirror, reference diode of two units over two
+xmb1  ibias ibias   nbm vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2
+xmb2  ibias ibias   nbm vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2
+xmb3  nbm   ibias   vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2
+xmb4  nbm   ibias   vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2
+
+* tail mirror, copies
 xmtx  sx    ibias   vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2
 xmty  sy    ibias   vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2
 xmts  ss    ibias   vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2
