@@ -273,4 +273,4 @@ def test_command_exits_1_on_a_failed_run(tmp_path, monkeypatch, capsys):
 
 def test_command_exits_1_on_a_schematic_of_another_kit(tmp_path, capsys):
     assert gm_check.main(["--kit", "sky130", "--schematic", str(committed("sg13g2")), "--folder", str(tmp_path)]) == 1
-    assert "mb calls sg13_lv_nmos" in capsys.readouterr().err
+    assert "mb1 calls sg13_lv_nmos" in capsys.readouterr().err

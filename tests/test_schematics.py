@@ -50,7 +50,8 @@ def without_cascodes(wiring, names):
     """The wiring with each named cascode shorted from drain to source and removed.
 
     Each cascode must be an nfet whose gate is on ibias, which no other device touches, and whose
-    source is the drain of one device and no other device's drain or source. Gates may sit on it.
+    source is the drain of one device, or of parallel units wired alike, and no other device's
+    drain or source. Gates may sit on it.
     """
     original = dict(wiring)
     wiring = dict(wiring)
@@ -66,7 +67,8 @@ def without_cascodes(wiring, names):
                  if other not in names and kind != "mim" and terminals[0] == source]
         beside = [other for other, (kind, *terminals) in original.items() if other not in names
                   and source in (terminals if kind == "mim" else terminals[2:3])]
-        if shared or beside or len(below) != 1:
+        parallel = len({original[other] for other in below}) == 1
+        if shared or beside or not parallel:
             raise AssertionError(f"cascode {name} stands on {below or 'no device'} beside {shared + beside or 'nothing'}, "
                                  f"not on one device's drain alone")
         for other, terminals in wiring.items():
@@ -85,7 +87,7 @@ def differences(first, second):
 def test_neuron_devices_are_wired_alike_in_both_kits_but_for_the_cascodes(root):
     wiring = {kit_name: without_cascodes(read(root, kit_name)[0], CASCODES[kit_name]) for kit_name in KITS}
     assert differences(wiring["sky130"], wiring["sg13g2"]) == []
-    assert len(wiring["sky130"]) == 13
+    assert len(wiring["sky130"]) == 16
 
 
 def test_cascodes_are_the_only_devices_that_one_kit_holds(root):
@@ -113,9 +115,11 @@ def test_other_differences_are_found(root, tmp_path, old, new, changed):
 @pytest.mark.parametrize("old, new, words", [
     ("xmcx  sx    ibias   cx ", "xmcx  sx    vx      cx ", "gate on vx"),
     ("xmcy  sy    ibias   cy ", "xmcy  sy    ibias   cx ", "not on one device"),
+    ("xmb2  nb    nb      nbm", "xmb2  nb    nb      vss", r"stands on \['mb1', 'mb2'\]"),
     ("xmty  cy    nb ", "xmty  cy    ibias ", "also reaches mty"),
     ("xm3b  ihidb vsysoff ss", "xm3b  ihidb vsysoff cs", r"beside \['m3b'\]"),
-], ids=["cascode_gate", "two_cascodes_on_one_copy", "bottom_gate_on_cascode_gate", "sigmoid_on_cascode_source"])
+], ids=["cascode_gate", "two_cascodes_on_one_copy", "reference_on_units_wired_apart", "bottom_gate_on_cascode_gate",
+        "sigmoid_on_cascode_source"])
 def test_misplaced_cascode_is_refused(root, tmp_path, old, new, words):
     path = schematic(tmp_path, "sg13g2")
     path.parent.mkdir(parents=True)
