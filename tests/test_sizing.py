@@ -629,7 +629,7 @@ def test_short_study_repeats_the_trial_table(tmp_path, kit_name):
     expected = study.read_table(TABLES / f"{kit_name}_trials.csv")
     assert f"--seed {seed} " in (TABLES / f"{kit_name}_trials.csv").read_text().splitlines()[0]
     assert [row["rank"] for row in expected] != ["1", "2", "3"]
-    scored = ["noise_mv", "fit_error", *([trial.DRAWN] if trial.DRAWN in expected[0] else [])]
+    scored = ["noise_mv", "fit_error", trial.DRAWN]
     sized = [name for name in expected[0] if name not in ("rank", "area_um2", "violation", *scored)]
     assert [[row[name] for name in sized] for row in found] == [[row[name] for name in sized] for row in expected]
     assert [row["rank"] for row in found] == [row["rank"] for row in expected]
