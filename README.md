@@ -48,7 +48,7 @@ The locked specification under `signoff/*.limits.toml` is a copy of the shared l
 
 ## 4 Sizing study
 
-The neuron's sizes are chosen by a study under Optuna, run outside CI, one kit at a time. It minimises two objectives, the worst-corner noise at `avg` and the fit error of x² + y² from a population of 16 neurons in three mismatch draws, with every binding row as a constraint, and chooses its point from the front of the two.
+The neuron's sizes are chosen by a study under Optuna, run outside CI, one kit at a time. It minimises two objectives, the worst-corner noise at `avg` and the fit error of x² + y² from a population of 16 neurons in three mismatch draws, with every binding row as a constraint at the sign-off corners, and chooses its point from the front of the two. The supply current is also held on every neuron of the three draws, because the corners carry no mismatch.
 
 ```
 make study STUDY_KIT=sky130                                  # full study, report under sizing/sky130

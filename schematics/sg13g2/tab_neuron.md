@@ -592,3 +592,74 @@ The midpoint spread on the extracted netlist is 18.66 mV (sigma of 30 samples at
 The offset-free case reads the constant's 0.5323 within 0.01 on every draw, so it learns the mean alone, and only the offset ladder lets the population fit the target. The fault tail_mirror_x4, the bottom device of the x tail four times wider, is caught by the supply row at ss_low (40.79 nA) and sf (34.50 nA); at tt it reads 29.74 nA, at fs 26.05 nA and at ff_high 23.46 nA.
 
 The crossings (`make crossings CROSSINGS_KIT=sg13g2`, report `sizing/sg13g2/crossings.md`) meet every row at ss and -40 °C and with the passives crossed against the transistors. At ff, 85 °C and 1.08 V the tail reads 7.387 nA on the extracted netlist, against 8.485 nA at the earlier point, and the supply 27.16 nA, which now meets its row. An operating point of the schematic there puts the reference diode `nb` at 22.4 mV, below one thermal voltage (30.9 mV), and the drains of the copies at 42.3 mV, so each copy follows its own drain voltage (design review, section 5, finding R21). The tail row at that crossing stays open.
+
+## 14 Reference diode
+
+### 14.1 Design
+
+The bottom diode under the stacked cascode sets the gate of the three bottom copies, so its threshold deviation moves the three tails together. It widens the spread of the supply current, but not that of the weights, which follow the bottom copies against each other, or that of the midpoints, which follow the pairs. With the bottom diode as small as a copy, 100 mismatch samples of the extracted cell at tt (seed 7331) read supplies of 12.35 to 34.15 nA, 2 of them over 30 nA, and the sign-off's own 30 samples reached 31.94 nA (design review, finding R35). The bottom diode is therefore drawn as four units of the bottom copy's own size, 0.25/0.56 um with m = 2, two in parallel over two, under the unchanged cascode diode mcb. The group has the unit's W/L and four times its area, so its threshold deviation is half that of a copy. The copies and the cascodes are unchanged. The devices of the tail mirror are listed below.
+
+| device | drain | gate | source | function |
+|---|---|---|---|---|
+| xmb1, xmb2 | nb | nb | nbm | upper units of the bottom diode |
+| xmb3, xmb4 | nbm | nb | vss | lower units of the bottom diode |
+| xmtx, xmty, xmts | cx, cy, cs | nb | vss | bottom copies |
+| xmcb | ibias | ibias | nb | cascode diode |
+| xmcx, xmcy, xmcs | sx, sy, ss | ibias | cx, cy, cs | cascodes of the copies |
+
+The layout draws the four units among the bottom copies in the tail group, in two rows that are mirror images of each other, as on SKY130 (TAB hidden neuron, SKY130: hand calculation, section 12.1). The tail level grows 3 um wider, so the sigmoid group stands beside the load and the pairs share the next level. The cell measures 28.695 × 17.30 um (496.42 um²) against 25.695 × 21.17 um (543.96 um²) before. Its groups end 0.32 um lower than the MIM that the study chose for the earlier arrangement, so the MIM now sets the cell's height, which `tests/test_tab_neuron.py` lists as a miss.
+
+### 14.2 Ratio at the corners
+
+The node voltages and the tail current of the dc bench at V_cm are given below for the single bottom diode and for the group, on the schematic at the five corners. The tails are `signoff sim signoff/tab_neuron_sg13g2.toml dc --schematic` on the schematic of each diode, and the node voltages come from an operating point of a probe copy of the same decks.
+
+| corner | V(nb), one unit | V(nb), group | V(nbm) | V(cx), group | tail, one unit (nA) | tail, group (nA) | group against unit |
+|---|---|---|---|---|---|---|---|
+| tt | 0.1388 | 0.1400 | 0.0196 | 0.1408 | 5.010 | 5.208 | 1.040 |
+| ss_low | 0.2111 | 0.2136 | 0.0206 | 0.2092 | 4.988 | 5.406 | 1.084 |
+| ff_high | 0.0714 | 0.0717 | 0.0173 | 0.0776 | 5.096 | 5.147 | 1.010 |
+| sf | 0.1749 | 0.1768 | 0.0201 | 0.1756 | 5.002 | 5.306 | 1.061 |
+| fs | 0.1046 | 0.1053 | 0.0189 | 0.1079 | 5.023 | 5.132 | 1.022 |
+
+Here the group is weaker than one unit, the opposite of SKY130. It needs 0.3 to 2.5 mV more on `nb`, so each copy carries 1.0 to 8.4 percent more. An operating point of one unit at tt, with gate and drain at 0.140 V, shows why. Its source acts almost as a long channel's, exp(−0.96 V_S/U_T), so the middle node sits near U_T ln 2 (19.6 mV at tt against 17.9 mV). Its drain-induced barrier lowering is strong, though: 40 mV less on its drain lowers its current by 5.2 percent at tt and by 4.2 percent at ss_low. The lower units sit at 17 to 21 mV on their drains, while each bottom copy's drain is held by its cascode at V(cx), within 6 mV of V(nb). The copies keep a lowering that half of the group loses, so they carry more than the group, and the more so the higher `nb` sits, from 1.0 percent at ff_high (72 mV) to 8.4 percent at ss_low (214 mV).
+
+The tail row on the extracted cell reads 5.132 to 5.406 nA at the five corners. Its least margin is at ss_low, 0.094 nA under the limit of 5.5 nA, and 0.006 nA past the study's margin of 5.4 nA, so a study run on this arrangement would count the point as just outside its constraints. The cascode diode could lower the copies' drains and take back part of the shift. Probes with mcb at 0.20, 0.24 and 0.32 um moved ss_low to 5.373, 5.345 and 5.299 nA but raised ff_high to 5.215, 5.247 and 5.270 nA, and a wider mcb no longer fits the cascode group, whose devices share one size, so mcb stays as the copies' cascodes.
+
+### 14.3 Spread before and after
+
+The figures below were taken with the single bottom diode on the tree of commit 4bf9de9 and with the group on the tree of commit bc41dd8, by the commands listed after the table. The sign-off's figures are those of `signoff run signoff/tab_neuron_sg13g2.toml` on each tree.
+
+| figure | netlist | single diode | group | command |
+|---|---|---|---|---|
+| supply current, 100 samples at tt, seed 7331 (nA) | extracted | 12.35 to 34.15, sigma 4.18, 2 over 30 | 15.62 to 26.45, sigma 2.65, none over 30 | A |
+| mean tail current, the same samples (nA) | extracted | 2.45 to 9.72, sigma 1.39 | 3.54 to 7.15, sigma 0.88 | A |
+| midpoint sigma, the same samples (mV) | extracted | 16.2 | 16.1 | A |
+| supply current, the sign-off's 30 samples (nA) | extracted | 13.75 to 31.94, 1 over 30 | 14.65 to 27.14 | B |
+| midpoint spread, the sign-off's 30 samples (mV) | extracted | 18.66 | 14.31 | B |
+| weight-ratio sigma, 30 samples | schematic | 0.392 | 0.345 | C |
+| midpoint sigma, 30 samples (mV) | schematic | 19.0 | 16.6 | C |
+| weight-ratio sigma, 200 samples | schematic | 0.331 | 0.353 | C with `--samples 200` |
+| midpoint sigma, 200 samples (mV) | schematic | 17.5 | 17.3 | C with `--samples 200` |
+| square fit error, draws 1 to 3 | extracted | 0.5363, 0.5257, 0.5404 | 0.5232, 0.5345, 0.5311 | B |
+| ladder fit error, draws 1 to 3 | extracted | 0.1631, 0.1062, 0.1671 | 0.1436, 0.1529, 0.1184 | B |
+| square fit error, draws 1 to 10, mean and range | extracted | 0.536, 0.526 to 0.548 | 0.533, 0.523 to 0.544 | D |
+| ladder fit error, draws 1 to 10, mean and range | extracted | 0.177, 0.106 to 0.241 | 0.178, 0.106 to 0.234 | D |
+| square fit error, draws 1 to 3 | schematic | 0.524, 0.518, 0.526 | 0.538, 0.539, 0.544 | C |
+| ladder fit error, draws 1 to 3 | schematic | 0.200, 0.196, 0.208 | 0.142, 0.159, 0.173 | C |
+
+The commands are the following, each run from the project root.
+
+| command | run |
+|---|---|
+| A | `signoff sim signoff/tab_neuron_sg13g2.toml dc --corner tt --samples 100 --seed 7331 -j 2` |
+| B | `signoff sim signoff/tab_neuron_sg13g2.toml dc --corner tt -j 1` and the sign-off run |
+| C | `.venv/bin/python -m goplin.sizing.diversity --kit sg13g2 --schematic schematics/sg13g2/tab_neuron.spice --label NAME` |
+| D | `signoff sim signoff/tab_neuron_sg13g2.toml population --corner tt --samples 10 -j 3` |
+
+The group narrows the supply spread from a sigma of 4.18 to 2.65 nA, and the sign-off's 30 samples now meet the stretch row supply_current_mismatch, their largest at 27.14 nA. The mean tail's sigma falls from 1.39 to 0.88 nA, 0.63 of its former value against the 0.66 that halving the diode's deviation gives (TAB hidden neuron, SKY130: hand calculation, section 12.3). The supply is not held in every sample beyond those rows, though. Of the 160 neurons of command D, whose post script prints the largest supply of each draw, one in draw 6 reads 32.15 nA, and the largest of each of the other nine draws lies between 22.63 and 29.00 nA.
+
+Two 30-sample figures fall by more than 10 percent, the weight-ratio sigma on the schematic by 12 percent and the midpoint sigma by 13 percent on the schematic and 23 percent in the sign-off. Neither comes from the design. The group adds three instances ahead of the copies in the schematic and six fingers in the extracted cell, so every sample draws other random numbers for the copies and the pairs. A probe copy of the schematic with xmb2, xmb3 and xmb4 moved to the end of the subcircuit, where every other device keeps its draws, reads a weight-ratio sigma of 0.391 and a midpoint sigma of 19.0 mV by command C, and 0.330 and 17.5 mV with `--samples 200`, the single diode's figures. Over 100 extracted samples the midpoint sigma reads 16.2 and 16.1 mV, and over ten draws on the extracted cell the fit errors average the same with either diode.
+
+### 14.4 Sizing study
+
+The sizing study now holds the supply current on every neuron of its three population draws with the supply row's margin (at most 27 nA), as on SKY130 (TAB hidden neuron, SKY130: hand calculation, section 12.4). On the schematic with the group, `trial.simulate_population` at tt reads the 48 neurons of draws 1 to 3 at 15.06 to 26.15 nA, inside the margin. The tail row at ss_low, 5.406 nA on the schematic, lies 0.006 nA past the study's margin of 5.4 nA, so the chosen point would count as just outside the study's constraints. The full study was not run again with the group, so `sizing/sg13g2/report.md` still gives the single diode's figures. The short study of CI and its trial table were run again with the group.

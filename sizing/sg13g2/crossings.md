@@ -19,32 +19,32 @@ The cell_area row is not judged here, because the drawn area is the same at ever
 
 ## 2 Extracted netlist
 
-The crossings were run on the extracted netlist of the last sign-off run of `signoff/tab_neuron_sg13g2.toml`, `build/signoff/tab_neuron_sg13g2/netlists/tab_neuron.spice`. The runs took 11.3 to 16.3 s each and 23.6 s in all, 3 at a time. The figures are listed below with each row's locked limit.
+The crossings were run on the extracted netlist of the last sign-off run of `signoff/tab_neuron_sg13g2.toml`, `build/signoff/tab_neuron_sg13g2/netlists/tab_neuron.spice`. The runs took 9.7 to 11.2 s each and 20.0 s in all, 3 at a time. The figures are listed below with each row's locked limit.
 
 | row | limit | ss_cold | ff_hot | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|---|
-| supply_current (nA) | max 30 | 19.203 | 27.16 | 19.965 | 20.286 |
-| tail_current (nA) | 4.5 to 5.5 | 4.7343 | **7.3867 missed** | 4.9882 | 5.0954 |
-| avg_noise (mV) | max 5 | 0.15466 | 0.19969 | 0.18923 | 0.1732 |
-| avg_tau (us) | max 10 | 2.8114 | 2.1428 | 2.8702 | 3.3785 |
-| ihid_swing | min 0.9 | 1.0617 | 1.017 | 1.0037 | 1.0046 |
+| supply_current (nA) | max 30 | 21.109 | 27.178 | 21.217 | 20.44 |
+| tail_current (nA) | 4.5 to 5.5 | 5.3696 | **7.3927 missed** | 5.4056 | 5.1467 |
+| avg_noise (mV) | max 5 | 0.15442 | 0.19948 | 0.18908 | 0.17308 |
+| avg_tau (us) | max 10 | 2.4688 | 2.147 | 2.6558 | 3.3521 |
+| ihid_swing | min 0.9 | 1.065 | 1.017 | 1.0038 | 1.0046 |
 
 The rows below are missed.
 
-- tail_current at ff_hot (ff, 85 °C, 1.08 V) reads 7.3867 nA, above its maximum of 5.5.
+- tail_current at ff_hot (ff, 85 °C, 1.08 V) reads 7.3927 nA, above its maximum of 5.5.
 
 ## 3 Schematic
 
-The crossings were run on `schematics/sg13g2/tab_neuron.spice`. The runs took 3.3 to 4.2 s each and 6.9 s in all, 3 at a time. The figures are listed below with each row's locked limit.
+The crossings were run on `schematics/sg13g2/tab_neuron.spice`. The runs took 3.5 to 4.2 s each and 7.5 s in all, 3 at a time. The figures are listed below with each row's locked limit.
 
 | row | limit | ss_cold | ff_hot | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|---|
-| supply_current (nA) | max 30 | 19.203 | 27.16 | 19.965 | 20.287 |
-| tail_current (nA) | 4.5 to 5.5 | 4.7343 | **7.3867 missed** | 4.9882 | 5.0955 |
-| avg_noise (mV) | max 5 | 0.15712 | 0.20321 | 0.19273 | 0.17584 |
-| avg_tau (us) | max 10 | 2.67 | 1.9832 | 2.6675 | 3.182 |
-| ihid_swing | min 0.9 | 1.0617 | 1.017 | 1.0037 | 1.0046 |
+| supply_current (nA) | max 30 | 21.109 | 27.178 | 21.217 | 20.44 |
+| tail_current (nA) | 4.5 to 5.5 | 5.3696 | **7.3926 missed** | 5.4056 | 5.1468 |
+| avg_noise (mV) | max 5 | 0.15698 | 0.20315 | 0.19263 | 0.17582 |
+| avg_tau (us) | max 10 | 2.3538 | 1.9817 | 2.4625 | 3.1505 |
+| ihid_swing | min 0.9 | 1.065 | 1.017 | 1.0038 | 1.0046 |
 
 The rows below are missed.
 
-- tail_current at ff_hot (ff, 85 °C, 1.08 V) reads 7.3867 nA, above its maximum of 5.5.
+- tail_current at ff_hot (ff, 85 °C, 1.08 V) reads 7.3926 nA, above its maximum of 5.5.

@@ -19,28 +19,28 @@ The cell_area row is not judged here, because the drawn area is the same at ever
 
 ## 2 Extracted netlist
 
-The crossings were run on the extracted netlist of the last sign-off run of `signoff/tab_neuron_sky130.toml`, `build/signoff/tab_neuron_sky130/netlists/tab_neuron.spice`. The runs took 4.8 to 7.0 s each and 9.9 s in all, 3 at a time. The figures are listed below with each row's locked limit.
+The crossings were run on the extracted netlist of the last sign-off run of `signoff/tab_neuron_sky130.toml`, `build/signoff/tab_neuron_sky130/netlists/tab_neuron.spice`. The runs took 5.5 to 6.5 s each and 11.5 s in all, 3 at a time. The figures are listed below with each row's locked limit.
 
 | row | limit | ss_cold | ff_hot | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|---|
-| supply_current (nA) | max 30 | 19.058 | 20.437 | 19.624 | 20.494 |
-| tail_current (nA) | 4.5 to 5.5 | 4.6861 | 5.1457 | 4.8748 | 5.1648 |
-| avg_noise (mV) | max 5 | 0.13637 | 0.18828 | 0.16946 | 0.15389 |
-| avg_tau (us) | max 10 | 5.6715 | 5.7509 | 5.3842 | 6.0305 |
-| ihid_swing | min 0.9 | 1.0582 | 1.0323 | 1.0436 | 1.038 |
+| supply_current (nA) | max 30 | 18.899 | 19.455 | 18.984 | 19.853 |
+| tail_current (nA) | 4.5 to 5.5 | 4.6332 | 4.8184 | 4.6614 | 4.9512 |
+| avg_noise (mV) | max 5 | 0.13588 | 0.18775 | 0.16867 | 0.1534 |
+| avg_tau (us) | max 10 | 5.7259 | 6.1221 | 5.6155 | 6.2748 |
+| ihid_swing | min 0.9 | 1.058 | 1.0319 | 1.0433 | 1.0377 |
 
 Every row is met at every crossing.
 
 ## 3 Schematic
 
-The crossings were run on `schematics/sky130/tab_neuron.spice`. The runs took 1.5 to 1.8 s each and 3.2 s in all, 3 at a time. The figures are listed below with each row's locked limit.
+The crossings were run on `schematics/sky130/tab_neuron.spice`. The runs took 1.6 to 2.0 s each and 3.5 s in all, 3 at a time. The figures are listed below with each row's locked limit.
 
 | row | limit | ss_cold | ff_hot | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|---|
-| supply_current (nA) | max 30 | 19.051 | 20.415 | 19.615 | 20.478 |
-| tail_current (nA) | 4.5 to 5.5 | 4.6836 | 5.1384 | 4.8715 | 5.1594 |
-| avg_noise (mV) | max 5 | 0.13797 | 0.19273 | 0.17255 | 0.1563 |
-| avg_tau (us) | max 10 | 5.3122 | 5.2936 | 4.9547 | 5.6493 |
-| ihid_swing | min 0.9 | 1.0595 | 1.0342 | 1.0448 | 1.0394 |
+| supply_current (nA) | max 30 | 18.886 | 19.424 | 18.969 | 19.833 |
+| tail_current (nA) | 4.5 to 5.5 | 4.6286 | 4.8081 | 4.6563 | 4.9442 |
+| avg_noise (mV) | max 5 | 0.13787 | 0.19273 | 0.17237 | 0.1562 |
+| avg_tau (us) | max 10 | 5.3729 | 5.6463 | 5.1765 | 5.887 |
+| ihid_swing | min 0.9 | 1.0594 | 1.0341 | 1.0447 | 1.0393 |
 
 Every row is met at every crossing.
