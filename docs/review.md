@@ -49,9 +49,9 @@ Before the weight store, no case was listed as a miss. The one-pole time-constan
 
 ## 3 Runs
 
-The CI times below were taken on this project's machine with `.ci/run` on two clean clones of commit 6b36c2c, each with an empty HOME, including the creation of the Python environment from the pip cache that `.ci/run` keeps under TMPDIR. The two runs ran at the same time on separate cores, one on cores 0 and 1 and the other on cores 2 to 7, so the wider run had six cores and no 8-core time was taken. Each run took six configurations through sign-off. primitives_sky130, tab_neuron_sky130, primitives_sg13g2 and tab_neuron_sg13g2 ended with SIGNOFF PASS, and weight_sram_sky130 and weight_sram_sg13g2 with SIGNOFF OPEN, each on its one open fault, access_stronger. The unit tests (792 passed, 1 listed miss) took 229 s of the 6-core run and 231 s of the 2-core run. In the 2-core run the fault checks of the weight stores, with cell_stuck and wordline_bridge caught on both kits, took 243 s (SKY130) and 354 s (SG13G2), and the spec check of tab_neuron_sky130, with three population draws on the extracted netlist, took 290 s.
+The CI times below were taken on this project's machine with `.ci/run` on two clean clones of commit b62fcf0, each with an empty HOME, including the creation of the Python environment from the pip cache that `.ci/run` keeps under TMPDIR. The runs were made one after the other, the first on all eight cores and the second under `taskset -c 0,1`. Each run took six configurations through sign-off. primitives_sky130, tab_neuron_sky130, primitives_sg13g2 and tab_neuron_sg13g2 ended with SIGNOFF PASS, both neurons with the stretch row supply_current_mismatch met, and weight_sram_sky130 and weight_sram_sg13g2 with SIGNOFF OPEN, each on its one open fault, access_stronger. The unit tests (866 passed, 2 listed misses) took 262 s of the 8-core run and 260 s of the 2-core run. In the 2-core run the spec check of tab_neuron_sky130, with three population draws on the extracted netlist, took 386 s, and the fault checks of the weight stores took 256 s (SKY130) and 349 s (SG13G2).
 
 | run | cores | wall time |
 |---|---|---|
-| `taskset -c 2-7 .ci/run` | 6 | 10 min 39 s |
-| `taskset -c 0,1 .ci/run` | 2 | 24 min 35 s |
+| `.ci/run` | 8 | 11 min 30 s |
+| `taskset -c 0,1 .ci/run` | 2 | 26 min 50 s |

@@ -4,7 +4,7 @@
 
 The neuron is a weighted average circuit followed by a sigmoid pair. Two NMOS follower pairs (m1x/m2x on tail `sx`, m1y/m2y on tail `sy`) share the PMOS mirror mp1/mp2 and drive `avg`, which settles at the transconductance-weighted average of `vx` and `vy`. The sigmoid pair m3a/m3b on tail `ss` compares `avg` with `vsysoff` and sinks its two branch currents at `ihid` and `ihidb`. The fixed 5 nA reference at `ibias` flows through the diode-connected cascode mcb into the diode mb, and the three tails are copied 1:1 by the bottom devices mtx, mty and mts, each under its own cascode (mcx, mcy, mcs) whose gate sits on `ibias`. The cascodes hold the drains of the bottom copies at the diode voltage, which the plain mirror of the SKY130 schematic does not need.
 
-Sections 2 to 9 record the hand-sized schematic with the plain four-device mirror that this note began with, and why its tails could not meet the tail_current row at ff_high and fs. Section 10 gives the sizing study that added a MIM at `avg` to that schematic, section 11 the cascoded tail mirror, with its figures at every corner, and section 13 the population study, whose sizes the schematic carries now. Apart from the four cascodes and the nets `nb`, `cx`, `cy` and `cs` below them, the circuit, devices and nets are those of the SKY130 schematic. The plain-mirror schematic stands in the project history before the cascode, and `sizing/sg13g2/hand_sized.spice` holds the cascoded one.
+Sections 2 to 9 record the hand-sized schematic with the plain four-device mirror that this note began with, and why its tails could not meet the tail_current row at ff_high and fs. Section 10 gives the sizing study that added a MIM at `avg` to that schematic, section 11 the cascoded tail mirror, with its figures at every corner, section 13 the population study, whose sizes the schematic carries now, and section 14 the bottom diode drawn as four units of the copy's size. Apart from the four cascodes and the nets `nb`, `cx`, `cy` and `cs` below them, the circuit, devices and nets are those of the SKY130 schematic. The plain-mirror schematic stands in the project history before the cascode, and `sizing/sg13g2/hand_sized.spice` holds the cascoded one.
 
 All numbers below are for the schematic at tt, 27 °C and 1.2 V, with `vx`, `vy` and `vsysoff` at V_cm = 0.6 V and `ihid`, `ihidb` held at 1.2 V, unless a corner is named. The bench figures come from `signoff sim signoff/tab_neuron_sg13g2.toml BENCH --schematic`, run from the project root, with BENCH one of `dc`, `noise` and `step`. The operating-point values, gate sweeps, capacitances and noise breakdowns of sections 3 to 7 and the mirror probes of section 9 come from probe decks built from the bench decks and run as `ngspice -b DECK` beside the kit's `.spiceinit`, with `cornerMOSlv.lib` at the named corner, one thread a run. The cell areas come from `.venv/bin/python -m goplin.build --kit sg13g2` on copies of the project that carry the sizes of each case in the schematic. The probe decks and the copies are not part of the project.
 

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The neuron is a weighted average circuit followed by a sigmoid pair. Two NMOS follower pairs (m1x/m2x on tail `sx`, m1y/m2y on tail `sy`) share the PMOS mirror mp1/mp2 and drive `avg`, which settles at the transconductance-weighted average of `vx` and `vy`. The sigmoid pair m3a/m3b on tail `ss` compares `avg` with `vsysoff` and sinks its two branch currents at `ihid` and `ihidb`. The diode mb takes the 5 nA reference at `ibias`, and mtx, mty and mts copy it 1:1 into the three tails. Sections 1 to 8 describe the hand-sized schematic, which carries no capacitor at `avg`, so its averaging node holds device capacitance only. The noise-only sizing study of section 9 replaced its sizes and added a MIM at `avg`, the population study of section 11 replaced them again, and the hand-sized schematic is kept as `sizing/sky130/hand_sized.spice`.
+The neuron is a weighted average circuit followed by a sigmoid pair. Two NMOS follower pairs (m1x/m2x on tail `sx`, m1y/m2y on tail `sy`) share the PMOS mirror mp1/mp2 and drive `avg`, which settles at the transconductance-weighted average of `vx` and `vy`. The sigmoid pair m3a/m3b on tail `ss` compares `avg` with `vsysoff` and sinks its two branch currents at `ihid` and `ihidb`. The diode mb takes the 5 nA reference at `ibias`, and mtx, mty and mts copy it 1:1 into the three tails. Sections 1 to 8 describe the hand-sized schematic, which carries no capacitor at `avg`, so its averaging node holds device capacitance only. The noise-only sizing study of section 9 replaced its sizes and added a MIM at `avg`, the population study of section 11 replaced them again, section 12 draws the reference diode as four units of the copy's size, and the hand-sized schematic is kept as `sizing/sky130/hand_sized.spice`.
 
 All numbers below are for the schematic at tt, 27 °C and 1.8 V, with `vx`, `vy` and `vsysoff` at V_cm = 0.9 V and `ihid`, `ihidb` held at 1.8 V, unless a corner is named.
 
