@@ -46,7 +46,7 @@ layouts: venv
 
 # Cells drawn under the logic rules tie their wells and substrate at the rails that they share with
 # the next row, not in rings, so the guard-ring rule is not theirs.
-UNRINGED := tiled_array sram_bitcell sram_array_8x8
+UNRINGED := tiled_array sram_bitcell sram_array_8x8 shift_stage loader weight_store
 
 # The guard-ring rule on every other built layout of the kits named
 check-rings: layouts

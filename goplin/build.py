@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 
 from . import kits
-from .cells import primitive_cells, sram_array, sram_bitcell, tab_neuron
+from .cells import loader, primitive_cells, sram_array, sram_bitcell, tab_neuron
 
 # cell generators of each kit: (cell, generator, schematic)
 CELLS = {
@@ -21,6 +21,9 @@ CELLS = {
         ("tiled_array",    primitive_cells.tiled_array_cell,    "schematics/sky130/tiled_array.spice"),
         ("sram_bitcell",   sram_bitcell.build,                  "schematics/sky130/sram_bitcell.spice"),
         ("sram_array_8x8", sram_array.build,                    "schematics/sky130/sram_array_8x8.spice"),
+        ("shift_stage",    loader.stage_build,                  "schematics/sky130/shift_stage.spice"),
+        ("loader",         loader.loader_build,                 "schematics/sky130/loader.spice"),
+        ("weight_store",   loader.store_build,                  "schematics/sky130/weight_store.spice"),
     ],
     "sg13g2": [
         ("tab_neuron",     tab_neuron.build,                    "schematics/sg13g2/tab_neuron.spice"),
