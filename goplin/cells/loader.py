@@ -15,7 +15,8 @@ LOADER_PORTS = (["din", "dout", "clk", "we", "re"] + [f"bl{j}" for j in range(8)
                 + [f"wl{i}" for i in range(8)] + ["vdd", "vss"])
 STORE_PORTS  = ["din", "dout", "clk", "we", "re", "vdd", "vss"]
 RAILS        = {"nfet": "vss", "pfet": "vdd"}
-ROW_WIDTH    = 44.0     # units are placed in order until a row reaches this width
+ROW_WIDTH    = 30.0     # units are placed in order until a row reaches this width
+TAIL         = 4.00     # um of units that may pass ROW_WIDTH at the end
 ARRAY_GAP    = 1.50     # array's bottom edge to the loader's top rail
 WORD_COLUMN  = 0.75     # array's vdd strap to the first word-line column
 LEFT_MARGIN  = 1.00     # loader's left edge to the array's left edge
@@ -79,12 +80,18 @@ def plan_rows(kit, layout, transistors):
     unknown = sorted(set(by_unit) - set(ORDER))
     if unknown:
         raise KitError(f"loader: units {', '.join(unknown)} have no place")
-    rows, width = [[]], 0.0
+    sizes = {}
     for unit in ORDER:
         if unit not in by_unit:
             raise KitError(f"loader: unit {unit} is not in the schematic")
-        size = logic.place_row(kit, layout, [unit], by_unit, 0.0, RAILS).width
-        if rows[-1] and width + size > ROW_WIDTH:
+        sizes[unit] = logic.place_row(kit, layout, [unit], by_unit, 0.0, RAILS).width
+
+    # A short tail joins the last row rather than opening a row of its own.
+    rows, width = [[]], 0.0
+    for k, unit in enumerate(ORDER):
+        size = sizes[unit]
+        tail = sum(sizes[other] for other in ORDER[k:])
+        if rows[-1] and width + size > ROW_WIDTH and tail > TAIL:
             rows.append([])
             width = 0.0
         rows[-1].append(unit)
@@ -138,11 +145,13 @@ def draw_loader(kit, layout, folder, name="loader_core"):
     plan = plan_rows(kit, layout, transistors)
     right = kit.snap_up(max(column.x for column in fixed) + 0.6)
     rows, columns, right = logic.layout_rows(kit, layout, cell, transistors, plan, RAILS, fixed, top, 0.0, right)
+    for net in supplies:
+        supplies[net].vias = []
     for row in rows:
-        supplies["vss"].ends.append(row.base)
-        supplies["vdd"].ends.append(row.base + row.height)
-    supplies["vss"].vias = [row.base for row in rows]
-    supplies["vdd"].vias = [row.base + row.height for row in rows]
+        for half, y in ((row.lower, row.base), (row.upper, row.base + row.height)):
+            supplies[half.rail].ends.append(y)
+            if y not in supplies[half.rail].vias:
+                supplies[half.rail].vias.append(y)
     logic.draw_rows(kit, layout, cell, rows, columns, 0.0, right)
     return Drawn(cell, rows, columns, array, origin, edge)
 

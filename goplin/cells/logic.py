@@ -17,7 +17,6 @@ FIRST_TRACK = 0.52      # first track from its rail
 RAIL_HALF   = 0.24
 TAP_HALF    = 0.205
 DEVICE_GAP  = 0.60      # rail centre to the diffusion edge
-ROW_GAP     = 1.20      # n-well tap of one row to the p-tap of the next
 REACH       = 0.16      # track beyond a cut's centre
 COLUMN_HALF = 0.13      # half width of a met2 column
 
@@ -193,17 +192,29 @@ class Row:
     p: Half
     width: float = 0.0
     height: float = 0.0
-    base: float = 0.0   # y of the vss rail
+    base: float = 0.0   # y of the lower rail
+    flipped: bool = False   # p half below, n half above
+
+    @property
+    def lower(self):
+        return self.p if self.flipped else self.n
+
+    @property
+    def upper(self):
+        return self.n if self.flipped else self.p
 
 
-def place_row(kit, layout, units, by_unit, start, rails):
-    """Fingers of the units from x = start, n and p halves aligned at each unit's start."""
+def place_row(kit, layout, units, by_unit, start, rails, flipped=False):
+    """Fingers of the units from x = start, n and p halves aligned at each unit's start.
+
+    The gate pads of each half face the middle of the row."""
     r = kit.rules
-    row = Row(units, Half("nfet", rails["nfet"]), Half("pfet", rails["pfet"]))
+    row = Row(units, Half("nfet", rails["nfet"]), Half("pfet", rails["pfet"]), flipped=flipped)
     cursor = start
     for unit in units:
         ends = []
-        for half, side in ((row.n, "top"), (row.p, "bottom")):
+        for half in (row.n, row.p):
+            side = "top" if half is row.lower else "bottom"
             members = [t for t in by_unit[unit] if t.kind == half.kind]
             x = cursor
             for island in chain(members):
@@ -327,12 +338,14 @@ def pack_tracks(half, columns):
 def row_height(kit, row):
     """Height from the vss rail to the vdd rail that keeps the two halves and the well apart."""
     r = kit.rules
-    wn = max((i[0].transistor.w for i in row.n.islands), default=0.42)
-    wp = max((i[0].transistor.w for i in row.p.islands), default=0.42)
     pad = r["pad_offset"] + r["contact"] / 2 + r["li_end"]
-    n_top = max(FIRST_TRACK + (row.n.count - 1) * TRACK + TRACK_HALF, DEVICE_GAP + wn + pad)
-    p_depth = max(FIRST_TRACK + (row.p.count - 1) * TRACK + TRACK_HALF, DEVICE_GAP + wp + pad)
-    height = max(n_top + 0.40 + p_depth,
+
+    def depth(half):
+        w = max((i[0].transistor.w for i in half.islands), default=0.42)
+        return w, max(FIRST_TRACK + (half.count - 1) * TRACK + TRACK_HALF, DEVICE_GAP + w + pad)
+
+    (wn, n_depth), (wp, p_depth) = depth(row.n), depth(row.p)
+    height = max(n_depth + 0.40 + p_depth,
                  DEVICE_GAP + wn + r["nwell_space"] + r["nwell_enclosure"] + wp + DEVICE_GAP)
     return kit.snap_up(height)
 
@@ -361,7 +374,7 @@ class Canvas:
 
 
 def track_y(row, half, index):
-    if half is row.n:
+    if half is row.lower:
         return row.base + FIRST_TRACK + index * TRACK
     return row.base + row.height - FIRST_TRACK - index * TRACK
 
@@ -371,17 +384,18 @@ def draw_rows(kit, layout, cell, rows, columns, left, right):
     r = kit.rules
     canvas = Canvas(kit, layout, cell)
     c = r["contact"]
+    rails = {}
     for row in rows:
         for half in (row.n, row.p):
             for net, index in half.tracks.items():
                 half.y[net] = track_y(row, half, index)
-            half.y[half.rail] = row.base if half is row.n else row.base + row.height
+            half.y[half.rail] = row.base if half is row.lower else row.base + row.height
 
     for row in rows:
         top = row.base + row.height
         for half in (row.n, row.p):
             w = half.islands[0][0].transistor.w if half.islands else 0.42
-            bottom = row.base + DEVICE_GAP if half is row.n else top - DEVICE_GAP - w
+            bottom = row.base + DEVICE_GAP if half is row.lower else top - DEVICE_GAP - w
 
             # devices
             for island in half.islands:
@@ -402,7 +416,8 @@ def draw_rows(kit, layout, cell, rows, columns, left, right):
                     else:
                         low = high - 0.33
                 canvas.box("li1", x - c / 2, low, x + c / 2, high)
-                canvas.square("mcon", x, y, c / 2)
+                if net != half.rail:
+                    canvas.square("mcon", x, y, c / 2)
 
             # tracks
             for net, (low, high) in half.spans.items():
@@ -417,23 +432,26 @@ def draw_rows(kit, layout, cell, rows, columns, left, right):
                 canvas.box("nsdm" if half is row.n else "psdm", min(xs) - implant, bottom - implant,
                            max(xe) + implant, bottom + w + implant)
 
-        # rails, taps and the well
-        for y, kind in ((row.base, "ptap"), (top, "ntap")):
-            canvas.box("met1", left, y - RAIL_HALF, right, y + RAIL_HALF)
-            bar = kit.tap(layout, kind, db.DBox(left + 0.2, -TAP_HALF, right - 0.2, TAP_HALF),
-                          name=f"{cell.name}_{kind}_{right - left:g}".replace(".", "p"))
-            cell.insert(db.DCellInstArray(bar.cell.cell_index(), db.DTrans(db.DVector(0, y))))
-            taken = [x for half in (row.n, row.p) for x, net, _, _ in half.terminals if net == half.rail
-                     and abs(half.y[net] - y) < 1e-6]
-            x = left + 0.5
-            while x < right - 0.5:
-                if all(abs(x - other) >= 0.36 for other in taken):
-                    canvas.square("mcon", x, y, c / 2)
-                    taken.append(x)
-                x = kit.snap(x + 0.72)
+        # A rail that two rows share is drawn once. Straps to a rail end on its tap's li1, which the
+        # rail's own contacts join to met1.
+        for y, half in ((row.base, row.lower), (top, row.upper)):
+            rails[round(y, 6)] = "ptap" if half is row.n else "ntap"
         wp = row.p.islands[0][0].transistor.w if row.p.islands else 0.42
-        canvas.box("nwell", left, top - DEVICE_GAP - wp - r["nwell_enclosure"], right,
-                   top + TAP_HALF + r["nwell_enclosure"])
+        well = r["nwell_enclosure"]
+        if row.flipped:
+            canvas.box("nwell", left, row.base - TAP_HALF - well, right, row.base + DEVICE_GAP + wp + well)
+        else:
+            canvas.box("nwell", left, top - DEVICE_GAP - wp - well, right, top + TAP_HALF + well)
+
+    for y, kind in sorted(rails.items()):
+        canvas.box("met1", left, y - RAIL_HALF, right, y + RAIL_HALF)
+        bar = kit.tap(layout, kind, db.DBox(left + 0.2, -TAP_HALF, right - 0.2, TAP_HALF),
+                      name=f"{cell.name}_{kind}_{right - left:g}".replace(".", "p"))
+        cell.insert(db.DCellInstArray(bar.cell.cell_index(), db.DTrans(db.DVector(0, y))))
+        x = left + 0.5
+        while x < right - 0.5:
+            canvas.square("mcon", x, y, c / 2)
+            x = kit.snap(x + 0.72)
 
     # columns
     for column in columns:
@@ -468,10 +486,10 @@ def layout_rows(kit, layout, cell, transistors, plan, rails, fixed, top, left, r
         expected = rails["nfet"] if t.kind == "nfet" else rails["pfet"]
         if t.bulk != expected:
             raise KitError(f"{t.name}: body on {t.bulk}, not {expected}")
-    rows = [place_row(kit, layout, units, by_unit, left + 0.6, rails) for units in plan]
+    rows = [place_row(kit, layout, units, by_unit, left + 0.6, rails, k % 2 == 1) for k, units in enumerate(plan)]
     right = max(right or 0.0, kit.snap_up(max(row.width for row in rows) + 0.6))
     for k, row in enumerate(rows):
-        row.p.index, row.n.index = 2 * k, 2 * k + 1
+        row.upper.index, row.lower.index = 2 * k, 2 * k + 1
     columns = assign_columns(kit, rows, fixed, left + 0.3, right - 0.3)
     for row in rows:
         pack_tracks(row.n, columns)
@@ -480,7 +498,7 @@ def layout_rows(kit, layout, cell, transistors, plan, rails, fixed, top, left, r
     y = top
     for row in rows:
         row.base = kit.snap(y - row.height)
-        y = row.base - ROW_GAP
+        y = row.base
     return rows, columns, right
 
 
