@@ -15,7 +15,7 @@ LOADER_PORTS = (["din", "dout", "clk", "we", "re"] + [f"bl{j}" for j in range(8)
                 + [f"wl{i}" for i in range(8)] + ["vdd", "vss"])
 STORE_PORTS  = ["din", "dout", "clk", "we", "re", "vdd", "vss"]
 RAILS        = {"nfet": "vss", "pfet": "vdd"}
-ROW_WIDTH    = 30.0     # units are placed in order until a row reaches this width
+ROW_WIDTH    = 26.0     # units are placed in order until a row reaches this width
 TAIL         = 4.00     # um of units that may pass ROW_WIDTH at the end
 ARRAY_GAP    = 1.50     # array's bottom edge to the loader's top rail
 WORD_COLUMN  = 0.75     # array's vdd strap to the first word-line column

@@ -11,7 +11,7 @@ import klayout.db as db
 
 from ..kits import KitError, Port
 
-TRACK       = 0.46      # track and column pitch
+TRACK       = 0.40      # track and column pitch
 TRACK_HALF  = 0.13      # half height of a met1 track
 FIRST_TRACK = 0.52      # first track from its rail
 RAIL_HALF   = 0.24
