@@ -26,13 +26,14 @@ all: layouts
 # Environment
 # ----------------------------------------------------------------------------
 
-# The package itself is not installed: every command runs from the project root, so a fault
-# planted in a copy of the project is the code that runs there.
+# goplin is installed in setuptools' compat editable mode, which appends the project root to sys.path
+# through a .pth file. `python -m` puts the current folder ahead of it, so a fault copy runs its own
+# modules, and a module missing from the copy fails to import where the default import-hook finder
+# would take it from this checkout.
 $(VENV)/done: pyproject.toml
 	rm -rf $(VENV)
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -c 'import tomllib; print("\n".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))' > $(VENV)/requirements.txt
-	$(PY) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r $(VENV)/requirements.txt
+	$(PY) -m pip install --quiet --disable-pip-version-check --no-cache-dir --editable . --config-settings editable_mode=compat
 	touch $@
 
 venv: $(VENV)/done

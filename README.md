@@ -7,7 +7,7 @@ goplin-cells is a Python layout-primitive library, built on klayout.db and gdstk
 A fresh machine needs two commands, run from the project root.
 
 ```
-make         # creates .venv, builds every layout and prints each cell's area
+make         # creates .venv with goplin installed, builds every layout and prints each cell's area
 make test    # unit tests, the guard-ring rule, and a sign-off run of every configuration
 ```
 
@@ -46,7 +46,35 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 
 The locked specification under `signoff/*.limits.toml` is a copy of the shared lock and is never edited here.
 
-## 4 Sizing study
+## 4 Library use
+
+`make` installs goplin into `.venv` in editable mode, so `.venv/bin/python` imports the library from any folder and runs the checkout's current code. A module run as `python -m goplin.NAME` from the root of a copy of the project is taken from that copy, so the build and the post scripts of a planted fault run the patched modules of the copy that `signoff` makes.
+
+The example below draws the common-centroid diff pair on both kits and writes each to GDS. Widths and lengths are in um, and each device has two fingers.
+
+```python
+import pathlib
+
+import klayout.db as db
+
+from goplin import kits
+from goplin.build import write_gds
+from goplin.primitives.diff_pair import diff_pair
+
+for name in ("sky130", "sg13g2"):
+    kit = kits.load(name)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pair = diff_pair(kit, layout, "nfet", w=1.0, l=1.0, fingers=2,
+                     nets={"a": ("tail", "inp", "outa"), "b": ("tail", "inn", "outb")}, name="diff_pair")
+    write_gds(layout, pair.cell, pathlib.Path(name, "diff_pair.gds"))
+    box = pair.cell.dbbox()
+    print(f"{name:8} {box.width():.3f} x {box.height():.3f} um")
+```
+
+It writes `sky130/diff_pair.gds` and `sg13g2/diff_pair.gds` under the current folder, each with the top cell `diff_pair`. The unit tests run this example in a folder outside the project root.
+
+## 5 Sizing study
 
 The neuron's sizes are chosen by a study under Optuna, run outside CI, one kit at a time. It minimises two objectives, the worst-corner noise at `avg` and the fit error of x² + y² from a population of 16 neurons in three mismatch draws, with every binding row as a constraint at the sign-off corners, and chooses its point from the front of the two. The supply current is also held on every neuron of the three draws, because the corners carry no mismatch.
 
