@@ -61,9 +61,11 @@ check-rings: layouts
 # Generated benches
 # ----------------------------------------------------------------------------
 
-# The array pattern deck and its read schedule are committed; a test compares them with this output.
+# The array pattern deck, the weight-store load deck and their read schedules are committed; tests
+# compare them with this output.
 benches: venv
 	$(PY) benches/weight_sram/make_pattern.py
+	$(PY) benches/tab_row/make_load.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -10,7 +10,7 @@ import tomllib
 import pytest
 
 CONFIGS = ["signoff/tab_neuron_sky130.toml", "signoff/tab_neuron_sg13g2.toml", "signoff/weight_sram_sky130.toml",
-           "signoff/weight_sram_sg13g2.toml"]
+           "signoff/weight_sram_sg13g2.toml", "signoff/tab_row_sky130.toml"]
 PATCHES = sorted(path.name for path in (pathlib.Path(__file__).parent / "faults").glob("*.patch"))
 
 

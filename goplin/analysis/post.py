@@ -7,7 +7,7 @@ import os
 import pathlib
 import sys
 
-from . import pattern, snm, tab_fit
+from . import load, pattern, snm, tab_fit
 from .neuron import STEP_POINTS, SWEEP_POINTS, settling, sigmoid
 from .waveform import AnalysisError, read_columns
 
@@ -32,7 +32,7 @@ def step_figures(folder):
 
 
 BENCHES = {"dc": dc_figures, "step": step_figures, "snm": snm.figures, "pattern": pattern.figures,
-           "population": tab_fit.figures}
+           "population": tab_fit.figures, "load": load.figures}
 
 
 def main(argv=None):
