@@ -257,3 +257,66 @@ def test_the_stage_captures_on_its_schematic_and_a_late_data_edge_is_lost(tmp_pa
     lost = st.simulate(corner, tmp_path / "lost", 1, -1e-9, st.NEVER)
     assert not lost.captured
     assert st.data_to_clock(lost, "setup", "lost") < 0
+
+
+# ----------------------------------------------------------------------------
+# Hand estimate
+# ----------------------------------------------------------------------------
+
+def test_drive_resistance_is_the_mean_over_the_half_swing():
+    assert st.drive_resistance(200e-6, 150e-6, 1.8) == pytest.approx(7500.0)
+    with pytest.raises(AnalysisError, match="not both positive"):
+        st.drive_resistance(200e-6, 0.0, 1.8)
+
+
+def test_the_step_estimate_takes_each_edge_through_its_own_devices():
+    found = st.step_estimate(5e3, 10e3, 2e-15, 4e-15)
+    assert found["rising"] == pytest.approx(39.278e-12, rel=1e-4)
+    assert found["falling"] == pytest.approx(32.347e-12, rel=1e-4)
+    swapped = st.step_estimate(10e3, 5e3, 2e-15, 4e-15)
+    assert (swapped["rising"], swapped["falling"]) == (pytest.approx(found["falling"]), pytest.approx(found["rising"]))
+
+
+def test_the_estimate_adds_the_clock_inverter_and_the_ramps():
+    found = st.estimate(5e3, 10e3, 1e-15, 2e-15, 4e-15, 60e-12)
+    assert found["rising"] == pytest.approx(60.678e-12, rel=1e-4)
+    assert found["falling"] == pytest.approx(57.409e-12, rel=1e-4)
+    with pytest.raises(AnalysisError, match="must be positive"):
+        st.estimate(5e3, 10e3, 1e-15, 2e-15, 4e-15, 0.0)
+
+
+@pytest.mark.parametrize("simulated, holds", [(1.349, True), (1.351, False), (0.651, True), (0.649, False)])
+def test_the_hand_check_just_either_side_of_its_agreement(simulated, holds):
+    assert st.agrees(simulated * 100e-12, 100e-12) is holds
+
+
+def quantities(device, instance, value):
+    return {st._key(quantity, instance, device).lower(): value
+            for quantity in [*st.intrinsic_capacitances(), *st.BRANCH_CAPACITANCES]}
+
+
+def test_a_gate_on_a_merged_node_counts_no_capacitance_between_its_own_terminals():
+    from goplin.netlist import Mos
+    gate = Mos("n0", "nfet", "a0", "selb", "y", "vss", 0.42, 0.15, 1)
+    values = quantities(gate, "xnext", 0.0)
+    values |= {"cdd_xnext_n0": 2e-15, "css_xnext_n0": 3e-15, "cds_xnext_n0": -1e-15, "csd_xnext_n0": -1e-15,
+               "capbd_xnext_n0": 0.5e-15, "capbs_xnext_n0": 0.25e-15}
+    found = {("xnext", "select2", ("a0", "y")): [gate], ("xnext", "select2", ("a0",)): [gate]}
+    merged = st.node_total(values, found, [("xnext", "select2", ("a0", "y"))])
+    alone = st.node_total(values, found, [("xnext", "select2", ("a0",))])
+    assert merged == pytest.approx(3.75e-15)
+    assert alone == pytest.approx(2.5e-15)
+
+
+def test_a_probe_without_a_capacitance_is_refused():
+    from goplin.netlist import Mos
+    gate = Mos("n0", "nfet", "a0", "selb", "y", "vss", 0.42, 0.15, 1)
+    values = quantities(gate, "xnext", 1e-16)
+    del values["cgdo_xnext_n0"]
+    with pytest.raises(AnalysisError, match="printed no cgdo"):
+        st.node_total(values, {("xnext", "select2", ("a0",)): [gate]}, [("xnext", "select2", ("a0",))])
+
+
+def test_a_garbled_probe_print_is_refused():
+    with pytest.raises(AnalysisError, match="not a number"):
+        st.printed_values("n_full = 1.2e-4\nn_half = 1.1e-4x\n", "probe")

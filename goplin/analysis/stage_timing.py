@@ -14,8 +14,10 @@ import time
 
 import numpy as np
 
+from .. import kits
+from ..netlist import read
 from ..sizing import corners as kit_corners
-from .crosscheck import FAILURE
+from .crosscheck import BRANCH_CAPACITANCES, FAILURE, TERMINALS, VALUE, intrinsic_capacitances
 from .waveform import AnalysisError, check_increasing, crossings, read_columns
 
 ROOT       = pathlib.Path(__file__).resolve().parents[2]
@@ -32,6 +34,7 @@ DATA   = "v(d)"
 OUTPUT = "v(q)"
 DRIVER = "v(qprev)"
 LEAST_POINTS = 50
+LN2 = math.log(2)
 
 PUSHOUT = 0.10      # largest clock-to-q rise over the settled value that still counts as a capture
 RAIL    = 0.10      # share of the supply within which a node counts as at its rail
@@ -54,6 +57,20 @@ SWEEP_STEP  = 25e-12
 
 EDGES = ("rising", "falling")
 KINDS = ("setup", "hold")
+
+# hand estimate of clock-to-q: the probe and the nodes of the path, as (instance, cell, node)
+PROBE      = ROOT / "benches" / "tab_row" / "stage_probe.sp"
+# q is lumped with the next stage's input, behind the selector's open gate.
+CLOCK_NODE  = [("xdut", "shift_stage", ("clkb",))]
+SLAVE_NODE  = [("xdut", "shift_stage", ("s1",))]
+OUTPUT_NODE = [("xdut", "shift_stage", ("q",)), ("xnext", "select2", ("a0", "y")), ("xcol", "column", ("q",)),
+               ("xstage", "shift_stage", ("d",))]
+CELLS      = {"shift_stage": 0, "select2": 1, "column": 1}     # schematic of each cell
+DRIVES     = ("n_full", "n_half", "p_full", "p_half")
+HAND_CORNER = "tt"
+AGREEMENT  = 0.35       # largest |simulated / estimate - 1| of the hand check
+RAMP_SHARE = 1 / 6      # share of an input's 10 to 90 percent time added to a gate's step delay
+RC_RAMP    = math.log(9)    # 10 to 90 percent time of an RC node over its time constant
 
 
 class TimingError(RuntimeError):
@@ -377,6 +394,168 @@ def sweep(corner, folder, timing, step=SWEEP_STEP, span=SWEEP_RANGE, clock_edge=
 
 
 # ----------------------------------------------------------------------------
+# Hand estimate
+# ----------------------------------------------------------------------------
+
+def drive_resistance(full, half, vdd):
+    """Mean of V/I over the first half of a swing, from the currents at V_DS = V_DD and V_DD/2."""
+    if not (full > 0 and half > 0):
+        raise AnalysisError(f"drive currents {full:.4g} A and {half:.4g} A are not both positive")
+    return (vdd / full + vdd / 2 / half) / 2
+
+
+def step_estimate(n_resistance, p_resistance, slave, output):
+    """Clock-to-q of both q edges from a clock step at the stage: the master inverter through the
+    slave gate into s1, then the output inverter into q, each ln 2 times its Elmore time constant.
+    The gate's two devices conduct in parallel over the first half of the swing."""
+    if not all(value > 0 for value in (n_resistance, p_resistance, slave, output)):
+        raise AnalysisError("every resistance and capacitance of the estimate must be positive")
+    gate = 1 / (1 / n_resistance + 1 / p_resistance)
+    return {
+        "rising":  LN2 * ((n_resistance + gate) * slave + p_resistance * output),
+        "falling": LN2 * ((p_resistance + gate) * slave + n_resistance * output),
+    }
+
+
+def estimate(n_resistance, p_resistance, clock_node, slave, output, clock_ramp):
+    """Clock-to-q of both q edges from the clock's midpoint at the stage, with the local clock inverter.
+
+    The slave gate's p device and the feedback gate's n device switch with clkb, so the path runs
+    through the clock inverter first. Each of the three gates takes ln 2 RC for a step plus
+    RAMP_SHARE of its input's 10 to 90 percent time, which for an RC node is ln 9 RC."""
+    if not all(value > 0 for value in (n_resistance, p_resistance, clock_node, slave, output, clock_ramp)):
+        raise AnalysisError("every resistance, capacitance and ramp of the estimate must be positive")
+    gate = 1 / (1 / n_resistance + 1 / p_resistance)
+    inverter = n_resistance * clock_node
+    found = {}
+    for edge, master, final in (("rising", n_resistance, p_resistance), ("falling", p_resistance, n_resistance)):
+        transfer = (master + gate) * slave
+        found[edge] = (LN2 * inverter + RAMP_SHARE * clock_ramp
+                       + LN2 * transfer + RAMP_SHARE * RC_RAMP * inverter
+                       + LN2 * final * output + RAMP_SHARE * RC_RAMP * transfer)
+    return found
+
+
+def path_devices():
+    """{(instance, cell, nodes): [Mos]} of the devices with a terminal on each node of the path."""
+    kit = kits.load(KIT)
+    cells = {cell: read(SCHEMATICS[index], cell, kit.models.values())[0] for cell, index in CELLS.items()}
+    return {(instance, cell, nodes): [device for device in cells[cell].values() if on_node(device, nodes)]
+            for instance, cell, nodes in [*CLOCK_NODE, *SLAVE_NODE, *OUTPUT_NODE]}
+
+
+def on_node(device, nodes):
+    """Letters of the terminals of device on any of nodes."""
+    return {letter for letter, field in TERMINALS.items() if getattr(device, field) in nodes}
+
+
+def device_capacitance(values, key, at):
+    """Capacitance that one device adds at the terminals at, moved together, every other terminal held still.
+
+    BSIM4 reports its intrinsic matrix without the overlap and junction capacitances, which are
+    added as branches."""
+    total = sum(values[key(f"c{row}{column}")] for row in at for column in at)
+    for quantity, (first, second) in BRANCH_CAPACITANCES.items():
+        if (first in at) != (second in at):
+            total += values[key(quantity)]
+    return total
+
+
+def _key(quantity, instance, device):
+    return f"{quantity}_{instance}_{device.name}"
+
+
+def probe_deck(corner, level, found):
+    lines = PROBE.read_text().splitlines()
+    if not lines or lines[0].lstrip().startswith(("*", ".")):
+        raise TimingError(f"{PROBE} has no title line")
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(ends) != 1:
+        raise TimingError(f"{PROBE} has {len(ends)} .endc lines, one is needed")
+    prints, seen = [], set()
+    for (instance, _, _), devices in found.items():
+        for device in devices:
+            for quantity in [*intrinsic_capacitances(), *BRANCH_CAPACITANCES]:
+                key = _key(quantity, instance, device)
+                if key not in seen:
+                    seen.add(key)
+                    prints += [f"let {key} = @m.{instance}.x{device.name}.m{device.model}[{quantity}]", f"print {key}"]
+    body = [*lines[1:ends[0]], *prints, *lines[ends[0]:]]
+    return "\n".join([lines[0], *kit_corners.header(KIT, corner), *(f".include {path}" for path in SCHEMATICS),
+                      f".param level={level}", *body]) + "\n"
+
+
+def printed_values(output, where):
+    values = {}
+    for line in output.splitlines():
+        match = VALUE.fullmatch(line)
+        if match:
+            try:
+                values[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise AnalysisError(f"{where}: '{line.strip()}' is not a number") from None
+    return values
+
+
+def node_total(values, found, nodes):
+    """Capacitance of a node of the path, summed over the devices of each instance on it."""
+    total = 0.0
+    for instance, cell, names in nodes:
+        for device in found[instance, cell, names]:
+            missing = [quantity for quantity in [*intrinsic_capacitances(), *BRANCH_CAPACITANCES]
+                       if _key(quantity, instance, device).lower() not in values]
+            if missing:
+                raise AnalysisError(f"the probe printed no {', '.join(missing[:3])} of {instance}.{device.name}")
+            total += device_capacitance(values, lambda quantity: _key(quantity, instance, device).lower(),
+                                        on_node(device, names))
+    return total
+
+
+def hand(folder, clock_ramp, corner=None):
+    """Drive resistances, node capacitances (mean of the two held levels) and both estimates."""
+    corner = corner or corners_named([HAND_CORNER])[0]
+    found = path_devices()
+    nodes = {"clock": CLOCK_NODE, "slave": SLAVE_NODE, "output": OUTPUT_NODE}
+    capacitance = {name: [] for name in nodes}
+    drives = None
+    for level in (0, 1):
+        where = pathlib.Path(folder) / f"probe_level{level}"
+        values = printed_values(run_deck(probe_deck(corner, level, found), where), where)
+        missing = [name for name in DRIVES if name not in values]
+        if missing:
+            raise AnalysisError(f"{where}: the probe printed no {', '.join(missing)}")
+        drives = drives or values
+        for name, node in nodes.items():
+            capacitance[name].append(node_total(values, found, node))
+    n_resistance = drive_resistance(drives["n_full"], drives["n_half"], corner.vdd)
+    p_resistance = drive_resistance(drives["p_full"], drives["p_half"], corner.vdd)
+    mean = {name: sum(values) / len(values) for name, values in capacitance.items()}
+    return {
+        "n_resistance": n_resistance, "p_resistance": p_resistance, "capacitance": mean,
+        "clock_ramp": clock_ramp, "drives": {name: drives[name] for name in DRIVES},
+        "step": step_estimate(n_resistance, p_resistance, mean["slave"], mean["output"]),
+        "estimate": estimate(n_resistance, p_resistance, mean["clock"], mean["slave"], mean["output"], clock_ramp),
+    }
+
+
+def hand_check(folder):
+    """Both estimates beside the settled clock-to-q of both q edges at the typical corner, the
+    clock's ramp at the stage taken from the settled runs."""
+    corner = corners_named([HAND_CORNER])[0]
+    simulated, ramps = {}, []
+    for edge in EDGES:
+        where = pathlib.Path(folder) / "hand" / f"settled_{edge}"
+        capture = simulate(corner, where, int(edge == "rising"), SETTLED_LEAD, NEVER)
+        simulated[edge] = settled_clock_to_q(capture, where)
+        ramps.append(capture.clock_slope)
+    return hand(pathlib.Path(folder) / "hand", sum(ramps) / len(ramps), corner), simulated
+
+
+def agrees(simulated, estimated):
+    return estimated > 0 and abs(simulated / estimated - 1) <= AGREEMENT
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
@@ -417,10 +596,14 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, default=STEPS, help="halvings of each search")
     parser.add_argument("--clock-edge", type=float, default=CLOCK_EDGE, help="ramp of the clock source, s")
     parser.add_argument("--sweep", action="store_true", help="check each search on a fixed grid at the first corner")
+    parser.add_argument("--hand", action="store_true", help="only the hand estimate of clock-to-q beside its simulation")
     arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
     if not 1 <= arguments.workers <= WORKERS:
         print(f"stage_timing: between 1 and {WORKERS} workers", file=sys.stderr)
         return 2
+
+    if arguments.hand:
+        return hand_main(arguments.folder)
 
     try:
         timings = characterise_all(arguments.corners, arguments.folder, arguments.workers, arguments.steps,
@@ -445,6 +628,30 @@ def main(argv=None):
         print(f"stage_timing: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def hand_main(folder):
+    try:
+        found, simulated = hand_check(folder)
+    except (AnalysisError, TimingError, kit_corners.CornerError, OSError) as error:
+        print(f"stage_timing: {error}", file=sys.stderr)
+        return 1
+    drives, capacitance = found["drives"], found["capacitance"]
+    print(f"drive at {HAND_CORNER}: nfet 0.42/0.15 {drives['n_full'] * 1e6:.1f} uA (V_DS = V_DD), "
+          f"{drives['n_half'] * 1e6:.1f} uA (V_DD/2); pfet 0.84/0.15 {drives['p_full'] * 1e6:.1f} uA, "
+          f"{drives['p_half'] * 1e6:.1f} uA")
+    print(f"R_n {found['n_resistance'] / 1e3:.2f} kOhm, R_p {found['p_resistance'] / 1e3:.2f} kOhm, "
+          f"C_clkb {capacitance['clock'] * 1e15:.2f} fF, C_s1 {capacitance['slave'] * 1e15:.2f} fF, "
+          f"C_q {capacitance['output'] * 1e15:.2f} fF, clock 10 to 90 percent {ps(found['clock_ramp'])} ps")
+    holds = True
+    for edge in EDGES:
+        step, estimated = found["step"][edge], found["estimate"][edge]
+        ok = agrees(simulated[edge], estimated)
+        holds &= ok
+        print(f"clock-to-q, q {edge:<8} simulated {ps(simulated[edge]):>7} ps  step estimate {ps(step):>6} ps "
+              f"(ratio {simulated[edge] / step:.3f})  estimate {ps(estimated):>6} ps  ratio "
+              f"{simulated[edge] / estimated:.3f}  within {AGREEMENT:.0%}  {'ok' if ok else 'MISS'}")
+    return 0 if holds else 1
 
 
 if __name__ == "__main__":
