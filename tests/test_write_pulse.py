@@ -226,3 +226,20 @@ def test_the_report_lists_a_failed_case_as_an_error(study):
     case = study.CASES[0]
     text = study.report([(case, (AnalysisError("the word was not shifted in"), 0.0))], study.STEPS)
     assert "ERROR the word was not shifted in" in text
+
+
+def test_one_width_is_reported_for_both_values_and_a_miss_is_seen(study, tmp_path, monkeypatch):
+    def threshold(corner, folder, value, width, load, clock_rise, step, options, bench, schematics):
+        events = {name: 1e-9 for name in study.EVENTS}
+        return study.Write(value == 1, events, 0.5, 0.1)
+    monkeypatch.setattr(study, "simulate", threshold)
+    case = study.CASES[0]
+    found, _ = study.run_width(case, tmp_path, 2e-9)
+    text = study.width_report([(case, (found, 0.0))], 2e-9)
+    assert f"{case.name:<24}     1     yes" in text
+    assert f"{case.name:<24}     0      no" in text
+
+
+def test_a_width_outside_the_search_is_refused(study, capsys):
+    assert study.main(["--cases", "tt_unloaded", "--width", "20e-9"]) == 2
+    assert "a width between" in capsys.readouterr().err

@@ -290,6 +290,16 @@ def corner_named(name):
     return known[name]
 
 
+def run_width(case, folder, width, step=None, options="", bench=STORE, schematics=SCHEMATICS):
+    """Both values written with one pulse, no search."""
+    started = time.monotonic()
+    corner = corner_named(case.corner)
+    found = {value: simulate(corner, pathlib.Path(folder) / case.name / f"width{value}", value, width,
+                             LOADS[case.load], case.clock_rise, step, options, bench, schematics)
+             for value in (1, 0)}
+    return found, time.monotonic() - started
+
+
 def run_case(case, folder, steps=STEPS, step=None, options="", bench=STORE, schematics=SCHEMATICS):
     started = time.monotonic()
     corner = corner_named(case.corner)
@@ -338,6 +348,21 @@ def report(results, steps):
     return "\n".join(lines)
 
 
+def width_report(results, width):
+    lines = [f"{'case':<24} {'value':>5} {'written':>7} " + " ".join(f"{name:>9}" for name in EVENTS) +
+             f" {'split_v':>7} {'other_v':>7}"]
+    for case, (found, _) in results:
+        if isinstance(found, Exception):
+            lines.append(f"{case.name:<24} ERROR {found}")
+            continue
+        for value, write in found.items():
+            lines.append(f"{case.name:<24} {value:>5} {'yes' if write.written else 'no':>7} " +
+                         " ".join(f"{ns(write.events[name]):>9}" for name in EVENTS) +
+                         f" {write.split:>7.3f} {write.other_low:>7.3f}")
+    lines.append(f"one we pulse of {width * 1e9:.3f} ns; edges in ns from the 50 percent point of we rising")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="write_pulse.py", description="Shortest we pulse that writes the sign "
                                      "cell of the weight store through the loader")
@@ -352,6 +377,7 @@ def main(argv=None):
                                        "the path)")
     parser.add_argument("--options", default="", help="more simulator options, as in reltol=1e-2")
     parser.add_argument("--schematics", default=str(SCHEMATICS), help="folder of the five schematics")
+    parser.add_argument("--width", type=float, help="one pulse of this width in s for each case, no search")
     arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
     if not 1 <= arguments.workers <= WORKERS:
         print(f"write_pulse: between 1 and {WORKERS} workers", file=sys.stderr)
@@ -367,8 +393,15 @@ def main(argv=None):
         print("write_pulse: the path bench has no clock, so its cases take the default clock rise", file=sys.stderr)
         return 2
 
+    if arguments.width is not None and not WIDTHS[0] <= arguments.width <= WIDTHS[1]:
+        print(f"write_pulse: a width between {WIDTHS[0]:g} and {WIDTHS[1]:g} s", file=sys.stderr)
+        return 2
+
     def one(case):
         try:
+            if arguments.width is not None:
+                return run_width(case, arguments.folder, arguments.width, arguments.step, arguments.options, bench,
+                                 arguments.schematics)
             return run_case(case, arguments.folder, arguments.steps, arguments.step, arguments.options, bench,
                             arguments.schematics)
         except (AnalysisError, TimingError, kit_corners.CornerError, OSError) as error:
@@ -377,7 +410,10 @@ def main(argv=None):
     started = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         results = list(zip(chosen, pool.map(one, chosen)))
-    print(report(results, arguments.steps))
+    if arguments.width is not None:
+        print(width_report(results, arguments.width))
+    else:
+        print(report(results, arguments.steps))
     print(f"{time.monotonic() - started:.0f} s on {arguments.workers} workers, {bench.name} bench")
     return 1 if any(isinstance(found, Exception) for _, (found, _) in results) else 0
 
