@@ -26,7 +26,7 @@ def ramp(time, start, level_from, level_to):
 
 
 def waveform(path, level=1, q_at=CLOCK + 100e-12, q_end=None, data=(7e-9,), clock=(2e-9, 6e-9, CLOCK),
-             q_start=None, header=None, dip=0.2):
+             q_start=None, header=None):
     """A file as wrdata writes it: the clock, d through its driver, q from the opposite value."""
     time = np.arange(0, 18e-9, STEP)
     clock_wave = np.zeros_like(time)
@@ -42,10 +42,8 @@ def waveform(path, level=1, q_at=CLOCK + 100e-12, q_end=None, data=(7e-9,), cloc
     q = np.full_like(time, start if q_start is None else q_start)
     if q_at is not None:
         q = ramp(time, q_at, q, VDD * level if q_end is None else q_end)
-    master = (1 - data_wave / VDD) * VDD
-    master += (1 if level else -1) * dip * np.exp(-(((time - CLOCK - 60e-12) / 30e-12) ** 2))
-    names = header or ["time", "v(ck)", "v(d)", "v(q)", "v(qprev)", "v(xdut.m2)"]
-    rows = np.column_stack([time, clock_wave, data_wave, q, driver, master])
+    names = header or ["time", "v(ck)", "v(d)", "v(q)", "v(qprev)"]
+    rows = np.column_stack([time, clock_wave, data_wave, q, driver])
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows))
     return path
 
@@ -58,8 +56,7 @@ def timing(setup, hold, clock_to_q=None, select=None):
     searches = {("setup", edge): search("setup", edge, value) for edge, value in zip(st.EDGES, setup)}
     searches |= {("hold", edge): search("hold", edge, value) for edge, value in zip(st.EDGES, hold)}
     return st.Timing("tt", dict(zip(st.EDGES, clock_to_q or (100e-12, 100e-12))),
-                     dict(zip(st.EDGES, select or (30e-12, 30e-12))), {"rising": 0.2, "falling": 0.2}, 180e-12,
-                     searches, 58, 1.0)
+                     dict(zip(st.EDGES, select or (30e-12, 30e-12))), 180e-12, searches, 58, 1.0)
 
 
 # ----------------------------------------------------------------------------
@@ -74,7 +71,6 @@ def test_capture_of_a_rising_edge(tmp_path):
     assert capture.directions == ("rising",)
     assert capture.select == pytest.approx(30e-12, abs=1e-13)
     assert capture.clock_slope == pytest.approx(0.8 * EDGE, abs=2e-13)
-    assert capture.master_dip == pytest.approx(0.2, abs=1e-3)
 
 
 def test_capture_of_a_falling_edge_with_a_departing_edge(tmp_path):
@@ -127,7 +123,7 @@ def test_a_garbled_waveform_is_refused(tmp_path):
 
 
 def test_a_waveform_without_q_is_refused(tmp_path):
-    path = waveform(tmp_path / "run.dat", header=["time", "v(ck)", "v(d)", "v(qb)", "v(qprev)", "v(xdut.m2)"])
+    path = waveform(tmp_path / "run.dat", header=["time", "v(ck)", "v(d)", "v(qb)", "v(qprev)"])
     with pytest.raises(AnalysisError, match=r"no column v\(q\)"):
         st.read_capture(path, 1, VDD)
 

@@ -58,7 +58,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata stage.dat v(ck) v(d) v(q) v(qprev) v(xdut.m2)
+wrdata stage.dat v(ck) v(d) v(q) v(qprev)
 .endc
 
 .end

@@ -33,7 +33,6 @@ CLOCK  = "v(ck)"
 DATA   = "v(d)"
 OUTPUT = "v(q)"
 DRIVER = "v(qprev)"
-MASTER = "v(xdut.m2)"
 LEAST_POINTS = 50
 LN2 = math.log(2)
 
@@ -87,7 +86,6 @@ class Capture:
     clock_to_q: float   # s, nan unless captured
     select: float       # s, driver output to d, first data edge
     clock_slope: float  # s, 10 to 90 percent of the measured clock edge
-    master_dip: float   # V, largest move of the master's output from the start of the measured edge
 
 
 @dataclasses.dataclass(frozen=True)
@@ -105,7 +103,6 @@ class Timing:
     corner: str
     clock_to_q: dict    # q edge: s
     select: dict        # d edge: s
-    master_dip: dict    # q edge: V, in the settled runs
     clock_slope: float
     searches: dict      # (kind, edge): Search
     runs: int
@@ -135,9 +132,8 @@ def read_capture(path, level, vdd):
     """The measured edge of one run; level is the value that the edge should capture."""
     if level not in (0, 1):
         raise AnalysisError(f"level {level} is neither 0 nor 1")
-    columns = read_columns(path, [TIME, CLOCK, DATA, OUTPUT, DRIVER, MASTER], LEAST_POINTS)
-    time_, clock, data, output, driver, master = (columns[name]
-                                                  for name in (TIME, CLOCK, DATA, OUTPUT, DRIVER, MASTER))
+    columns = read_columns(path, [TIME, CLOCK, DATA, OUTPUT, DRIVER], LEAST_POINTS)
+    time_, clock, data, output, driver = (columns[name] for name in (TIME, CLOCK, DATA, OUTPUT, DRIVER))
     check_increasing(time_, f"{path}: time")
     half, band = vdd / 2, RAIL * vdd
 
@@ -149,11 +145,6 @@ def read_capture(path, level, vdd):
         raise AnalysisError(f"{path}: the clock crosses mid-supply {len(edges)} times, 3 are needed")
     measured = float(edges[2])
     slope = _ramp(time_, clock, vdd, measured, path)
-
-    # the slave's input draws on the master's output as it opens
-    begin = [x for x in crossings(time_, clock, RAIL * vdd) if x <= measured][-1]
-    start = float(np.interp(begin, time_, master))
-    dip = float(np.max(np.abs(master[time_ >= begin] - start)))
 
     # q from the opposite value
     before = float(np.interp(measured, time_, output))
@@ -174,7 +165,7 @@ def read_capture(path, level, vdd):
         raise AnalysisError(f"{path}: the driver crosses mid-supply {len(driver_times)} times and d "
                             f"{len(data_times)} times")
     return Capture(measured, tuple(float(x) for x in data_times), tuple(directions), bool(captured),
-                   float(clock_to_q), float(data_times[0] - driver_times[0]), float(slope), dip)
+                   float(clock_to_q), float(data_times[0] - driver_times[0]), float(slope))
 
 
 def _ramp(time_, values, vdd, middle, path):
@@ -305,7 +296,7 @@ def characterise(corner, folder, steps=STEPS, clock_edge=CLOCK_EDGE):
     runs = 0
 
     # settled runs
-    settled, selects, dips, slopes = {}, {}, {}, []
+    settled, selects, slopes = {}, {}, []
     for edge in EDGES:
         level = int(edge == "rising")
         where = folder / f"settled_{edge}"
@@ -315,7 +306,6 @@ def characterise(corner, folder, steps=STEPS, clock_edge=CLOCK_EDGE):
         if capture.directions[0] != edge:
             raise AnalysisError(f"{where}: d moves {capture.directions[0]}, the run wants it {edge}")
         selects[edge] = capture.select
-        dips[edge] = capture.master_dip
         slopes.append(capture.clock_slope)
 
     # searches
@@ -342,7 +332,7 @@ def characterise(corner, folder, steps=STEPS, clock_edge=CLOCK_EDGE):
                                           data_to_clock(bad, kind, bad_where),
                                           abs(bounds[1] - bounds[0]) / 2 ** steps, count_runs)
 
-    return Timing(corner.name, settled, selects, dips, max(slopes), searches, runs, time.monotonic() - started)
+    return Timing(corner.name, settled, selects, max(slopes), searches, runs, time.monotonic() - started)
 
 
 def corners_named(names):
@@ -575,16 +565,14 @@ def ps(value):
 
 def table(timings, skew=0.0):
     lines = [f"{'corner':<8} {'setup_r':>8} {'setup_f':>8} {'hold_r':>8} {'hold_f':>8} {'cq_r':>8} {'cq_f':>8} "
-             f"{'sel_r':>7} {'sel_f':>7} {'ck_10_90':>8} {'margin':>7} {'dip_r':>6} {'dip_f':>6} {'runs':>5} "
-             f"{'s':>6}"]
+             f"{'sel_r':>7} {'sel_f':>7} {'ck_10_90':>8} {'margin':>7} {'runs':>5} {'s':>6}"]
     for timing in timings:
         values = [timing.searches[kind, edge].value for kind in KINDS for edge in EDGES]
         values += [timing.clock_to_q[edge] for edge in EDGES]
         lines.append(f"{timing.corner:<8} " + " ".join(f"{ps(value):>8}" for value in values) +
                      f" {ps(timing.select['rising']):>7} {ps(timing.select['falling']):>7}"
-                     f" {ps(timing.clock_slope):>8} {ps(timing.hold_margin(skew)[1]):>7}"
-                     f" {timing.master_dip['rising'] * 1e3:>6.0f} {timing.master_dip['falling'] * 1e3:>6.0f}"
-                     f" {timing.runs:>5} {timing.seconds:>6.0f}")
+                     f" {ps(timing.clock_slope):>8} {ps(timing.hold_margin(skew)[1]):>7} {timing.runs:>5}"
+                     f" {timing.seconds:>6.0f}")
     lines.append("")
     lines.append(f"{'corner':<8} {'setup':>8} {'edge':<8} {'hold':>8} {'edge':<8} {'clk_to_q':>8} {'edge':<8} "
                  f"{'resolution':>10}")
@@ -595,8 +583,7 @@ def table(timings, skew=0.0):
         resolution = max(search.resolution for search in timing.searches.values())
         lines.append(f"{timing.corner:<8} {ps(setup):>8} {setup_edge:<8} {ps(hold):>8} {hold_edge:<8} "
                      f"{ps(clock_to_q):>8} {q_edge:<8} {ps(resolution):>10}")
-    lines.append("times in ps; setup and hold named by the data edge, clock-to-q by the q edge; dip is the master "
-                 "output's largest move in mV as the slave opens, in the settled runs")
+    lines.append("times in ps; setup and hold named by the data edge, clock-to-q by the q edge")
     return "\n".join(lines)
 
 
