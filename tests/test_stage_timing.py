@@ -103,6 +103,12 @@ def test_a_q_that_ends_near_mid_supply_is_not_captured(tmp_path):
         st.settled_clock_to_q(capture, "run")
 
 
+@pytest.mark.parametrize("share, captured", [(0.099, True), (0.101, False)])
+def test_a_q_just_either_side_of_its_rail_band(tmp_path, share, captured):
+    capture = st.read_capture(waveform(tmp_path / "run.dat", q_end=VDD * (1 - share)), 1, VDD)
+    assert capture.captured is captured
+
+
 def test_a_q_that_does_not_start_at_the_opposite_value_is_refused(tmp_path):
     with pytest.raises(AnalysisError, match="not at"):
         st.read_capture(waveform(tmp_path / "run.dat", q_start=0.9), 1, VDD)
