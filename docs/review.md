@@ -2,7 +2,7 @@
 
 ## 1 Coverage
 
-Each finding of the design review of the architecture (R1 to R12), of its second review, of the weight store and the TAB study (R13 to R17), of its review of the landed neuron and weight store (R18 and R19) of its review of the later blocks (R20 to R24) and of the review of the landed population study (R35) is listed below beside the test or run in the project that covers it. A finding whose part of the design is not built yet says so, and names the part that will cover it.
+Each finding of the design review of the architecture (R1 to R12), of its second review, of the weight store and the TAB study (R13 to R17), of its review of the landed neuron and weight store (R18 and R19) of its review of the later blocks (R20 to R24), of the reviews of the TAB row's plan (R28 to R34; R23 and R25 to R27 belong to the output weight block, which is not built yet) and of the review of the landed population study (R35) is listed below beside the test or run in the project that covers it. A finding whose part of the design is not built yet says so, and names the part that will cover it.
 
 | id | finding | covered by | state |
 |---|---|---|---|
@@ -27,9 +27,15 @@ Each finding of the design review of the architecture (R1 to R12), of its second
 | R19 | The pattern test has no planted fault that breaks storage | The faults cell_stuck and wordline_bridge of `signoff/weight_sram_sky130.toml` and `signoff/weight_sram_sg13g2.toml` (`tests/faults/cell_stuck.patch`, `tests/faults/wordline_bridge.patch` and their `_sg13g2` twins) change the array schematic and the array generator alike, so lvs still matches, and each must fail spec:pattern_errors. cell_stuck draws the bitcell of row 2, column 5 with its left gate line on vdd, which holds q at 0. On SKY130 the pull-down's gate has no room for a contact of its own within the cell's pitch, so the left pull-up is gated by vdd with it, and SG13G2 plants the same fault. wordline_bridge joins the word line of row 4 to that of row 3 beside the array and moves the port wl4 to a stub that joins nothing. On the extracted faulted arrays, `signoff sim CONFIG pattern --corner C -j 1` read 4 of 512 bits wrong for the stuck cell and 64 for the bridge at each of the five corners on both kits, and the sign-off runs of both configurations catch both faults (section 3). With the faulted layout and the clean schematic lvs fails, which was run for the SKY130 bridge and the SG13G2 stuck cell. access_stronger stays a listed miss on both kits (section 2). | covered on both kits |
 | R20 | The P-type neuron's current rows read the wrong pin | The P-type neuron and its benches are not built yet; they stand in `signoff/pending` under later blocks. | not yet covered |
 | R21 | No SG13G2 trial can be feasible at the study's fast and hot corner | `goplin/sizing/study.py` holds the constraints at the five sign-off corners alone, simulates the crossings, ranks a feasible trial that also meets them ahead, takes the front of noise and fit error over the trials that meet every corner where any does and over the feasible trials otherwise, and lists the chosen point's misses there. `tests/test_sizing.py` checks that a miss at a crossing alone leaves a trial feasible, that the constraints are the sign-off violations, that a trial meeting the crossings ranks ahead in either storage order, that the report names a crossing miss, and that a trial without a sign-off corner is refused. | covered |
-| R22 | A latch chain's static current at an operating point is the solver's starting state | The TAB row and its latch chain are not built yet; they stand in `signoff/pending` as later:tab_row. | not yet covered |
+| R22 | A latch chain's static current at an operating point is the solver's starting state | The weight store's load bench (`benches/tab_row/load.sp`) writes all eight words before its first read and compares only bits read back after their own capture edge, so the power-up contents of the chain and the array are never counted. No test checks that ordering on its own. The row's operating point with node sets (row_dc) is not built yet and stands in `signoff/pending` as tab_row_sky130:spec:static_current. | covered for the load test, row_dc not yet built |
 | R23 | The OWB's monotonicity rows cannot fail at the corners and cannot pass under mismatch | The output weight block is not built yet; it belongs to the TAB row, later:tab_row in `signoff/pending`. | not yet covered |
-| R24 | The 16x16 array and the row break the 2-core budget | The 16x16 array and the row are not built yet (later:sram_array_16x16 and later:tab_row in `signoff/pending`). Section 3 gives today's CI times. | not yet covered |
+| R24 | The 16x16 array and the row break the 2-core budget | `signoff/tab_row_sky130.toml` runs the load bench at tt, ss_cold and ff_hot only, with the reason in the limits file, and both loader faults run at the same three corners. On the extracted store one corner took 218 to 231 s on one thread at a load average of about 6, so the configuration's nine load runs do not fit its 10-minute share on two cores; the CI times are in section 3. The 16x16 array and the row are not built yet (later:sram_array_16x16 and the tab_row_sky130 rows in `signoff/pending`). | covered for the weight store, over its share |
+| R28 | The row's load row could not fail, and the transient rows broke the budget | `load_coverage` (at least 256 bits) stands beside `load_errors` for the weight store, and the post script (`goplin/analysis/load.py`) counts every scheduled bit, so a bench that compares nothing reads 0 bits and fails; `tests/test_load_bench.py` holds a missing and a truncated waveform and a garbled line, which must fail. The store's load is judged at tt, ss_cold and ff_hot. The row's own load and its row_dc are not built yet (tab_row_sky130:spec:row_load_errors, row_load_coverage and static_current in `signoff/pending`). | covered for the weight store |
+| R30 | The row left the signed-off weight store unused | The cell `weight_store` (`goplin/cells/loader.py`) places the loader (`schematics/sky130/loader.spice`, an 11-stage chain of three address and eight data stages, write drivers, precharge of both lines, sense inverters and a 3-to-8 decoder) below the signed-off 8x8 array and joins them by the array's own bit-line, word-line and supply columns. `signoff run signoff/tab_row_sky130.toml` passes drc, lvs and pex on it and meets load_errors (0) and load_coverage (256) at tt, ss_cold and ff_hot on the extracted store, and the faults stage_transparent and decoder_alias are caught (datasheet, sections 4 and 7). | covered on SKY130 |
+| R31 | The read's capture edge moves the word line | While `re` is high each address stage's selector takes its own output (xmx8 to xmx10 in `schematics/sky130/loader.spice`), so the address and the open word line hold through the capture edge. The load bench reads every word in two orders on the extracted store with 0 errors at the three corners, where a moving word line would copy one word into another. | covered |
+| R32 | Eight precharge devices leave half the bit lines floating | Both lines of every pair are precharged (xprl and xprr of each column, sixteen devices) while `we` and `re` are low. During a write the undriven line of the pair is still released and is pulled to about 0 V by the cell's low node, and the precharge returns 0.1 ns before the word line falls; both are recorded in the datasheet, section 6, as open findings. | covered between operations, two findings open |
+| R33 | A load test that reads each word once passes a read that overwrites another word | The load bench reads every word twice, in the orders 0 to 7 and 7 to 0, before the inverse pattern, and both passes count in bits_checked (256). `tests/test_load_bench.py` holds a word correct on the first read and wrong on the second, and checks that every word is read again after every other word's read. decoder_alias, which makes word 5 a copy of word 4, reads 16 bits wrong at each corner. | covered |
+| R34 | The write-pulse probe under-loads the sign bit | `benches/tab_row/write_pulse.py` writes the sign cell through the loader with 75 and 114 fF on each of its storage nodes and finds 5.713 ns at ss_cold with 114 fF (shift-stage note, section 8). The load bench states a 12 ns `we` pulse, more than twice that. | covered |
 | R35 | The supply row holds at every corner but not in every mismatch sample | Each neuron's reference diode is drawn as four units of the copy's own size, two in parallel over two (xmb1 to xmb4 on the middle net `nbm` in `schematics/KIT/tab_neuron.spice`, on SG13G2 under the stacked cascode), common-centroid among the copies in the tail group with a dummy at each row end (`goplin/primitives/current_mirror.py`, checked by `tests/test_primitives.py` and `tests/test_tab_neuron.py`). Over 100 samples at tt with seed 7331 on the extracted cells (`signoff sim signoff/tab_neuron_KIT.toml dc --corner tt --samples 100 --seed 7331`) the supply reads 14.99 to 28.44 nA on SKY130 and 15.62 to 26.45 nA on SG13G2, none over 30 nA, against 12.90 to 35.07 and 12.35 to 34.15 nA with the single diode. Both sign-offs now meet the stretch row supply_current_mismatch (largest of 30 samples 25.16 and 27.14 nA) and end with SIGNOFF PASS. The sizing study holds the supply on every neuron of its three population draws as a constraint with the supply row's margin (`goplin/sizing/trial.py`, `tests/test_sizing.py`), the population bench prints the largest supply of each draw, and the short CI study's trial tables carry it. The hand notes (TAB hidden neuron, hand calculation, section 12 on SKY130 and section 14 on SG13G2) give the ratio of the copies at the corners, which moves by -4 percent on SKY130 and +1 to +8 percent on SG13G2, and the spreads before and after. | covered on both kits |
 
 ## 2 Listed misses
@@ -44,6 +50,9 @@ The cases below fail and stay in the project as listed misses.
 | the population of the SKY130 sizing study, on the schematic | The schematic's fit errors are optimistic against the extracted netlist's (0.454, 0.395 and 0.491 against 0.463, 0.476 and 0.472 at the chosen point) | Each two-finger device of the SKY130 schematic is one instance with m = 2, so it draws the mismatch of one finger, about 1.4 times the spread of two fingers that the extracted netlist draws apart. SG13G2 scales the mismatch by m. Found by a probe of the diversity study, and no CI case holds it. |
 | a probe of the pattern test with access devices at 3.36 um and pull-ups at 0.25 um, run once outside CI on the schematic array | No bit error at any corner, with 20 fF or 300 fF of bit-line load, although the read SNM reads 0 mV at tt, ff_hot and sf_cold | A symmetric cell falls back to its data when the bit line on its 0 side discharges first, so the pattern test sees a read flip only when the flip outruns the discharge. Read stability is covered by the noise-margin rows under mismatch. No CI case holds this probe. |
 | `tests/test_tab_neuron.py::test_cascoded_schematic_carries_a_mim_that_fits_over_its_groups` (strict xfail) | The SG13G2 MIM stands 0.32 um above the device groups and sets the cell's height | The stacked reference diode of finding R35 widens the tail level by 3 um, so the sigmoid group stands beside the load and the groups end lower than the MIM that the study sized over the earlier arrangement. The cell measures 28.695 × 17.30 um (496.42 um²) against the limit of 600 um². An arrangement with the pairs on two levels keeps the MIM within the groups at 593.70 um². The case stays as written until the study is run on the new arrangement. |
+| the run time of `signoff/tab_row_sky130.toml` on two cores | The configuration does not fit its 10-minute share | Its nine extracted load runs (three corners and two faults at three corners each) take about 220 s each on one thread, so they alone need about 17 minutes on two cores. Looser solver tolerances halve the time but read bits wrong that a run at trtol=1 reads right (datasheet of the weight store, section 4) |
+| the weight store's write path, probed outside CI on the schematic | The undriven bit line of a written pair is pulled to about 0 V during the write, and the precharge returns 0.1 ns before the word line falls | The loaded sign cell then needs 5.71 ns of `we` at ss_cold; a driver of four fingers and a pull-up on the undriven line bring it to 2.40 ns in a probe (shift-stage note, section 8.4). The load bench holds 12 ns, and the circuit is not changed yet |
+| the load bench with the clock's input edge at 2, 4 and 8 ns at every corner | Not run | Only the stage was run with slow input ramps (shift-stage note, section 7); a store deck at a 5 ns step lost the shifted word with 4 and 8 ns ramps at ss_cold, which the same deck at a 20 ps step did not, so the store-level study waits for solver settings checked at those edges |
 
 Before the weight store, no case was listed as a miss. The one-pole time-constant comparison of `tests/test_crosscheck.py` was an expected failure while no capacitor sat at `avg`, because the mirror pole at `n1` was slower than the averaging pole. With the MIM of the sizing study the averaging pole dominates, the comparison reads 0.986 at tt on SKY130, and the case now passes as an ordinary test.
 
