@@ -11,7 +11,7 @@ make         # creates .venv with goplin installed, builds every layout and prin
 make test    # unit tests, the guard-ring rule, and a sign-off run of every configuration
 ```
 
-`make benches` regenerates the weight store's pattern deck and read schedule, which are committed. `make test` ends by printing the open items of `signoff/pending`, and it fails when any sign-off run fails. `.ci/run` installs what the project uses and calls `make test`.
+`make benches` regenerates the weight store's pattern deck, the loaded store's load deck and their read schedules, which are committed. `make test` ends by printing the open items of `signoff/pending`, and it fails when any sign-off run fails. `.ci/run` installs what the project uses and calls `make test`.
 
 ## 2 Tools
 
