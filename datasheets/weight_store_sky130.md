@@ -8,7 +8,7 @@ The stage is a static master-slave flip-flop of transmission gates with its own 
 
 The layout is drawn by the library's logic rows (`goplin/cells/logic.py`) from the flattened schematic: every unit's fingers on shared diffusion in an n row and a p row between rails that mirrored rows share, each net on a packed met1 track joined across rows by met2 columns, and the array's bit lines, word lines and supply straps on fixed columns. No kit standard cell is placed or copied. A change of the schematic is therefore drawn as it stands, which the two planted faults use.
 
-All figures are from the extracted netlists of `signoff run signoff/tab_row_sky130.toml -j 2` on the working tree of commit a2a12da with the load bench of commit cadce2a at a 10 ns `we` pulse (run in a scratch clone, ended SIGNOFF OPEN on the unbuilt rows of the row alone), unless another run is named.
+All figures are from the extracted netlists of the sign-off run `signoff run signoff/tab_row_sky130.toml -j 3` that `.ci/run` made on a clean clone of commit 3a56a4e (last line SIGNOFF OPEN, on the unbuilt rows of the output weight block and the row alone), unless another run is named.
 
 ## 2 Ports
 
@@ -45,7 +45,7 @@ The binding rows of the weight store are given below. The load bench (`benches/t
 
 The deck keeps ngspice's default tolerances with KLU and device bypass. With reltol at 3e-3 or 1e-2 the extracted store read 2 to 12 bits wrong at ss_cold, and a probe of such a run showed the slave of data stage 7 flipping with its clock low and both of its gates off. The same event in a run at the default tolerance moved no slave by more than 52 mV. The deck's options read 0 errors at all three corners, as do runs with trtol=1, and the `dout` edges of the two agree within 75 ps at ff_hot.
 
-Each corner took 218 to 231 s on one thread with three runs side by side on this machine at a load average of about 6, and 362 to 457 s at a load average of about 7 in the sign-off run. The load bench is the longest item of the configuration. With its three corners and both planted faults at three corners each it is nine such runs.
+In that run each corner took 257 s (tt), 246 s (ss_cold) and 258 s (ff_hot) on one thread, three side by side. The load bench is the longest item of the configuration. With its three corners and both planted faults at three corners each it is nine such runs, 260 s for the rows and 818 s for the faults on three cores.
 
 ## 5 Shift stage
 

@@ -29,7 +29,7 @@ Each finding of the design review of the architecture (R1 to R12), of its second
 | R21 | No SG13G2 trial can be feasible at the study's fast and hot corner | `goplin/sizing/study.py` holds the constraints at the five sign-off corners alone, simulates the crossings, ranks a feasible trial that also meets them ahead, takes the front of noise and fit error over the trials that meet every corner where any does and over the feasible trials otherwise, and lists the chosen point's misses there. `tests/test_sizing.py` checks that a miss at a crossing alone leaves a trial feasible, that the constraints are the sign-off violations, that a trial meeting the crossings ranks ahead in either storage order, that the report names a crossing miss, and that a trial without a sign-off corner is refused. | covered |
 | R22 | A latch chain's static current at an operating point is the solver's starting state | The weight store's load bench (`benches/tab_row/load.sp`) writes all eight words before its first read and compares only bits read back after their own capture edge, so the power-up contents of the chain and the array are never counted. No test checks that ordering on its own. The row's operating point with node sets (row_dc) is not built yet and stands in `signoff/pending` as tab_row_sky130:spec:static_current. | covered for the load test, row_dc not yet built |
 | R23 | The OWB's monotonicity rows cannot fail at the corners and cannot pass under mismatch | The output weight block is not built yet; it belongs to the TAB row, later:tab_row in `signoff/pending`. | not yet covered |
-| R24 | The 16x16 array and the row break the 2-core budget | `signoff/tab_row_sky130.toml` runs the load bench at tt, ss_cold and ff_hot only, with the reason in the limits file, and both loader faults run at the same three corners. On the extracted store one corner took 218 to 231 s on one thread at a load average of about 6, so the configuration's nine load runs do not fit its 10-minute share on two cores; the CI times are in section 3. The 16x16 array and the row are not built yet (later:sram_array_16x16 and the tab_row_sky130 rows in `signoff/pending`). | covered for the weight store, over its share |
+| R24 | The 16x16 array and the row break the 2-core budget | `signoff/tab_row_sky130.toml` runs the load bench at tt, ss_cold and ff_hot only, with the reason in the limits file, and both loader faults run at the same three corners. In `taskset -c 0,1 .ci/run` on a clean clone of commit 3a56a4e the configuration took 21 min 49 s (514 s for the rows, 794 s for the faults), so its nine load runs do not fit its 10-minute share on two cores; the CI times are in section 3. The 16x16 array and the row are not built yet (later:sram_array_16x16 and the tab_row_sky130 rows in `signoff/pending`). | covered for the weight store, over its share |
 | R28 | The row's load row could not fail, and the transient rows broke the budget | `load_coverage` (at least 256 bits) stands beside `load_errors` for the weight store, and the post script (`goplin/analysis/load.py`) counts every scheduled bit, so a bench that compares nothing reads 0 bits and fails; `tests/test_load_bench.py` holds a missing and a truncated waveform and a garbled line, which must fail. The store's load is judged at tt, ss_cold and ff_hot. The row's own load and its row_dc are not built yet (tab_row_sky130:spec:row_load_errors, row_load_coverage and static_current in `signoff/pending`). | covered for the weight store |
 | R30 | The row left the signed-off weight store unused | The cell `weight_store` (`goplin/cells/loader.py`) places the loader (`schematics/sky130/loader.spice`, an 11-stage chain of three address and eight data stages, write drivers, precharge of both lines, sense inverters and a 3-to-8 decoder) below the signed-off 8x8 array and joins them by the array's own bit-line, word-line and supply columns. `signoff run signoff/tab_row_sky130.toml` passes drc, lvs and pex on it and meets load_errors (0) and load_coverage (256) at tt, ss_cold and ff_hot on the extracted store, and the faults stage_transparent and decoder_alias are caught (datasheet, sections 4 and 7). | covered on SKY130 |
 | R31 | The read's capture edge moves the word line | While `re` is high each address stage's selector takes its own output (xmx8 to xmx10 in `schematics/sky130/loader.spice`), so the address and the open word line hold through the capture edge. The load bench reads every word in two orders on the extracted store with 0 errors at the three corners, where a moving word line would copy one word into another. | covered |
@@ -50,7 +50,7 @@ The cases below fail and stay in the project as listed misses.
 | the population of the SKY130 sizing study, on the schematic | The schematic's fit errors are optimistic against the extracted netlist's (0.454, 0.395 and 0.491 against 0.463, 0.476 and 0.472 at the chosen point) | Each two-finger device of the SKY130 schematic is one instance with m = 2, so it draws the mismatch of one finger, about 1.4 times the spread of two fingers that the extracted netlist draws apart. SG13G2 scales the mismatch by m. Found by a probe of the diversity study, and no CI case holds it. |
 | a probe of the pattern test with access devices at 3.36 um and pull-ups at 0.25 um, run once outside CI on the schematic array | No bit error at any corner, with 20 fF or 300 fF of bit-line load, although the read SNM reads 0 mV at tt, ff_hot and sf_cold | A symmetric cell falls back to its data when the bit line on its 0 side discharges first, so the pattern test sees a read flip only when the flip outruns the discharge. Read stability is covered by the noise-margin rows under mismatch. No CI case holds this probe. |
 | `tests/test_tab_neuron.py::test_cascoded_schematic_carries_a_mim_that_fits_over_its_groups` (strict xfail) | The SG13G2 MIM stands 0.32 um above the device groups and sets the cell's height | The stacked reference diode of finding R35 widens the tail level by 3 um, so the sigmoid group stands beside the load and the groups end lower than the MIM that the study sized over the earlier arrangement. The cell measures 28.695 × 17.30 um (496.42 um²) against the limit of 600 um². An arrangement with the pairs on two levels keeps the MIM within the groups at 593.70 um². The case stays as written until the study is run on the new arrangement. |
-| the run time of `signoff/tab_row_sky130.toml` on two cores | The configuration does not fit its 10-minute share | Its nine extracted load runs (three corners and two faults at three corners each) take about 220 s each on one thread, so they alone need about 17 minutes on two cores. Looser solver tolerances halve the time but read bits wrong that a run at trtol=1 reads right (datasheet of the weight store, section 4) |
+| the run time of `signoff/tab_row_sky130.toml` on two cores | The configuration does not fit its 10-minute share | Its nine extracted load runs (three corners and two faults at three corners each) take about 250 s each on one thread, and the configuration took 21 min 49 s under `taskset -c 0,1`. Looser solver tolerances halve the time but read bits wrong that a run at trtol=1 reads right (datasheet of the weight store, section 4) |
 | the weight store's write path, probed outside CI on the schematic | The undriven bit line of a written pair is pulled to about 0 V during the write, and the precharge returns 0.1 ns before the word line falls | The loaded sign cell then needs 5.71 ns of `we` at ss_cold; a driver of four fingers and a pull-up on the undriven line bring it to 2.40 ns in a probe (shift-stage note, section 8.4). The load bench holds 12 ns, and the circuit is not changed yet |
 | the load bench with the clock's input edge at 2, 4 and 8 ns at every corner | Not run | Only the stage was run with slow input ramps (shift-stage note, section 7); a store deck at a 5 ns step lost the shifted word with 4 and 8 ns ramps at ss_cold, which the same deck at a 20 ps step did not, so the store-level study waits for solver settings checked at those edges |
 
@@ -58,9 +58,11 @@ Before the weight store, no case was listed as a miss. The one-pole time-constan
 
 ## 3 Runs
 
-The CI times below were taken on this project's machine with `.ci/run` on two clean clones of commit b62fcf0, each with an empty HOME, including the creation of the Python environment from the pip cache that `.ci/run` keeps under TMPDIR. The runs were made one after the other, the first on all eight cores and the second under `taskset -c 0,1`. Each run took six configurations through sign-off. primitives_sky130, tab_neuron_sky130, primitives_sg13g2 and tab_neuron_sg13g2 ended with SIGNOFF PASS, both neurons with the stretch row supply_current_mismatch met, and weight_sram_sky130 and weight_sram_sg13g2 with SIGNOFF OPEN, each on its one open fault, access_stronger. The unit tests (866 passed, 2 listed misses) took 262 s of the 8-core run and 260 s of the 2-core run. In the 2-core run the spec check of tab_neuron_sky130, with three population draws on the extracted netlist, took 386 s, and the fault checks of the weight stores took 256 s (SKY130) and 349 s (SG13G2).
+The CI times below were taken on this project's machine with `.ci/run` on two clean clones of commit 3a56a4e, each with an empty HOME, including the creation of the Python environment. The two runs were made at the same time, one under `taskset -c 2-7` and the other under `taskset -c 0,1`, so no run had all eight cores. Each run took seven configurations through sign-off, and both ended with exit 0.
 
 | run | cores | wall time |
 |---|---|---|
-| `.ci/run` | 8 | 11 min 30 s |
-| `taskset -c 0,1 .ci/run` | 2 | 26 min 50 s |
+| `taskset -c 2-7 .ci/run` | 6 | 24 min 2 s |
+| `taskset -c 0,1 .ci/run` | 2 | 47 min 2 s |
+
+In the 2-core run `signoff/tab_row_sky130.toml` took 21 min 49 s of the total. Before the weight store, at commit b62fcf0, the runs took 11 min 30 s on eight cores and 26 min 50 s on two.
